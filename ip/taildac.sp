@@ -1,0 +1,104 @@
+* taildac: 5-bit binary, gate-switched sg13_lv NMOS tail-current DAC of sintap.
+* Architecture "taildac" and design review R2, R15. Each unit is one separately instanced NMOS
+* (m would share one mismatch draw), gate-switched: a bit's unit gates go to the bias line NBIAS
+* through a transmission gate, or to VSS through a pull-down; no series switch in the tail, which
+* has only ~0.25 V of headroom cold. EN low (or a bit low) pulls that bit's gates to VSS.
+* Reference: an rppd off VCC (not VDDL, R15) into a diode of five units, 1 mA (R2: a stiff line,
+* gm ~ 14 mS), with a 5 pF reservoir on the line: switching the 8 units of 16->24 (~0.4 pF of
+* gate) onto it dips it by ~0.4/5.4 x 0.45 V = 33 mV, recovering with C/gm ~ 0.4 ns.
+* Spread of the unit current with the reference (rppd and Vgs over corners) is x0.7..x1.3; the
+* amplitude calibration absorbs it (R15: one LSB <= 60 mV at ff_hot, threshold by code <= 27 at
+* ss_cold).
+*
+* Ports: TAIL (to the core's emitters), D0..D4 code bits and EN (VDDL logic, from kit buffers),
+* VCC (reference), VDDL (switch logic), VSS.
+.subckt taildac TAIL D0 D1 D2 D3 D4 EN VCC VDDL VSS
+* -- unit: sg13_lv_nmos w 20 um (4 fingers of 5 um), l 0.3 um: at gm/Id ~ 11.4 /V (Vgs 0.45 V,
+*    lv nmos table, l = 0.3 um) Id/W = 10.1 uA/um, so 0.2 mA a unit (I_LSB), code 16 = 3.2 mA;
+*    Vdsat ~ 0.12 V under the ~0.27 V of tail headroom at ss_cold. l 0.3 um rather than 0.13 um
+*    for output resistance at 2f0 and for matching. Junction areas: the kit's pre-layout defaults (as = 0: computed from w and ng).
+* -- reference: rppd 1 kohm (w 2 um, 7.4 um = 3.7 sq + heads): (1.5 V - 0.45 V)/1.05 kohm = 1 mA.
+XRREF VCC NBIAS VSS rppd w=2u l=7.4u
+* -- reservoir: 5 pF cap_cmim (57.7 um square) on the bias line.
+XCRES NBIAS VSS cap_cmim w=57.7u l=57.7u
+* -- diode: five units (1 mA at the unit's density), separate instances.
+XMREF0 NBIAS NBIAS VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XMREF1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XMREF2 NBIAS NBIAS VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XMREF3 NBIAS NBIAS VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XMREF4 NBIAS NBIAS VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+* -- bit 0: 1 unit (0.2 mA). Switches 0.5u wide (l 0.13 um): R_on ~ 2 kohm um / W
+*    against ~50 fF of unit gates keeps the gate's time constant near 0.25 ns (R2).
+XND0 OFF0 D0 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
+XIV0 ON0 OFF0 VDDL VSS sg13g2_inv_1
+XTN0 G0 ON0 NBIAS VSS sg13_lv_nmos w=0.5u l=0.13u
+XTP0 G0 OFF0 NBIAS VDDL sg13_lv_pmos w=0.5u l=0.13u
+XPD0 G0 OFF0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XU0_0 TAIL G0 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+* -- bit 1: 2 units (0.4 mA). Switches 1u wide (l 0.13 um): R_on ~ 2 kohm um / W
+*    against ~100 fF of unit gates keeps the gate's time constant near 0.25 ns (R2).
+XND1 OFF1 D1 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
+XIV1 ON1 OFF1 VDDL VSS sg13g2_inv_1
+XTN1 G1 ON1 NBIAS VSS sg13_lv_nmos w=1u l=0.13u
+XTP1 G1 OFF1 NBIAS VDDL sg13_lv_pmos w=1u l=0.13u
+XPD1 G1 OFF1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XU1_0 TAIL G1 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU1_1 TAIL G1 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+* -- bit 2: 4 units (0.8 mA). Switches 2u wide (l 0.13 um): R_on ~ 2 kohm um / W
+*    against ~200 fF of unit gates keeps the gate's time constant near 0.25 ns (R2).
+XND2 OFF2 D2 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
+XIV2 ON2 OFF2 VDDL VSS sg13g2_inv_1
+XTN2 G2 ON2 NBIAS VSS sg13_lv_nmos w=2u l=0.13u
+XTP2 G2 OFF2 NBIAS VDDL sg13_lv_pmos w=2u l=0.13u
+XPD2 G2 OFF2 VSS VSS sg13_lv_nmos w=2u l=0.13u
+XU2_0 TAIL G2 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU2_1 TAIL G2 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU2_2 TAIL G2 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU2_3 TAIL G2 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+* -- bit 3: 8 units (1.6 mA). Switches 4u wide (l 0.13 um): R_on ~ 2 kohm um / W
+*    against ~400 fF of unit gates keeps the gate's time constant near 0.25 ns (R2).
+XND3 OFF3 D3 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
+XIV3 ON3 OFF3 VDDL VSS sg13g2_inv_1
+XTN3 G3 ON3 NBIAS VSS sg13_lv_nmos w=4u l=0.13u
+XTP3 G3 OFF3 NBIAS VDDL sg13_lv_pmos w=4u l=0.13u
+XPD3 G3 OFF3 VSS VSS sg13_lv_nmos w=4u l=0.13u
+XU3_0 TAIL G3 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU3_1 TAIL G3 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU3_2 TAIL G3 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU3_3 TAIL G3 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU3_4 TAIL G3 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU3_5 TAIL G3 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU3_6 TAIL G3 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU3_7 TAIL G3 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+* -- bit 4: 16 units (3.2 mA). Switches 8u wide (l 0.13 um): R_on ~ 2 kohm um / W
+*    against ~800 fF of unit gates keeps the gate's time constant near 0.25 ns (R2).
+XND4 OFF4 D4 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
+XIV4 ON4 OFF4 VDDL VSS sg13g2_inv_1
+XTN4 G4 ON4 NBIAS VSS sg13_lv_nmos w=8u l=0.13u
+XTP4 G4 OFF4 NBIAS VDDL sg13_lv_pmos w=8u l=0.13u
+XPD4 G4 OFF4 VSS VSS sg13_lv_nmos w=8u l=0.13u
+XU4_0 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU4_1 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU4_2 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU4_3 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU4_4 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU4_5 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU4_6 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU4_7 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU4_8 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU4_9 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU4_10 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU4_11 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU4_12 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU4_13 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU4_14 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU4_15 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+* -- estimated wire loads: bias line 30 fF, each bit's gate line 10 fF per unit, tail 20 fF
+XWNB NBIAS VSS cparasitic c=30f
+XWG0 G0 VSS cparasitic c=10f
+XWG1 G1 VSS cparasitic c=20f
+XWG2 G2 VSS cparasitic c=40f
+XWG3 G3 VSS cparasitic c=80f
+XWG4 G4 VSS cparasitic c=160f
+XWT TAIL VSS cparasitic c=20f
+.ends taildac
