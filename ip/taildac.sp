@@ -1,8 +1,13 @@
 * taildac: 5-bit binary, gate-switched sg13_lv NMOS tail-current DAC of sintap.
-* Architecture "taildac" and design review R2, R15. Each unit is one separately instanced NMOS
-* (m would share one mismatch draw), gate-switched: a bit's unit gates go to the bias line NBIAS
+* Architecture "taildac" and design review R2, R15. Each bit is a separately instanced NMOS
+* (m would share one mismatch draw between bits), gate-switched: a bit's gates go to the bias line NBIAS
 * through a transmission gate, or to VSS through a pull-down; no series switch in the tail, which
 * has only ~0.25 V of headroom cold. EN low (or a bit low) pulls that bit's gates to VSS.
+* Each bit is one device of 2^k units' width (w = 2^k x 20 um, 4 fingers a unit), a separate
+* instance per bit so that the bits draw their mismatch independently. The kit draws a device's
+* threshold and mobility mismatch with sigma proportional to 1/sqrt(w l m), so one device of 2^k
+* units has the statistics of 2^k separate units; the layout draws the units in a common-centroid
+* array, and LVS merges a bit's parallel units into this device.
 * Reference: an rppd off VCC (not VDDL, R15) into a diode of five units, 1 mA (R2: a stiff line,
 * gm ~ 14 mS), with a 5 pF reservoir on the line: switching the 8 units of 16->24 (~0.4 pF of
 * gate) onto it dips it by ~0.4/5.4 x 0.45 V = 33 mV, recovering with C/gm ~ 0.4 ns.
@@ -21,12 +26,8 @@
 XRREF VCC NBIAS VSS rppd w=2u l=7.4u
 * -- reservoir: 5 pF cap_cmim (57.7 um square) on the bias line.
 XCRES NBIAS VSS cap_cmim w=57.7u l=57.7u
-* -- diode: five units (1 mA at the unit's density), separate instances.
-XMREF0 NBIAS NBIAS VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XMREF1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XMREF2 NBIAS NBIAS VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XMREF3 NBIAS NBIAS VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XMREF4 NBIAS NBIAS VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+* -- diode: five units (1 mA at the unit's density) as one device, w 100 um in 20 fingers.
+XMREF NBIAS NBIAS VSS VSS sg13_lv_nmos w=100u l=0.3u ng=20
 * -- bit 0: 1 unit (0.2 mA). Switches 0.5u wide (l 0.13 um): R_on ~ 2 kohm um / W
 *    against ~50 fF of unit gates keeps the gate's time constant near 0.25 ns (R2).
 XND0 OFF0 D0 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
@@ -34,7 +35,7 @@ XIV0 ON0 OFF0 VDDL VSS sg13g2_inv_1
 XTN0 G0 ON0 NBIAS VSS sg13_lv_nmos w=0.5u l=0.13u
 XTP0 G0 OFF0 NBIAS VDDL sg13_lv_pmos w=0.5u l=0.13u
 XPD0 G0 OFF0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XU0_0 TAIL G0 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU0 TAIL G0 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
 * -- bit 1: 2 units (0.4 mA). Switches 1u wide (l 0.13 um): R_on ~ 2 kohm um / W
 *    against ~100 fF of unit gates keeps the gate's time constant near 0.25 ns (R2).
 XND1 OFF1 D1 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
@@ -42,8 +43,7 @@ XIV1 ON1 OFF1 VDDL VSS sg13g2_inv_1
 XTN1 G1 ON1 NBIAS VSS sg13_lv_nmos w=1u l=0.13u
 XTP1 G1 OFF1 NBIAS VDDL sg13_lv_pmos w=1u l=0.13u
 XPD1 G1 OFF1 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XU1_0 TAIL G1 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU1_1 TAIL G1 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU1 TAIL G1 VSS VSS sg13_lv_nmos w=40u l=0.3u ng=8
 * -- bit 2: 4 units (0.8 mA). Switches 2u wide (l 0.13 um): R_on ~ 2 kohm um / W
 *    against ~200 fF of unit gates keeps the gate's time constant near 0.25 ns (R2).
 XND2 OFF2 D2 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
@@ -51,10 +51,7 @@ XIV2 ON2 OFF2 VDDL VSS sg13g2_inv_1
 XTN2 G2 ON2 NBIAS VSS sg13_lv_nmos w=2u l=0.13u
 XTP2 G2 OFF2 NBIAS VDDL sg13_lv_pmos w=2u l=0.13u
 XPD2 G2 OFF2 VSS VSS sg13_lv_nmos w=2u l=0.13u
-XU2_0 TAIL G2 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU2_1 TAIL G2 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU2_2 TAIL G2 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU2_3 TAIL G2 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU2 TAIL G2 VSS VSS sg13_lv_nmos w=80u l=0.3u ng=16
 * -- bit 3: 8 units (1.6 mA). Switches 4u wide (l 0.13 um): R_on ~ 2 kohm um / W
 *    against ~400 fF of unit gates keeps the gate's time constant near 0.25 ns (R2).
 XND3 OFF3 D3 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
@@ -62,14 +59,7 @@ XIV3 ON3 OFF3 VDDL VSS sg13g2_inv_1
 XTN3 G3 ON3 NBIAS VSS sg13_lv_nmos w=4u l=0.13u
 XTP3 G3 OFF3 NBIAS VDDL sg13_lv_pmos w=4u l=0.13u
 XPD3 G3 OFF3 VSS VSS sg13_lv_nmos w=4u l=0.13u
-XU3_0 TAIL G3 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU3_1 TAIL G3 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU3_2 TAIL G3 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU3_3 TAIL G3 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU3_4 TAIL G3 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU3_5 TAIL G3 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU3_6 TAIL G3 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU3_7 TAIL G3 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU3 TAIL G3 VSS VSS sg13_lv_nmos w=160u l=0.3u ng=32
 * -- bit 4: 16 units (3.2 mA). Switches 8u wide (l 0.13 um): R_on ~ 2 kohm um / W
 *    against ~800 fF of unit gates keeps the gate's time constant near 0.25 ns (R2).
 XND4 OFF4 D4 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
@@ -77,22 +67,7 @@ XIV4 ON4 OFF4 VDDL VSS sg13g2_inv_1
 XTN4 G4 ON4 NBIAS VSS sg13_lv_nmos w=8u l=0.13u
 XTP4 G4 OFF4 NBIAS VDDL sg13_lv_pmos w=8u l=0.13u
 XPD4 G4 OFF4 VSS VSS sg13_lv_nmos w=8u l=0.13u
-XU4_0 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU4_1 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU4_2 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU4_3 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU4_4 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU4_5 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU4_6 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU4_7 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU4_8 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU4_9 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU4_10 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU4_11 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU4_12 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU4_13 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU4_14 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-XU4_15 TAIL G4 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU4 TAIL G4 VSS VSS sg13_lv_nmos w=320u l=0.3u ng=64
 * -- estimated wire loads: bias line 30 fF, each bit's gate line 10 fF per unit, tail 20 fF
 XWNB NBIAS VSS cparasitic c=30f
 XWG0 G0 VSS cparasitic c=10f

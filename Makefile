@@ -1,0 +1,33 @@
+# sintap -- build and run targets. `make help` lists them.
+PYTHON ?= python3
+CONFIG := signoff/sintap.toml
+
+include mk/sar.mk
+
+.PHONY: help all test top tables signoff clean
+
+help:
+	@echo "make all      build everything that the benches need from source (the SAR's Icarus image)"
+	@echo "make test     the project's own tests (pytest of sintap/, the SAR's bench and reset test)"
+	@echo "make top      the whole circuit calibrating itself at typical (signoff sim ... top --corner tt)"
+	@echo "make tables   regenerate the gm/I sizing tables in docs/tables (tt, ss_cold, ff_hot)"
+	@echo "make signoff  signoff run on every configuration in signoff/"
+
+all: sar
+
+test: all
+	$(PYTHON) -m pytest -q sintap/tests
+	bash benches/sar.sh
+
+top: all
+	signoff sim $(CONFIG) top --corner tt
+
+tables:
+	for c in tt ss_cold ff_hot; do $(PYTHON) -m sintap.gmid --corner $$c || exit 1; done
+
+signoff: all
+	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,96 @@
+sintap top: the whole circuit calibrating itself, SAR in the loop (schematic)
+* Every analog block as transistors (ip/sintap.sp), the calibration SAR's RTL in ngspice's d_cosim
+* (benches/sar_cosim.inc; build/sar/sar_cal.vvp from `make sar`) driving the code lines and
+* reading DEC. Bench: 40 MHz CLK from 2.5 ns through 50 ohm with 100 ps edges (so the SAR sees
+* clock edges while EN is low and resets), EN edge at 30 ns (50 ohm, 100 ps), VREF 1.20 V and
+* VTUNE 0.7 V through 1 kohm, BANK = 01, the next stage's input on each
+* output (100 fF cap_cmim and an lv NMOS gate W 10 um L 0.13 um), DONE and FAIL into kit buffers.
+* Start-up is kicked only by a seeded noise current across the tank (trrandom, gaussian, 50 ps
+* steps, 0.74 uA rms: the tank's 4kT/Rp = 5.5e-23 A^2/Hz, Rp 300 ohm, over 10 GHz).
+* Final figures come from the last 40 ns (560..600 ns), after DONE (~500 ns). Power is from VCC and
+* VDDL into the analog macro; the SAR runs as RTL and draws nothing here.
+.param vtune=0.7 ten=30n tclk=25n
+VCC vcc 0 {vdd}
+VDDL vddl 0 {vddl}
+VVR vref_s 0 1.2
+RVR vref_s vref 1k
+VVT vtune_s 0 {vtune}
+RVT vtune_s vtune 1k
+VEN en_s 0 PULSE(0 {vddl} {ten} 100p 100p 1 2)
+REN en_s en 50
+VCK clk_s 0 PULSE(0 {vddl} 2.5n 100p 100p 12.4n 25n)
+RCK clk_s clk 50
+VB1 bank1 0 0
+VB0 bank0 0 {vddl}
+XDUT vcc vddl 0 en clk vref vtune bank1 bank0 outp outn s4 s3 s2 s1 s0 dec sintap
+.include $ROOT/benches/sar_cosim.inc
+XSAR clk en dec s4 s3 s2 s1 s0 done fail vddl 0 sar_cosim vddl={vddl}
+XLD ldone done vddl 0 sg13g2_buf_1
+XLF lfail fail vddl 0 sg13g2_buf_1
+* the next stage's input on each output
+XCLP outp 0 cap_cmim w=8.16u l=8.16u
+XCLN outn 0 cap_cmim w=8.16u l=8.16u
+XNLP 0 outp 0 0 sg13_lv_nmos w=10u l=0.13u
+XNLN 0 outn 0 0 sg13_lv_nmos w=10u l=0.13u
+IKICK xdut.cp xdut.cn dc 0 trrandom(2 50p 0 0.74u 0)
+.csparam vh={vddl/2}
+.csparam vccv={vdd}
+.csparam vddlv={vddl}
+.tran 10p 600n 0 10p
+.save v(xdut.cp) v(xdut.cn) v(xdut.tail) v(xdut.xc.bp) v(xdut.xc.bn) v(outp) v(outn) v(en) v(dec) v(clk)
++ v(s4) v(s3) v(s2) v(s1) v(s0) v(done) v(fail) i(vcc) i(vddl) v(xdut.det) v(xdut.ref)
+.control
+run
+let vd = v(xdut.cp) - v(xdut.cn)
+let vo = v(outp) - v(outn)
+let vcm = 0.5 * (v(xdut.cp) + v(xdut.cn))
+let vcep = v(xdut.cp) - v(xdut.tail)
+let vcen = v(xdut.cn) - v(xdut.tail)
+let vbcp = v(xdut.xc.bp) - v(xdut.cp)
+let vbcn = v(xdut.xc.bn) - v(xdut.cn)
+let pw = -(vccv * i(vcc) + vddlv * i(vddl))
+let codev = 16*(v(s4) gt vh) + 8*(v(s3) gt vh) + 4*(v(s2) gt vh) + 2*(v(s1) gt vh) + (v(s0) gt vh)
+let dev = abs(codev - 16)
+* sentinels: a failed meas keeps the old value, so each is checked below
+let t_en = -1
+let t_done = -1
+let t_first = -1
+meas tran t_en when v(en)=vh rise=1
+meas tran t_done when v(done)=vh rise=1
+meas tran t_first when dev=0.5 rise=1
+meas tran amp_v max vd from=560n to=600n
+meas tran amp_min min vd from=560n to=600n
+meas tran out_vpk max vo from=560n to=600n
+meas tran vcep_max max vcep from=560n to=600n
+meas tran vcen_max max vcen from=560n to=600n
+meas tran vbcp_max max vbcp from=560n to=600n
+meas tran vbcn_max max vbcn from=560n to=600n
+meas tran vcm_pp pp vcm from=560n to=600n
+meas tran p_avg avg pw from=560n to=600n
+meas tran det_v avg v(xdut.det) from=560n to=600n
+meas tran ref_v avg v(xdut.ref) from=560n to=600n
+let n = length(codev)
+let code = codev[n-1]
+let done_end = v(done)[n-1] gt vh
+let fail_end = v(fail)[n-1] gt vh
+let vce_max_v = max(vcep_max, vcen_max)
+let vbc_max_v = max(vbcp_max, vbcn_max)
+let power_mw = p_avg * 1e3
+let vcm_2f0_mv = 0.5 * vcm_pp * 1e3
+if t_en > 0 & t_done > t_en & t_first > t_en
+  let cal_cycles = floor((t_done - t_first)/tclk + 0.5) + 1
+  let en_to_done_ns = (t_done - t_en) * 1e9
+else
+  let cal_cycles = 99
+  let en_to_done_ns = -1
+  echo "top: DONE or the first code step was not seen"
+end
+echo "figures: schematic (every analog block as transistors; SAR RTL in d_cosim)"
+print amp_v amp_min out_vpk vce_max_v vbc_max_v power_mw vcm_2f0_mv det_v ref_v
+echo "code = $&code"
+echo "done = $&done_end"
+echo "fail = $&fail_end"
+echo "cal_cycles = $&cal_cycles"
+echo "en_to_done_ns = $&en_to_done_ns"
+.endc
+.end

@@ -1,0 +1,209 @@
+"""Phase-noise bench of sintap: calibrate, then estimate the phase noise at the calibrated code.
+
+A command bench (signoff's [[bench]] pn): it runs in $SIGNOFF_DIR with the corner's models
+($SIGNOFF_HEADER) and the cells ($SIGNOFF_NETLIST), and prints pn_1m_dbc, an ESTIMATE (ngspice has
+no periodic noise analysis; its devices are silent in transient), with every term beside it.
+
+1. Calibration: the whole circuit with the SAR in d_cosim, as the top bench (benches/top.sp, same
+   sources, loads and seeded kick), run to DONE; it gives the code, the differential amplitude V,
+   the frequency f0 and the tapping factor n (collector over base amplitude).
+2. Passive tank: with EN low (tail off) an AC current across CP-CN gives the differential
+   impedance; its peak is Rp and its -3 dB width gives the loaded Q. The peak's shift for VTUNE
+   +-50 mV gives Kvco.
+3. At the calibrated code with EN high: .op gives the core's gm and beta and the tail DAC's gm;
+   .noise at 1 MHz gives the control-voltage noise at the varactors ((G1 + G2)/2 - W).
+4. sintap.pnoise adds Leeson with F = 1 + A_T (Tasic and Serdijn eq. 15) + A_tail, and the FM term.
+The tail's current noise is 4 k T gamma gm of the DAC's on devices with gamma = 1 (an estimate);
+rB of the npn13G2 is the kit's rbx + rbi at Nx = 8 ((6.93 + 22.0) ohm x (4/8)^0.95).
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import pnoise
+
+ROOT = Path(__file__).resolve().parent.parent
+NX_CORE = 8
+RB_CORE = (6.93 + 22.0) * (4 / NX_CORE) ** 0.95
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this through signoff (bench pn)")
+    return value
+
+
+def ngspice(name, text, folder):
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* sintap pn bench: {name}\n.include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n{text}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I) or "timestep too small" in line.lower()]
+    if done.returncode or bad:
+        raise BenchError(f"ngspice {name} failed: {bad[:2] or done.returncode}; see {folder / (name + '.log')}")
+    return log
+
+
+def values(log, names):
+    found = {}
+    for name in names:
+        hits = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.M | re.I)
+        try:
+            value = float(hits[-1])
+        except (IndexError, ValueError):
+            raise BenchError(f"no number for {name} in the log") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is {value}")
+        found[name] = value
+    return found
+
+
+def top_circuit(folder):
+    """The top bench's circuit lines (no title, no .control), with the SAR image linked here."""
+    text = (ROOT / "benches/top.sp").read_text().split("\n", 1)[1]
+    text = text[:text.index(".control")]
+    cosim = (ROOT / "benches/sar_cosim.inc").read_text()
+    image = ROOT / "build/sar/sar_cal.vvp"
+    if not image.exists():
+        raise BenchError(f"{image} is missing: run `make sar` first")
+    link = folder / "sar_cal.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    cosim = cosim.replace("$ROOT/build/sar/sar_cal.vvp", "./sar_cal.vvp")
+    return text.replace(".include $ROOT/benches/sar_cosim.inc", cosim)
+
+
+CALIBRATE = """
+.control
+run
+let vd = v(xdut.cp) - v(xdut.cn)
+let vb = v(xdut.xc.bp) - v(xdut.xc.bn)
+let codev = 16*(v(s4) gt vh) + 8*(v(s3) gt vh) + 4*(v(s2) gt vh) + 2*(v(s1) gt vh) + (v(s0) gt vh)
+meas tran amp_v max vd from=560n to=600n
+meas tran ampb_v max vb from=560n to=600n
+meas tran tz1 when vd=0 rise=1 from=560n
+meas tran tz2 when vd=0 rise=61 from=560n
+let f0_hz = 60 / (tz2 - tz1)
+let n_tap = amp_v / ampb_v
+let n = length(codev)
+let code = codev[n-1]
+let done = v(done)[n-1] gt vh
+echo "code = $&code"
+echo "done = $&done"
+echo "f0_hz = $&f0_hz"
+echo "n_tap = $&n_tap"
+print amp_v
+.endc
+"""
+
+
+def static_circuit(code, en_level):
+    """The macro with the code held by the bench (no SAR), EN static, CLK low, same loads."""
+    bits = [(code >> k) & 1 for k in range(5)]
+    text = (ROOT / "benches/top.sp").read_text().split("\n", 1)[1]
+    text = text[:text.index(".control")]
+    keep = [line for line in text.split("\n") if not re.match(r"(?i)^(\.include|XSAR|XLD|XLF|IKICK|VEN|REN|VCK|RCK|\.tran|\.save|\+ v\(|\.csparam)", line)]
+    keep += [f"VS{k} s{k} 0 {'{vddl}' if bit else 0}" for k, bit in enumerate(bits)]
+    keep += [f"VEN en 0 {en_level}", "VCK clk 0 0"]
+    return "\n".join(keep)
+
+
+def main():
+    folder = Path(env("SIGNOFF_DIR"))
+    temp_k = float(env("SIGNOFF_TEMP")) + 273.15
+    cal = values(ngspice("calibrate", top_circuit(folder) + CALIBRATE, folder), ["code", "done", "amp_v", "f0_hz", "n_tap"])
+    if cal["done"] != 1:
+        raise BenchError("the SAR did not reach DONE in the calibration run")
+    code = int(round(cal["code"]))
+
+    passive = static_circuit(code, 0) + """
+IAC 0 xdut.cp dc 0 ac 0.5
+IAC2 xdut.cn 0 dc 0 ac 0.5
+.control
+foreach dv -0.05 0 0.05
+  let vt = 0.7 + $dv
+  alter VVT dc = $&vt
+  ac lin 801 1.9g 3.1g
+  let z = mag(v(xdut.cp) - v(xdut.cn))
+  meas ac zpk max z
+  meas ac fpk when z=zpk
+  let zlo = zpk / sqrt(2)
+  meas ac flo when z=zlo rise=1
+  meas ac fhi when z=zlo fall=1
+  let bw = fhi - flo
+  echo "rp_$dv = $&zpk"
+  echo "fp_$dv = $&fpk"
+  echo "bw_$dv = $&bw"
+end
+.endc
+"""
+    log = ngspice("passive", passive, folder)
+    rp, f_res, bw = _one(log, "rp_0"), _one(log, "fp_0"), _one(log, "bw_0")
+    q = f_res / bw
+    kvco = (_one(log, "fp_0.05") - _one(log, "fp_-0.05")) / 0.1
+
+    active = static_circuit(code, "{vddl}") + """
+EFM1 fm1 0 xdut.xt.gp xdut.vtune 0.5
+EFM2 fmn fm1 xdut.xt.gn xdut.vtune 0.5
+.control
+op
+let gmq = @q.xdut.xc.xqp.qnpn13g2[gm]
+let icq = @q.xdut.xc.xqp.qnpn13g2[ic]
+let ibq = @q.xdut.xc.xqp.qnpn13g2[ib]
+echo "gm_core = $&gmq"
+let betaq = icq / ibq
+echo "beta_core = $&betaq"
+""" + "\n".join(f"let g{k} = @n.xdut.xd.xu{k}.nsg13_lv_nmos[gm]\necho \"gm_u{k} = $&g{k}\"" for k in range(5)) + """
+noise v(fmn) VVT lin 1 1meg 1meg
+setplot noise1
+let sv = onoise_spectrum[0]^2
+echo "sv_ctrl = $&sv"
+.endc
+"""
+    log = ngspice("active", active, folder)
+    gm_core, beta, s_v = _one(log, "gm_core"), _one(log, "beta_core"), _one(log, "sv_ctrl")
+    bits = [(code >> k) & 1 for k in range(5)]
+    gm_tail = sum(_one(log, f"gm_u{k}") for k in range(5) if bits[k])
+    s_i = 4 * pnoise.BOLTZMANN * temp_k * 1.0 * gm_tail
+
+    terms = pnoise.estimate(1e6, cal["f0_hz"], q, rp, cal["amp_v"], cal["n_tap"], RB_CORE, gm_core, beta, kvco, s_v, s_i, temp_k)
+    print("figures: schematic; pn_1m_dbc is an ESTIMATE (Leeson with the tapped-tank noise factor, .noise terms)")
+    print(f"code = {code}")
+    for name, value in (("f0_ghz", cal["f0_hz"] / 1e9), ("amp_v", cal["amp_v"]), ("rp_ohm", rp), ("q_loaded", q),
+                        ("n_tap", cal["n_tap"]), ("rb_ohm", RB_CORE), ("gm_core_ms", gm_core * 1e3), ("beta", beta),
+                        ("kvco_mhz_per_v", kvco / 1e6), ("sv_ctrl_v2hz", s_v), ("gm_tail_ms", gm_tail * 1e3),
+                        ("si_tail_a2hz", s_i)):
+        print(f"{name} = {value:.6g}")
+    for name, value in terms.items():
+        print(f"{name} = {value:.4f}")
+    print(f"pn_1m_dbc = {terms['pn_total_dbc']:.3f}")
+    return 0
+
+
+def _one(log, name):
+    hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+    try:
+        value = float(hits[-1])
+    except (IndexError, ValueError):
+        raise BenchError(f"no number for {name} in the log") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is {value}")
+    return value
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"pn bench error: {error}", file=sys.stderr)
+        sys.exit(1)
