@@ -7,13 +7,21 @@ include mk/sar.mk
 .PHONY: help all test top tables signoff clean
 
 help:
-	@echo "make all      build everything that the benches need from source (the SAR's Icarus image)"
+	@echo "make all      build everything that the benches need from source (the Icarus images of the SAR and of thr's search)"
 	@echo "make test     the project's own tests (pytest of sintap/, the SAR's bench and reset test)"
 	@echo "make top      the whole circuit calibrating itself at typical (signoff sim ... top --corner tt)"
 	@echo "make tables   regenerate the gm/I sizing tables in docs/tables (tt, ss_cold, ff_hot)"
 	@echo "make signoff  signoff run on every configuration in signoff/"
 
-all: sar
+THR_VVP := build/thr/thr_sa.vvp
+
+all: sar $(THR_VVP)
+
+# the threshold bench's own successive approximation (bench-side, not IP), run by d_cosim in benches/thr.sp
+$(THR_VVP): benches/thr_sa.v
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@.tmp benches/thr_sa.v
+	mv $@.tmp $@
 
 test: all
 	$(PYTHON) -m pytest -q sintap/tests

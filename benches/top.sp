@@ -9,7 +9,7 @@ sintap top: the whole circuit calibrating itself, SAR in the loop (schematic)
 * steps, 0.74 uA rms: the tank's 4kT/Rp = 5.5e-23 A^2/Hz, Rp 300 ohm, over 10 GHz).
 * Final figures come from the last 40 ns (560..600 ns), after DONE (~500 ns). Power is from VCC and
 * VDDL into the analog macro; the SAR runs as RTL and draws nothing here.
-.param vtune=0.7 ten=30n tclk=25n
+.param vtune=0.7 ten=30n
 VCC vcc 0 {vdd}
 VDDL vddl 0 {vddl}
 VVR vref_s 0 1.2
@@ -41,6 +41,8 @@ IKICK xdut.cp xdut.cn dc 0 trrandom(2 50p 0 0.74u 0)
 + v(s4) v(s3) v(s2) v(s1) v(s0) v(done) v(fail) i(vcc) i(vddl) v(xdut.det) v(xdut.ref)
 .control
 run
+* the 40 MHz calibration clock's period, for the cycle count
+let tclk = 25n
 let vd = v(xdut.cp) - v(xdut.cn)
 let vo = v(outp) - v(outn)
 let vcm = 0.5 * (v(xdut.cp) + v(xdut.cn))

@@ -108,27 +108,31 @@ print amp_v
 
 
 def static_circuit(code, en_level):
-    """The macro with the code held by the bench (no SAR), EN static, CLK low, same loads."""
+    """The macro with the code held by the bench (no SAR), EN static, CLK high, same loads."""
     bits = [(code >> k) & 1 for k in range(5)]
     text = (ROOT / "benches/top.sp").read_text().split("\n", 1)[1]
     text = text[:text.index(".control")]
     keep = [line for line in text.split("\n") if not re.match(r"(?i)^(\.include|XSAR|XLD|XLF|IKICK|VEN|REN|VCK|RCK|\.tran|\.save|\+ v\(|\.csparam)", line)]
     keep += [f"VS{k} s{k} 0 {'{vddl}' if bit else 0}" for k, bit in enumerate(bits)]
-    keep += [f"VEN en 0 {en_level}", "VCK clk 0 0"]
+    # CLK high holds the comparator in reset, so no latch sits metastable in the operating point
+    keep += [f"VEN en 0 {en_level}", "VCK clk 0 {vddl}"]
     return "\n".join(keep)
 
 
-def main():
-    folder = Path(env("SIGNOFF_DIR"))
-    temp_k = float(env("SIGNOFF_TEMP")) + 273.15
+def calibrate(folder):
     cal = values(ngspice("calibrate", top_circuit(folder) + CALIBRATE, folder), ["code", "done", "amp_v", "f0_hz", "n_tap"])
     if cal["done"] != 1:
         raise BenchError("the SAR did not reach DONE in the calibration run")
-    code = int(round(cal["code"]))
+    return cal
+
+
+def passive_tank(folder, code):
+    """Rp (ohm), f_res (Hz), loaded Q and Kvco (Hz/V) of the tank with the tail off."""
 
     passive = static_circuit(code, 0) + """
-IAC 0 xdut.cp dc 0 ac 0.5
-IAC2 xdut.cn 0 dc 0 ac 0.5
+* 1 A (ac) pushed into CP and pulled from CN: v(CP) - v(CN) is the differential impedance
+IAC 0 xdut.cp dc 0 ac 1
+IAC2 xdut.cn 0 dc 0 ac 1
 .control
 foreach dv -0.05 0 0.05
   let vt = 0.7 + $dv
@@ -136,25 +140,35 @@ foreach dv -0.05 0 0.05
   ac lin 801 1.9g 3.1g
   let z = mag(v(xdut.cp) - v(xdut.cn))
   meas ac zpk max z
-  meas ac fpk when z=zpk
   let zlo = zpk / sqrt(2)
   meas ac flo when z=zlo rise=1
   meas ac fhi when z=zlo fall=1
   let bw = fhi - flo
   echo "rp_$dv = $&zpk"
-  echo "fp_$dv = $&fpk"
   echo "bw_$dv = $&bw"
 end
 .endc
 """
     log = ngspice("passive", passive, folder)
-    rp, f_res, bw = _one(log, "rp_0"), _one(log, "fp_0"), _one(log, "bw_0")
+    # 'meas ... max' prints the peak's frequency as at=; one line for each VTUNE step, in order
+    peaks = [float(f) for f in re.findall(r"^\s*zpk\s*=\s*\S+\s+at=\s*(\S+)", log, re.M)]
+    if len(peaks) != 3 or not all(map(math.isfinite, peaks)):
+        raise BenchError(f"expected three impedance peaks in the passive run, found {peaks}")
+    rp, bw = _one(log, "rp_0"), _one(log, "bw_0")
+    f_res = peaks[1]
     q = f_res / bw
-    kvco = (_one(log, "fp_0.05") - _one(log, "fp_-0.05")) / 0.1
+    kvco = (peaks[2] - peaks[0]) / 0.1
+    return rp, f_res, q, kvco
 
+
+def active_point(folder, code, temp_k):
+    """gm and beta of a core transistor, the control-voltage noise density at 1 MHz and the tail's current noise."""
     active = static_circuit(code, "{vddl}") + """
-EFM1 fm1 0 xdut.xt.gp xdut.vtune 0.5
-EFM2 fmn fm1 xdut.xt.gn xdut.vtune 0.5
+EFM1 fm1 0 xdut.xt.gp vtune 0.5
+EFM2 fmn fm1 xdut.xt.gn vtune 0.5
+* .noise needs an input source with an AC value; this one drives only its own resistor
+VNZ nz 0 0 ac 1
+RNZ nz 0 1k
 .control
 op
 let gmq = @q.xdut.xc.xqp.qnpn13g2[gm]
@@ -164,9 +178,9 @@ echo "gm_core = $&gmq"
 let betaq = icq / ibq
 echo "beta_core = $&betaq"
 """ + "\n".join(f"let g{k} = @n.xdut.xd.xu{k}.nsg13_lv_nmos[gm]\necho \"gm_u{k} = $&g{k}\"" for k in range(5)) + """
-noise v(fmn) VVT lin 1 1meg 1meg
+noise v(fmn) VNZ lin 1 1meg 1meg
 setplot noise1
-let sv = onoise_spectrum[0]^2
+let sv = onoise_spectrum^2
 echo "sv_ctrl = $&sv"
 .endc
 """
@@ -175,7 +189,16 @@ echo "sv_ctrl = $&sv"
     bits = [(code >> k) & 1 for k in range(5)]
     gm_tail = sum(_one(log, f"gm_u{k}") for k in range(5) if bits[k])
     s_i = 4 * pnoise.BOLTZMANN * temp_k * 1.0 * gm_tail
+    return gm_core, beta, s_v, gm_tail, s_i
 
+
+def main():
+    folder = Path(env("SIGNOFF_DIR"))
+    temp_k = float(env("SIGNOFF_TEMP")) + 273.15
+    cal = calibrate(folder)
+    code = int(round(cal["code"]))
+    rp, f_res, q, kvco = passive_tank(folder, code)
+    gm_core, beta, s_v, gm_tail, s_i = active_point(folder, code, temp_k)
     terms = pnoise.estimate(1e6, cal["f0_hz"], q, rp, cal["amp_v"], cal["n_tap"], RB_CORE, gm_core, beta, kvco, s_v, s_i, temp_k)
     print("figures: schematic; pn_1m_dbc is an ESTIMATE (Leeson with the tapped-tank noise factor, .noise terms)")
     print(f"code = {code}")
