@@ -5,8 +5,11 @@ sintap top: the whole circuit calibrating itself, SAR in the loop (schematic)
 * clock edges while EN is low and resets), EN edge at 30 ns (50 ohm, 100 ps), VREF 1.20 V and
 * VTUNE 0.7 V through 1 kohm, BANK = 01, the next stage's input on each
 * output (100 fF cap_cmim and an lv NMOS gate W 10 um L 0.13 um), DONE and FAIL into kit buffers.
-* Start-up is kicked only by a seeded noise current across the tank (trrandom, gaussian, 50 ps
-* steps, 0.74 uA rms: the tank's 4kT/Rp = 5.5e-23 A^2/Hz, Rp 300 ohm, over 10 GHz).
+* Start-up is kicked only by a seeded noise current across the tank, from EN (30 ns) for 1 ns:
+* a PWL of 100 gaussian samples 10 ps apart, 1.7 uA rms (the tank's 4kT/Rp = 5.5e-23 A^2/Hz,
+* Rp 300 ohm, over the 50 GHz that 10 ps steps carry), each drawn by agauss from the run's seed;
+* no hand-set imbalance. (A source that runs on, trrandom, puts a breakpoint every step, which
+* restarts the integrator at first order: it slowed the runs and shifted the frequency.)
 * Final figures come from the last 40 ns (560..600 ns), after DONE (~500 ns). Power is from VCC and
 * VDDL into the analog macro; the SAR runs as RTL and draws nothing here.
 .param vtune=0.7 ten=30n
@@ -32,7 +35,55 @@ XCLP outp 0 cap_cmim w=8.16u l=8.16u
 XCLN outn 0 cap_cmim w=8.16u l=8.16u
 XNLP 0 outp 0 0 sg13_lv_nmos w=10u l=0.13u
 XNLN 0 outn 0 0 sg13_lv_nmos w=10u l=0.13u
-IKICK xdut.cp xdut.cn dc 0 trrandom(2 50p 0 0.74u 0)
+IKICK xdut.cp xdut.cn PWL(0 0 30n 0 {30n+10p} {agauss(0, 1.7u, 1)}
++ {30n+20p} {agauss(0, 1.7u, 1)} {30n+30p} {agauss(0, 1.7u, 1)} {30n+40p} {agauss(0, 1.7u, 1)}
++ {30n+50p} {agauss(0, 1.7u, 1)} {30n+60p} {agauss(0, 1.7u, 1)} {30n+70p} {agauss(0, 1.7u, 1)}
++ {30n+80p} {agauss(0, 1.7u, 1)} {30n+90p} {agauss(0, 1.7u, 1)} {30n+100p} {agauss(0, 1.7u, 1)}
++ {30n+110p} {agauss(0, 1.7u, 1)} {30n+120p} {agauss(0, 1.7u, 1)}
++ {30n+130p} {agauss(0, 1.7u, 1)} {30n+140p} {agauss(0, 1.7u, 1)}
++ {30n+150p} {agauss(0, 1.7u, 1)} {30n+160p} {agauss(0, 1.7u, 1)}
++ {30n+170p} {agauss(0, 1.7u, 1)} {30n+180p} {agauss(0, 1.7u, 1)}
++ {30n+190p} {agauss(0, 1.7u, 1)} {30n+200p} {agauss(0, 1.7u, 1)}
++ {30n+210p} {agauss(0, 1.7u, 1)} {30n+220p} {agauss(0, 1.7u, 1)}
++ {30n+230p} {agauss(0, 1.7u, 1)} {30n+240p} {agauss(0, 1.7u, 1)}
++ {30n+250p} {agauss(0, 1.7u, 1)} {30n+260p} {agauss(0, 1.7u, 1)}
++ {30n+270p} {agauss(0, 1.7u, 1)} {30n+280p} {agauss(0, 1.7u, 1)}
++ {30n+290p} {agauss(0, 1.7u, 1)} {30n+300p} {agauss(0, 1.7u, 1)}
++ {30n+310p} {agauss(0, 1.7u, 1)} {30n+320p} {agauss(0, 1.7u, 1)}
++ {30n+330p} {agauss(0, 1.7u, 1)} {30n+340p} {agauss(0, 1.7u, 1)}
++ {30n+350p} {agauss(0, 1.7u, 1)} {30n+360p} {agauss(0, 1.7u, 1)}
++ {30n+370p} {agauss(0, 1.7u, 1)} {30n+380p} {agauss(0, 1.7u, 1)}
++ {30n+390p} {agauss(0, 1.7u, 1)} {30n+400p} {agauss(0, 1.7u, 1)}
++ {30n+410p} {agauss(0, 1.7u, 1)} {30n+420p} {agauss(0, 1.7u, 1)}
++ {30n+430p} {agauss(0, 1.7u, 1)} {30n+440p} {agauss(0, 1.7u, 1)}
++ {30n+450p} {agauss(0, 1.7u, 1)} {30n+460p} {agauss(0, 1.7u, 1)}
++ {30n+470p} {agauss(0, 1.7u, 1)} {30n+480p} {agauss(0, 1.7u, 1)}
++ {30n+490p} {agauss(0, 1.7u, 1)} {30n+500p} {agauss(0, 1.7u, 1)}
++ {30n+510p} {agauss(0, 1.7u, 1)} {30n+520p} {agauss(0, 1.7u, 1)}
++ {30n+530p} {agauss(0, 1.7u, 1)} {30n+540p} {agauss(0, 1.7u, 1)}
++ {30n+550p} {agauss(0, 1.7u, 1)} {30n+560p} {agauss(0, 1.7u, 1)}
++ {30n+570p} {agauss(0, 1.7u, 1)} {30n+580p} {agauss(0, 1.7u, 1)}
++ {30n+590p} {agauss(0, 1.7u, 1)} {30n+600p} {agauss(0, 1.7u, 1)}
++ {30n+610p} {agauss(0, 1.7u, 1)} {30n+620p} {agauss(0, 1.7u, 1)}
++ {30n+630p} {agauss(0, 1.7u, 1)} {30n+640p} {agauss(0, 1.7u, 1)}
++ {30n+650p} {agauss(0, 1.7u, 1)} {30n+660p} {agauss(0, 1.7u, 1)}
++ {30n+670p} {agauss(0, 1.7u, 1)} {30n+680p} {agauss(0, 1.7u, 1)}
++ {30n+690p} {agauss(0, 1.7u, 1)} {30n+700p} {agauss(0, 1.7u, 1)}
++ {30n+710p} {agauss(0, 1.7u, 1)} {30n+720p} {agauss(0, 1.7u, 1)}
++ {30n+730p} {agauss(0, 1.7u, 1)} {30n+740p} {agauss(0, 1.7u, 1)}
++ {30n+750p} {agauss(0, 1.7u, 1)} {30n+760p} {agauss(0, 1.7u, 1)}
++ {30n+770p} {agauss(0, 1.7u, 1)} {30n+780p} {agauss(0, 1.7u, 1)}
++ {30n+790p} {agauss(0, 1.7u, 1)} {30n+800p} {agauss(0, 1.7u, 1)}
++ {30n+810p} {agauss(0, 1.7u, 1)} {30n+820p} {agauss(0, 1.7u, 1)}
++ {30n+830p} {agauss(0, 1.7u, 1)} {30n+840p} {agauss(0, 1.7u, 1)}
++ {30n+850p} {agauss(0, 1.7u, 1)} {30n+860p} {agauss(0, 1.7u, 1)}
++ {30n+870p} {agauss(0, 1.7u, 1)} {30n+880p} {agauss(0, 1.7u, 1)}
++ {30n+890p} {agauss(0, 1.7u, 1)} {30n+900p} {agauss(0, 1.7u, 1)}
++ {30n+910p} {agauss(0, 1.7u, 1)} {30n+920p} {agauss(0, 1.7u, 1)}
++ {30n+930p} {agauss(0, 1.7u, 1)} {30n+940p} {agauss(0, 1.7u, 1)}
++ {30n+950p} {agauss(0, 1.7u, 1)} {30n+960p} {agauss(0, 1.7u, 1)}
++ {30n+970p} {agauss(0, 1.7u, 1)} {30n+980p} {agauss(0, 1.7u, 1)}
++ {30n+990p} {agauss(0, 1.7u, 1)} {30n+1000p} {agauss(0, 1.7u, 1)} {30n+1.01n} 0)
 .csparam vh={vddl/2}
 .csparam vccv={vdd}
 .csparam vddlv={vddl}

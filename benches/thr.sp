@@ -1,0 +1,85 @@
+thr: detector + comparator threshold, found by a successive approximation inside one transient
+* Detector and comparator as transistors (ip/detector.sp, ip/comparator.sp), driven by the tank's
+* single-ended waveforms: VCC + carrier + a 2f0 common mode, through the tank's impedance per side
+* (Rp/2 = 150 ohm). Carrier 2.44 GHz (61 x 40 MHz, so its phase against CLK stays fixed within a
+* run); that phase is drawn from the sample's seed (R4). CLK 40 MHz through 50 ohm, 100 ps edges;
+* VREF 1.20 V through 1 kohm. A bench-side SAR (benches/thr_sa.v in d_cosim, Icarus) sets the drive
+* amplitude word on CLK's rising edges and reads DEC: 8 decisions, 1 mV steps from 372 mV.
+* Prints threshold_mv (differential peak amplitude at the trip point, mid-step of the last word).
+* Needs build/thr/thr_sa.vvp: iverilog -o build/thr/thr_sa.vvp benches/thr_sa.v
+
+.param f0 = 2.44g
+* carrier phase against CLK, degrees, from the sample's seed. ngspice draws aunif() again at each
+* reference of the parameter, so it is drawn once into a node and read from there.
+.param phi = aunif(180, 180)
+VPHI phn 0 {phi}
+* 2f0 common mode on the collectors: kcm x single-ended amplitude, at phase cmph (degrees) against
+* twice the carrier phase (0: common-mode peaks at the carrier peaks, the sign a tail capacitance and
+* an inductive common-mode load give). kcm = 0.1 is a placeholder until the top bench measures the
+* tank's 2f0 common mode: at phase 0 the threshold moves by about -2 mV per mV of common mode
+* (schematic, tt, ladder 0.180: thr gave 474 mV at kcm 0.1; at kcm 0 DET read 5.5 mV under REF at
+* 500 mV, about 512 mV).
+.param kcm = 0.1
+.param cmph = 0
+* amplitude word: differential peak = a0 + code*lsb (+ lsb/2 when done)
+.param a0 = 0.372
+.param lsb = 1m
+
+* ---- supplies and reference
+VCC vcc 0 {vdd}
+VDDL vddl 0 {vddl}
+VRS vrs 0 1.2
+RVR vrs vref 1k
+
+* ---- clock: 40 MHz, high first (comparator in reset), falling edges at 12.5 + 25k ns
+VCK cks 0 pulse({vddl} 0 12.45n 100p 100p 12.4n 25n)
+RCK cks clk 50
+
+* ---- SAR (bench side): CLK and DEC into Icarus, amplitude bits out
+ABCK [clk dec] [dclk ddec] brin
+.model brin adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p)
+ASAR [dclk ddec] [db7 db6 db5 db4 db3 db2 db1 db0 dhalf ddone] sar
+.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/thr/thr_sa.vvp"]
+ABOUT [db7 db6 db5 db4 db3 db2 db1 db0 dhalf ddone] [b7 b6 b5 b4 b3 b2 b1 b0 bh done] brout
+.model brout dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=0.5n t_fall=0.5n)
+
+* ---- drive amplitude (differential peak, V), smoothed over ~1 ns like a settling tank
+BAMP amp 0 V = {a0} + {lsb}*(128*v(b7) + 64*v(b6) + 32*v(b5) + 16*v(b4) + 8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0) + 0.5*v(bh))
+RAF amp ampf 1k
+CAF ampf 0 1p
+
+* ---- tank waveforms per side through Rp/2; the carrier ramps in over 5 ns like a starting tank
+* (a carrier at full swing in the operating point would charge the coupling caps off centre)
+VENV env 0 pwl(0 0 5n 1)
+BTP tp 0 V = {vdd} + 0.5*v(env)*v(ampf)*cos(2*pi*{f0}*time + v(phn)*pi/180) + {kcm}*0.5*v(env)*v(ampf)*cos(4*pi*{f0}*time + 2*v(phn)*pi/180 + {cmph*pi/180})
+BTN tn 0 V = {vdd} - 0.5*v(env)*v(ampf)*cos(2*pi*{f0}*time + v(phn)*pi/180) + {kcm}*0.5*v(env)*v(ampf)*cos(4*pi*{f0}*time + 2*v(phn)*pi/180 + {cmph*pi/180})
+RTP tp cp 150
+RTN tn cn 150
+
+* ---- the blocks
+XDET cp cn vref det ref vcc 0 detector
+XCMP det ref clk dec vddl 0 comparator
+* DEC's load: the SAR's input (a kit flop's D pin ~2 fF) and its wire
+XWDEC dec 0 cparasitic c=5f
+
+.save v(amp) v(det) v(ref) v(dec) v(clk) v(done) v(phn)
+.control
+tran 10p 306n
+* the SAR decides on the rising edges at 75, 125, 175, 200 ... 300 ns (3 + 2*2 + 5*1 = 12 cycles)
+* and holds the last word plus half a step from 300 ns on
+meas tran done_v find v(done) at=305n
+meas tran phase_deg find v(phn) at=305n
+meas tran amp_end find v(amp) at=305n
+meas tran ddiff find v(det) at=287.3n
+meas tran rdiff find v(ref) at=287.3n
+if done_v > 0.9
+  let threshold_mv = 1000*amp_end
+  let det_ref_mv = 1000*(ddiff - rdiff)
+  print threshold_mv
+  echo thr trace: DET minus REF just before the last decision, mV: $&det_ref_mv
+  echo thr trace: carrier phase against CLK, degrees: $&phase_deg
+else
+  echo thr error: the successive approximation did not finish
+end
+.endc
+.end
