@@ -138,6 +138,22 @@ else
   let en_to_done_ns = -1
   echo "top: DONE or the first code step was not seen"
 end
+* the SAR's path: the code it applies and the comparator's answer at each decision (CLK's falling
+* edges at 15 ns + k 25 ns, from the first code step to DONE; DEC read 5 ns after the edge)
+if t_first > 0 & t_done > t_first
+  let tf = 15n
+  while tf < t_done + 13n
+    if tf > t_first - 13n
+      let i1 = floor(mean(time lt tf) * n + 0.5)
+      let i2 = floor(mean(time lt (tf + 5n)) * n + 0.5)
+      let cv = codev[i1]
+      let dbit = v(dec)[i2] gt vh
+      let tf_ns = tf * 1e9
+      echo "sar decision at $&tf_ns ns: code $&cv, DEC $&dbit"
+    end
+    let tf = tf + tclk
+  end
+end
 echo "figures: schematic (every analog block as transistors; SAR RTL in d_cosim)"
 print amp_v amp_min out_vpk vce_max_v vbc_max_v power_mw vcm_2f0_mv det_v ref_v
 echo "code = $&code"

@@ -144,20 +144,24 @@ foreach dv -0.05 0 0.05
   meas ac flo when z=zlo rise=1
   meas ac fhi when z=zlo fall=1
   let bw = fhi - flo
+  let phz = ph(v(xdut.cp) - v(xdut.cn))
+  meas ac fres when phz=0 cross=1
   echo "rp_$dv = $&zpk"
   echo "bw_$dv = $&bw"
+  echo "fres_$dv = $&fres"
 end
 .endc
 """
     log = ngspice("passive", passive, folder)
-    # 'meas ... max' prints the peak's frequency as at=; one line for each VTUNE step, in order
-    peaks = [float(f) for f in re.findall(r"^\s*zpk\s*=\s*\S+\s+at=\s*(\S+)", log, re.M)]
-    if len(peaks) != 3 or not all(map(math.isfinite, peaks)):
-        raise BenchError(f"expected three impedance peaks in the passive run, found {peaks}")
+    # resonance: where the impedance's phase crosses zero, interpolated between the 1.5 MHz steps
+    # of the sweep (the peak's own frequency would quantise Kvco to 15 MHz/V)
+    fres = {dv: _one(log, f"fres_{dv}") for dv in ("-0.05", "0", "0.05")}
+    if not all(map(math.isfinite, fres.values())):
+        raise BenchError(f"a resonance of the passive run is not a number: {fres}")
     rp, bw = _one(log, "rp_0"), _one(log, "bw_0")
-    f_res = peaks[1]
+    f_res = fres["0"]
     q = f_res / bw
-    kvco = (peaks[2] - peaks[0]) / 0.1
+    kvco = (fres["0.05"] - fres["-0.05"]) / 0.1
     return rp, f_res, q, kvco
 
 

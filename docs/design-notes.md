@@ -18,8 +18,10 @@ and each names the run that showed it.
    trapezoidal all gave 3,220-3,290 points for 20 ns of the startup deck). Half of the time per
    point is the kit's 24 r3_cmc resistors (rppd, rhigh): the same 20 ns took 12.0 s with them
    replaced by ideal resistors and 22.1 s with the kit's (a diagnostic copy in a scratch folder;
-   the benches keep the kit's resistors). The top bench therefore takes ~14 minutes a corner,
-   over the architecture's 8-minute budget (R8); recorded in the datasheet's run record.
+   the benches keep the kit's resistors). The top bench took ~14 minutes a corner with a noise
+   source that ran on (note 7); with the 1 ns seeded kick it takes 8 min 17 s at tt (sim top),
+   still over the architecture's 8-minute budget (R8), and pn, which runs the same calibration
+   first, 8 min 55 s. Open (signoff/pending: top_budget); recorded in the datasheet's run record.
 3. **Tail DAC netlist.** The first netlist had 31 unit NMOS instances. A bit is now one device
    of 2^k units' width (a separate instance per bit): the kit draws threshold and mobility
    mismatch with sigma proportional to 1/sqrt(w l m), so one wide device has the statistics of
@@ -42,3 +44,71 @@ and each names the run that showed it.
    (VTUNE is a port: the net is the bench's vtune), leaving it floating (singular matrix).
    (e) .noise needs an input source with an AC value: a separate 1 A source into its own
    resistor serves, since only the output noise is used.
+
+6. **pn bench: Kvco quantised to 15 MHz/V.** Kvco was the shift of the impedance peak over
+   VTUNE +-50 mV, read at the peak's own frequency on an 801-point sweep of 1.9-3.1 GHz: steps of
+   1.5 MHz, so Kvco came out as 150 MHz/V at both tt and ss_cold. Fix: the resonance is where the
+   impedance's phase crosses zero, interpolated between points; Kvco is now 160.4 MHz/V at tt and
+   142.7 at ss_cold (sim pn). The FM term moved by 0.6 dB and pn_1m_dbc by 0.1 dB (-117.18 to
+   -117.09 at tt), since the FM term is 9 dB under the Leeson term.
+
+## Benches
+
+7. **Noise kick that runs on.** A trrandom current source across the tank, left on for the whole
+   run, puts a breakpoint every step, and each breakpoint restarts the integrator at first order:
+   in the tune bench it read the frequency 0.7 % low and took three times as long. Fix (tune,
+   startup, top): a seeded PWL of 100 gaussian samples, 10 ps apart, for 1 ns from EN, then zero.
+   At tt the startup run went from 4 min 58 s to 1 min 55 s.
+8. **Gear reads the frequency low.** Gear integration, set for every run in the configuration
+   because the kit's MOS models otherwise stop on 'timestep too small', damps the oscillation
+   numerically: at 10 ps steps it read the tune bench's frequency 0.5 % low (0.2 % at 5 ps), against
+   0.15 % for trapezoidal at 8 ps. Fix: the tune bench switches to trapezoidal after each reset.
+9. **thr: the carrier phase was drawn again at each use.** ngspice evaluates aunif() anew at each
+   reference of a parameter, so each source that used it would have drawn its own carrier phase.
+   Fix: the phase is drawn once into a node (a DC source) and read from there.
+10. **thr: threshold off centre.** With the detector's ladder at 0.180 of VREF the thr bench gave
+   474 mV at tt (no mismatch). The coupling-cap divider, the hold ripple and the 2f0 common mode
+   move the trip point; the ladder was re-centred by the thr bench at tt to 43 kohm over 181 kohm
+   (0.19 of VREF): 499.5 mV nominal, 482.5-521.5 mV over the 120 mismatch runs (signoff run).
+## Tail DAC
+
+11. **R2 missed: the tail current takes 7.8 ns (tt) and 24 ns (ss_cold) to settle to 1 %.** The
+   taildac bench (`signoff sim signoff/sintap.toml taildac --corner tt,ss_cold,ff_hot`, schematic,
+   the core as the DAC's load) gives for 16->8, 16->24, 24->20, 14->13: 2.6, 7.8, 3.4, 5.9 ns at
+   tt; 16.7, 16.3, 19.1, 24.0 ns at ss_cold; 1.9, 2.0, 2.7, 2.8 ns at ff_hot (limit 5 ns).
+   Causes, read from the bench's waveforms (tail current, bias line, gate and base nodes, in a
+   copy of the run deck): (a) at tt the DAC itself settles in ~3 ns and the bias line recovers in
+   under 2 ns; the rest is the core's base bias, RB 10 kohm into ~1 pF of base capacitance
+   (tau ~10 ns): after 16->24 the base and emitters sink a further ~12 mV over 20 ns as the
+   base current settles, and the DAC's
+   output conductance (~1 kohm at 5 mA, l = 0.3 um, Vds ~0.45 V) turns that into a 0.4 % drift of
+   the tail current; (b) at ss_cold the transmission-gate switches between NBIAS (~0.50 V) and
+   the bit's gates are barely on (VDDL 1.08 V, slow and cold thresholds: neither device has much
+   overdrive at mid-rail): the gates of bit 3 reach 0.45 V in 2 ns and the last 50 mV to NBIAS
+   (0.504 V) take another 10 ns, so the step takes 16-24 ns.
+   Fix, not made in this first cut (the issue keeps blocks at a first cut that works): wider
+   switches or a bias line nearer a rail for (b); a smaller RB or a longer tail unit for (a).
+   The calibration decides 25-50 ns after a step, so (a) leaves an error of ~0.4 % of the current
+   (a few mV of amplitude); (b) matters at ss_cold. Listed in signoff/pending (taildac_r2).
+12. **R15: the LSB spreads x0.62 to x1.35 over corners.** Same bench: LSB 0.142 / 0.228 /
+   0.309 mA and full scale 4.44 / 6.56 / 9.00 mA at ss_cold / tt / ff_hot, against x0.73..x1.33
+   in the design review's estimate; the ss_cold end is lower because the reference's Vgs rises
+   cold while VCC is 1.4 V. Whether the threshold is still reached by code 27 at ss_cold is read
+   from top's code at ss_cold: 19 (signoff run), so it is. The LSB in mV at ff_hot is not measured
+   yet: on the stand-in kit (note 13) the SAR lands on code 10 at 0.593 V with code 9 below the
+   threshold, and no code sweep has been run there.
+
+## Kit
+
+13. **Nothing at ff_hot runs with the varactors.** Every transient holding sg13_hv_svaricap at 85 C
+   stops at its first time point (startup, tune, top, pn at ff_hot in the signoff run: 'timestep
+   too small' on the core's npn after 'temperature limiting function received NaN'; the tank
+   bench's AC run fails with 'argument out of range for divide'). Cause, in the kit: the
+   varactor wrapper's well diode dsubw has vj = 0.1 V under ngspice's default temperature law, and
+   its junction potential crosses zero at 52.47 C (IHP-Open-PDK issue 1098; mended upstream by
+   pull request 1102, after the kit installed here). Not fixable in the design. The rows stay open
+   (signoff/pending); the project's stand-in, `bash benches/ffhot_standin.sh`, runs startup, tune,
+   top and pn at ff_hot against a shadow of the kit with only that vj changed to 0.3357 V (the
+   kit's own n-well/substrate value). All four met their rows there on 2026-12-24: t90 7.8 ns,
+   tuning 100 % (2.282-2.774 GHz), code 10, amp_v 0.593 V, out_vpk 0.584 V, vce_max 1.176 V,
+   vbc_max 0.195 V, 10.66 mW, pn -116.5 dBc/Hz (schematic, stand-in kit).
