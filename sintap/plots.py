@@ -65,10 +65,7 @@ def plot_tune(logs):
     ax.set_title("tune bench, code 16, schematic; runs: " + ", ".join(names), fontsize=9)
     ax.legend(fontsize=6, ncol=2)
     ax.grid(alpha=0.3)
-    OUT.mkdir(parents=True, exist_ok=True)
-    fig.tight_layout()
-    fig.savefig(OUT / "tuning.png")
-    return OUT / "tuning.png"
+    return save(fig, "tuning.png")
 
 
 def thr_samples(csv_path):
@@ -105,10 +102,14 @@ def plot_thr(csv_path):
     ax.set_title(f"thr bench, tt, {sum(map(len, groups.values()))} mismatch samples, schematic; limits 455-545 mV",
                  fontsize=9)
     ax.grid(alpha=0.3)
+    return save(fig, "threshold.png")
+
+
+def save(fig, name):
     OUT.mkdir(parents=True, exist_ok=True)
     fig.tight_layout()
-    fig.savefig(OUT / "threshold.png")
-    return OUT / "threshold.png"
+    fig.savefig(OUT / name)
+    return OUT / name
 
 
 def main(argv):

@@ -55,17 +55,8 @@ def ngspice(name, text, folder):
 
 
 def values(log, names):
-    found = {}
-    for name in names:
-        hits = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.M | re.I)
-        try:
-            value = float(hits[-1])
-        except (IndexError, ValueError):
-            raise BenchError(f"no number for {name} in the log") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is {value}")
-        found[name] = value
-    return found
+    """{name: the last number printed under it} for each name; a missing or non-finite one fails."""
+    return {name: _one(log, name) for name in names}
 
 
 def top_circuit(folder):
@@ -218,7 +209,8 @@ def main():
 
 
 def _one(log, name):
-    hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+    # ngspice prints meas names in lower case; echo keeps the case it was given
+    hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M | re.I)
     try:
         value = float(hits[-1])
     except (IndexError, ValueError):
