@@ -84,7 +84,8 @@ its reset test):
     make test
 
 CI (`.ci/run`) installs what these use, builds from source, runs `make test`, prints the open
-list, and runs `signoff run` on each configuration in `signoff/` (about 20 minutes on 8 cores).
+list, and runs `signoff run` on each configuration in `signoff/`: 16 min 35 s on 8 cores from a
+clean clone (2026-12-24), ending SIGNOFF OPEN.
 
 ## Layout of the repository
 

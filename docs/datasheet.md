@@ -53,7 +53,8 @@ These figures are a stand-in, not a sign-off; the rows stay open.
 The top run at tt (sim top, tt) prints the SAR's path on transistor-level core, detector and
 comparator: after the start-up wait at code 16 it keeps 16 (DEC 1), tries 8 and 12 (DEC 0, two
 cycles each), 14 and 13 (DEC 1), and loads 13 with DONE, 7 cycles after its first trial. At
-ff_hot (stand-in) the path is 16 (1), 8 (0), 12 (1), 10 (1), 9 (0): code 10.
+ss_cold (CI's signoff run of commit a73a4dc) it is 16 (0), 24 (1), 20 (1), 18 (0), 19 (1): code 19; at
+ff_hot (stand-in) 16 (1), 8 (0), 12 (1), 10 (1), 9 (0): code 10.
 
 ![tuning curves](plots/tuning.png)
 
@@ -116,6 +117,7 @@ that run's folders, while up to 8 runs shared the cores; budgets are the archite
 | tank + detector, three corners | 1 min 36 s | — (own benches) | sim tank detector |
 | leeson, sar | < 1 s each | 6 min | signoff run |
 | whole spec check of signoff run | 17 min 19 s on 8 cores | CI 30 min | signoff run |
+| whole CI, clean clone, empty HOME (install, build, tests, signoff run) | 16 min 35 s (spec check 16 min 29 s) on 8 cores | 30 min | `.ci/run` at commit a73a4dc |
 
 ## What is not yet here
 

@@ -18,7 +18,7 @@ design notes 13), which is not a sign-off.
 | R4 | thr bench as written; top's calibrated amplitude against thr's threshold at tt | thr bench; top | thr 482.5-521.5 mV over 120 runs (signoff run); top tt lands on code 13 at 0.564 V with code 12 below the threshold (sim top) | thr as written; its 2f0 common-mode level (kcm 0.1) is a placeholder against the 4.0 mV (0.7 %) that top measures (signoff/pending: thr_cm_level) |
 | R5 | detector bench: ripple_mv and settling after a 250 mV drop | detector bench | slew 21.8 / 12.9 / 35.1 mV/ns, hold ripple 4.0 / 2.9 / 6.7 mV at tt / ss_cold / ff_hot (sim detector) | met at tt only (signoff/pending: detector_r5) |
 | R6 | sar bench cases: DEC stuck 0, stuck 1, toggling; a recorded top run with VCC ramping after EN | sar bench (tests/sar/tb_sar_cal.sv) | 0 misses in 130 cases (signoff run) | cases shown; the VCC-ramp top run is not recorded yet (signoff/pending: top_vcc_ramp) |
-| R7 | sar bench: EN swept +-1 ns around a CLK edge; top: first decision at code 16 right at every corner | sar bench; top's "sar decision" lines | EN sweep cases pass (signoff run); first decision at code 16, DEC 1, at tt (sim top) and ff_hot (stand-in) | shown at tt and ff_hot (stand-in); ss_cold's path is printed by the next run of top (the lines were added after the signoff run) |
+| R7 | sar bench: EN swept +-1 ns around a CLK edge; top: first decision at code 16 right at every corner | sar bench; top's "sar decision" lines | EN sweep cases pass (signoff run); first decision at code 16: DEC 1 at tt (sim top), DEC 0 at ss_cold (CI's signoff run of a73a4dc; then 24, 20, 18, 19), DEC 1 at ff_hot (stand-in) | shown at tt and ss_cold; ff_hot on the stand-in kit only |
 | R8 | each bench's run time in the datasheet's run record; whole CI time | datasheet, run record | top 8 min 17 s (budget 8), pn 8 min 55 s (budget 8), startup 53 s, tune 3 min 12 s, thr ~5 min for 120 runs on 8 cores; spec check 17 min 19 s | top and pn over budget (signoff/pending: top_budget) |
 | R9 | detector bench: threshold with 0 and 1 kohm VREF source | detector bench | shift -1.95 / -1.32 / -3.01 mV at tt / ss_cold / ff_hot (sim detector) | shown |
 | R10 | thr row (30 samples x 4 supply points) and its spread in the datasheet | thr row | 482.5-521.5 mV over 120 runs (signoff run); datasheet plot | met on schematic |
