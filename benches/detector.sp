@@ -6,10 +6,10 @@ detector: trip, ripple, settling, VREF source and headroom of the replica-refere
 *   0-5 ns ramp in to 0.65, hold to 40 ns; 40-41 ns drop 250 mV to 0.40 (slew, settling), hold to 80;
 *   80-85 ns to 0.50, hold to 105 (ripple at 95-105 ns, REF); 105-110 ns to 0.42;
 *   110-260 ns ramp 0.42 -> 0.58 (trip: DET = REF, read just before each CLK fall, interpolated).
-* tran 1: corner temperature, clock on: REF, trip. tran 2: clock parked high (comparator in reset,
-* its load still there, no kickback): ripple, slew and settling of the detector alone, to 105 ns.
-* tran 5 (run second): VREF source 0 ohm, corner temperature: trip. tran 3, 4: -40 C and 85 C: trip.
-* Figures:
+* First a transient with CLK parked high (comparator in reset, its load still there, no kickback):
+* ripple, slew and settling of the detector alone, to 105 ns. Then four trip runs, clock on: the
+* corner's temperature (and REF), VREF with a 0 ohm source, -40 C, 85 C.
+* Figures (schematic):
 *   trip_mv            differential peak at DET = REF, this corner's temperature, VREF through 1 kohm
 *                      (the ramp's 1.1 mV/ns and the ~1 ns filter put it ~1 mV high)
 *   trip_m40_mv, trip_85_mv   the same at -40 C and 85 C (R1)
@@ -55,77 +55,7 @@ if v(xdet.refh) < sink_vds_min_v
 end
 print sink_vds_min_v
 
-* ---- tran 1: corner temperature, clock on
-tran 10p 260n
-meas tran ref_v find v(ref) at=99n
-print ref_v
-let trip_v = -1
-* trip: DET - REF just before the CLK falls at 12.4 + 25k ns (k = 4..9, on the ramp), first
-* sign change from below, interpolated in amplitude
-let ddv = v(det) - v(ref)
-let kk = 4
-let dprev = 0
-let aprev = 0
-while kk < 10
-  let tk = 12.4e-9 + 25e-9*kk
-  meas tran dk find ddv at=$&tk
-  meas tran ak find v(ampf) at=$&tk
-  if kk > 4
-    if dprev < 0
-      if dk >= 0
-        let trip_v = aprev + (ak - aprev)*(0 - dprev)/(dk - dprev)
-      end
-    end
-  end
-  let dprev = dk
-  let aprev = ak
-  let kk = kk + 1
-end
-if trip_v > 0
-  let trip_mv = 1000*trip_v
-  print trip_mv
-else
-  echo detector error: no trip on the ramp at the corner temperature
-end
-set trip_ct = "$&trip_v"
-
-* ---- tran 5: VREF with no source resistance, corner temperature (run second)
-alterparam rvref = 1m
-reset
-tran 10p 260n
-let trip_v = -1
-* trip: DET - REF just before the CLK falls at 12.4 + 25k ns (k = 4..9, on the ramp), first
-* sign change from below, interpolated in amplitude
-let ddv = v(det) - v(ref)
-let kk = 4
-let dprev = 0
-let aprev = 0
-while kk < 10
-  let tk = 12.4e-9 + 25e-9*kk
-  meas tran dk find ddv at=$&tk
-  meas tran ak find v(ampf) at=$&tk
-  if kk > 4
-    if dprev < 0
-      if dk >= 0
-        let trip_v = aprev + (ak - aprev)*(0 - dprev)/(dk - dprev)
-      end
-    end
-  end
-  let dprev = dk
-  let aprev = ak
-  let kk = kk + 1
-end
-if trip_v > 0
-  let trip_r0_mv = 1000*trip_v
-  let dtrip_rvref_mv = 1000*($trip_ct - trip_v)
-  print trip_r0_mv dtrip_rvref_mv
-else
-  echo detector error: no trip on the ramp with a 0 ohm VREF source
-end
-alterparam rvref = 1k
-reset
-
-* ---- tran 2: clock parked: slew and settling after the 250 mV drop at 40 ns, ripple at 0.50 V
+* ---- clock parked: slew and settling after the 250 mV drop at 40 ns, ripple at 0.50 V
 alterparam ckon = 0
 reset
 tran 10p 105n
@@ -146,69 +76,71 @@ meas tran tset when v(det)=$&dband fall=last from=40n
 let settle_ns = (tset - 40e-9)*1e9
 print slew_mv_ns settle_ns
 alterparam ckon = 1
-reset
 
-* ---- tran 3, 4: trip at -40 C and 85 C
-option temp = -40
-tran 10p 260n
-let trip_v = -1
-* trip: DET - REF just before the CLK falls at 12.4 + 25k ns (k = 4..9, on the ramp), first
-* sign change from below, interpolated in amplitude
-let ddv = v(det) - v(ref)
-let kk = 4
-let dprev = 0
-let aprev = 0
-while kk < 10
-  let tk = 12.4e-9 + 25e-9*kk
-  meas tran dk find ddv at=$&tk
-  meas tran ak find v(ampf) at=$&tk
-  if kk > 4
-    if dprev < 0
-      if dk >= 0
-        let trip_v = aprev + (ak - aprev)*(0 - dprev)/(dk - dprev)
-      end
-    end
+* ---- trip runs, clock on: 1 at the corner's temperature, VREF through 1 kohm; 2 the same with
+* no VREF source resistance (R9); 3 at -40 C and 4 at 85 C (R1), VREF through 1 kohm.
+* Trip: DET - REF just before the CLK falls at 12.4 + 25k ns (k = 4..9, on the ramp), the first
+* sign change from below, interpolated in amplitude.
+foreach run 1 2 3 4
+  if $run = 2
+    alterparam rvref = 1m
   end
-  let dprev = dk
-  let aprev = ak
-  let kk = kk + 1
-end
-if trip_v > 0
-  let trip_m40_mv = 1000*trip_v
-  print trip_m40_mv
-else
-  echo detector error: no trip on the ramp at -40 C
-end
-option temp = 85
-tran 10p 260n
-let trip_v = -1
-* trip: DET - REF just before the CLK falls at 12.4 + 25k ns (k = 4..9, on the ramp), first
-* sign change from below, interpolated in amplitude
-let ddv = v(det) - v(ref)
-let kk = 4
-let dprev = 0
-let aprev = 0
-while kk < 10
-  let tk = 12.4e-9 + 25e-9*kk
-  meas tran dk find ddv at=$&tk
-  meas tran ak find v(ampf) at=$&tk
-  if kk > 4
-    if dprev < 0
-      if dk >= 0
-        let trip_v = aprev + (ak - aprev)*(0 - dprev)/(dk - dprev)
-      end
-    end
+  if $run = 3
+    alterparam rvref = 1k
   end
-  let dprev = dk
-  let aprev = ak
-  let kk = kk + 1
+  * reset sets the deck's own temperature again, so a run's temperature follows it
+  reset
+  if $run = 3
+    option temp = -40
+  end
+  if $run = 4
+    option temp = 85
+  end
+  tran 10p 260n
+  if $run = 1
+    meas tran ref_v find v(ref) at=99n
+  end
+  let trip_v = -1
+  let ddv = v(det) - v(ref)
+  let kk = 4
+  let dprev = 0
+  let aprev = 0
+  while kk < 10
+    let tk = 12.4e-9 + 25e-9*kk
+    meas tran dk find ddv at=$&tk
+    meas tran ak find v(ampf) at=$&tk
+    if kk > 4 & trip_v < 0 & dprev < 0 & dk >= 0
+      let trip_v = aprev + (ak - aprev)*(0 - dprev)/(dk - dprev)
+    end
+    let dprev = dk
+    let aprev = ak
+    let kk = kk + 1
+  end
+  if trip_v < 0
+    echo Error: detector bench: no trip on the ramp in trip run $run
+  end
+  * each run's figures are printed here: every tran makes a new current plot, and a vector made
+  * under one is not seen under the next
+  if $run = 1
+    let trip_mv = 1000*trip_v
+    print ref_v trip_mv
+    set trip_ct = "$&trip_v"
+  end
+  if $run = 2
+    let trip_r0_mv = 1000*trip_v
+    let dtrip_rvref_mv = 1000*($trip_ct - trip_v)
+    print trip_r0_mv dtrip_rvref_mv
+  end
+  if $run = 3
+    let trip_m40_mv = 1000*trip_v
+    print trip_m40_mv
+  end
+  if $run = 4
+    let trip_85_mv = 1000*trip_v
+    print trip_85_mv
+  end
 end
-if trip_v > 0
-  let trip_85_mv = 1000*trip_v
-  print trip_85_mv
-else
-  echo detector error: no trip on the ramp at 85 C
-end
+echo "figures: schematic"
 
 .endc
 .end

@@ -1,5 +1,5 @@
 * sar_cosim -- the calibration SAR (rtl/sar_cal.sv) in ngspice's d_cosim, running Icarus.
-* Analog ports only; the lead's sintap feeds C4..C0, DONE and FAIL into kit stdcell inputs
+* Analog ports only; the benches feed C4..C0, DONE and FAIL into kit stdcell inputs
 * (sg13g2 buffers drive the DAC switches), so the bridges see a real gate load.
 * The image build/sar/sar_cal.vvp is built from source by `make sar` (mk/sar.mk);
 * signoff replaces $ROOT by the project root. Ports of d_cosim follow the module's port

@@ -6,7 +6,8 @@ sintap tank bench: ind_q10 + tank + estimated core/buffer/detector/wire loads, s
 *      currents (through the kit cap_cmim's 55 mohm series resistor, read at its inner node)
 *   C  inductor + tank, 1 A AC into each of CP and CN in phase: common-mode impedance per side
 * per bank code (BANK1:0 = 0..3) and VTUNE point (0.2 0.45 0.7 0.95 1.2 V).
-* Loads per side (estimates until the lead's blocks exist): core taps CB = 0.4 pF collector to the
+* Loads per side (estimates of the next stages, written before the blocks were; loading the bench
+* with the blocks' own netlists is still to do): core taps CB = 0.4 pF collector to the
 * opposite base, CA = 0.6 pF base to VSS, RB 10 kohm rppd from VB = 0.88 VCC; npn collector 60 fF,
 * buffer 40 fF, detector 30 fF, wiring 40 fF (cparasitic).
 * Prints per point fres_b<B>_v<K>_ghz, cdiff_/cvar_/cbank_b<B>_v<K>_pf, qc_/qvar_/qbank_b<B>_v<K>
@@ -15,7 +16,7 @@ sintap tank bench: ind_q10 + tank + estimated core/buffer/detector/wire loads, s
 * overlap_min_pct, tank_covered_pct, zcm_2f0_ohm, tank_meas_failed. Small signal: the varactor C
 * at the oscillation's swing is the tune bench's (R14). Figures are schematic.
 * At ff_hot (85 C) the kit's sg13_hv_svaricap makes every AC point NaN (its well diode dsubw,
-* vj = 0.1 with TLEVC = 0, crosses zero at 52.5 C): see the design notes.
+* vj = 0.1 with TLEVC = 0, crosses zero at 52.5 C): design notes 13.
 .param vt=0.7 bb0=0 bb1=0
 
 VCC vcc 0 {vdd}

@@ -76,10 +76,11 @@ if done_v > 0.9
   let threshold_mv = 1000*amp_end
   let det_ref_mv = 1000*(ddiff - rdiff)
   print threshold_mv
+  echo "figures: schematic"
   echo thr trace: DET minus REF just before the last decision, mV: $&det_ref_mv
   echo thr trace: carrier phase against CLK, degrees: $&phase_deg
 else
-  echo thr error: the successive approximation did not finish
+  echo Error: thr bench: the successive approximation did not finish
 end
 .endc
 .end

@@ -51,7 +51,7 @@ XQN1 VCC BN DETH VSS npn13G2 Nx=1          ; N-side follower 1 of 4
 XQN2 VCC BN DETH VSS npn13G2 Nx=1          ; N-side follower 2 of 4
 XQN3 VCC BN DETH VSS npn13G2 Nx=1          ; N-side follower 3 of 4
 XQN4 VCC BN DETH VSS npn13G2 Nx=1          ; N-side follower 4 of 4
-* hold cap: C_H = 0.6 pF with I_D = 19 uA; with C_F and the emitters' capacitance ~23 mV/ns at tt
+* hold cap: C_H = 0.6 pF with I_D = 19 uA; with C_F and the emitters' capacitance 21.8 mV/ns at tt (detector bench)
 XCH DETH VSS cap_cmim w=20u l=20u          ; ~0.61 pF hold cap
 * weak-inversion sink (gm/Id ~ 16 /V from the lv nmos table, L = 1 um row at Vgs 0.31 V, taken at
 * L = 2 um): W*L = 32 um^2 keeps sink-to-sink sigma(I) ~1 %, i.e. 0.3 mV at DET.
@@ -68,7 +68,7 @@ XCHR REFH VSS cap_cmim w=20u l=20u         ; replica hold cap, equal to C_H
 XMSR REFH VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=2 ad=2.72p as=4.0p pd=17.36u ps=25.0u ; replica sink, same I_D as the detector
 
 * ---- sink bias: rhigh from VCC into a diode, 1:1 mirror (I ~ (VCC - 0.32 V)/60 kohm)
-XRBI VCC VBN VSS rhigh w=1u l=44u b=0      ; ~60 kohm: ~19 uA at VCC = 1.5 V (detector bench: 23 mV/ns at tt)
+XRBI VCC VBN VSS rhigh w=1u l=44u b=0      ; ~60 kohm: ~19 uA at VCC = 1.5 V (detector bench: 21.8 mV/ns at tt)
 XMBI VBN VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=2 ad=2.72p as=4.0p pd=17.36u ps=25.0u ; diode of the mirror, same size as the sinks
 XCBI VBN VSS cap_cmim w=20u l=20u          ; ~0.6 pF: keeps the sinks' gate quiet against drain kicks
 

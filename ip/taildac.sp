@@ -15,6 +15,11 @@
 * amplitude calibration absorbs it (R15: one LSB <= 60 mV at ff_hot, threshold by code <= 27 at
 * ss_cold).
 *
+* Measured (taildac bench, schematic): the steps 16->8, 16->24, 24->20, 14->13 settle to 1 % in
+* 2.6-7.8 ns at tt, 16-24 ns at ss_cold and under 3 ns at ff_hot, so R2's 5 ns is not met yet. At
+* ss_cold the transmission gates, between NBIAS ~0.5 V and VDDL 1.08 V, are barely on, and the
+* bit gates take ~10 ns for their last 50 mV; at tt they reach NBIAS in ~2 ns (not the 0.25 ns
+* aimed at below) and the remaining tail is the core's base bias (design notes 11).
 * Ports: TAIL (to the core's emitters), D0..D4 code bits and EN (VDDL logic, from kit buffers),
 * VCC (reference), VDDL (switch logic), VSS.
 .subckt taildac TAIL D0 D1 D2 D3 D4 EN VCC VDDL VSS

@@ -28,7 +28,8 @@
 *   nxv  fingers per varactor cell (10, the kit's maximum)
 *   wsw, ngsw  bank switch width and fingers (96u, 24 x 4u at 0.13u: bank Q 45 at tt, 35 at
 *        ss_cold, where VDDL = 1.08 V; limit 30)
-* Figures above are schematic (tank bench and tune bench, /tmp runs, see the design notes).
+* Figures above are schematic, from the tank and tune benches (signoff sim tank / tune; the datasheet
+* names the latest runs).
 .subckt tank CP CN VTUNE B0 B1 VCC VSS
 + ccw=62u cbw=17u cfw=17.0u nxv=10 wsw=96u ngsw=24
 *
@@ -64,7 +65,7 @@ XCG1 G1 VSS cap_cmim w=18u l=18u
 * switch: lv NMOS at L = 0.13u, with ng even and ad/as/pd/ps from the kit's own formulas for even ng
 * (finger w = wsw/ngsw, z1 0.34u, z2 0.38u)
 * switch nodes: rhigh 0.5u x 34u = 110 kohm to VSS (0 V DC both on and off, junctions never forward
-* at DC; a high value, so the off unit's Q stays high, 120 at tt)
+* at DC; a high value, so the off unit's Q stays high: ~130 at tt, BANK 00, tank bench)
 * bit 0 (LSB): one unit
 XCB0P CP D0 cap_cmim w={cbw} l={cbw}
 XCB0N CN S0 cap_cmim w={cbw} l={cbw}

@@ -112,3 +112,16 @@ and each names the run that showed it.
    kit's own n-well/substrate value). All four met their rows there on 2026-12-24: t90 7.8 ns,
    tuning 100 % (2.282-2.774 GHz), code 10, amp_v 0.593 V, out_vpk 0.584 V, vce_max 1.176 V,
    vbc_max 0.195 V, 10.66 mW, pn -116.5 dBc/Hz (schematic, stand-in kit).
+
+## Bench upkeep
+
+14. **Detector bench: four copies of the trip search, and two traps in folding them.** The trip
+   search (DET - REF read before each CLK fall, interpolated at the sign change) stood four times
+   in the deck, and each copy kept the last sign change where its comment said the first. Folded
+   into one loop over the four trip runs, taking the first sign change. Two ngspice traps met on
+   the way (sim detector, tt, ss_cold, ff_hot): a vector made after one `tran` is not seen after
+   the next (each run makes a new current plot), so each run prints its own figures; and `reset`
+   restores the deck's temperature, so the -40 C and 85 C runs set theirs after it (the first try
+   set it before and read 513.51 mV for all three trips at ff_hot). The figures came back equal to
+   the old deck's to the last digit: trip 503.72 / 491.41 / 513.51 mV, at -40 C 490.48 / 491.41 /
+   490.06 mV, at 85 C 514.39 / 516.07 / 513.51 mV at tt / ss_cold / ff_hot.
