@@ -2,21 +2,33 @@
 PYTHON ?= python3
 CONFIG := signoff/sintap.toml
 
+# The kit: ihp-sg13g2 as installed, with the varactor well-diode correction of IHP-Open-PDK pull
+# request 1102, as an overlay in build/kit (sintap/kit.py). Every simulation runs on it.
+INSTALLED_PDK_ROOT := $(if $(SINTAP_INSTALLED_PDK_ROOT),$(SINTAP_INSTALLED_PDK_ROOT),$(PDK_ROOT))
+KIT := $(CURDIR)/build/kit
+ONKIT := PDK_ROOT=$(KIT) SINTAP_INSTALLED_PDK_ROOT=$(INSTALLED_PDK_ROOT)
+
 include mk/sar.mk
 
-.PHONY: help all test top ffhot tables signoff clean
+.PHONY: help all kit test top tables signoff clean
 
 help:
-	@echo "make all      build everything that the benches need from source (the Icarus images of the SAR and of thr's search)"
+	@echo "make kit      build build/kit: the installed kit with the varactor well-diode correction of IHP-Open-PDK pull request 1102"
+	@echo "make all      build everything that the benches need from source (the kit overlay, the Icarus images of the SAR and of thr's search)"
 	@echo "make test     the project's own tests (pytest of sintap/, the SAR's bench and reset test)"
 	@echo "make top      the whole circuit calibrating itself at typical (signoff sim ... top --corner tt)"
-	@echo "make ffhot    the varactor benches at ff_hot on a shadow of the kit with its varactor well diode mended (a stand-in, not a sign-off)"
 	@echo "make tables   regenerate the gm/I sizing tables in docs/tables (tt, ss_cold, ff_hot)"
 	@echo "make signoff  signoff run on every configuration in signoff/"
 
 THR_VVP := build/thr/thr_sa.vvp
 
-all: sar $(THR_VVP)
+all: kit sar $(THR_VVP)
+
+kit: $(KIT)/.built
+
+$(KIT)/.built: sintap/kit.py
+	SINTAP_INSTALLED_PDK_ROOT=$(INSTALLED_PDK_ROOT) $(PYTHON) -m sintap.kit $(KIT) --installed $(INSTALLED_PDK_ROOT)
+	touch $@
 
 # the threshold bench's own successive approximation (bench-side, not IP), run by d_cosim in benches/thr.sp
 $(THR_VVP): benches/thr_sa.v
@@ -25,21 +37,18 @@ $(THR_VVP): benches/thr_sa.v
 	mv $@.tmp $@
 
 test: all
-	$(PYTHON) -m pytest -q sintap/tests
+	$(ONKIT) $(PYTHON) -m pytest -q sintap/tests
 	bash benches/sar.sh
 
 top: all
-	signoff sim $(CONFIG) top --corner tt
-
-ffhot: all
-	bash benches/ffhot_standin.sh
+	$(ONKIT) signoff sim $(CONFIG) top --corner tt
 
 tables:
-	for c in tt ss_cold ff_hot; do $(PYTHON) -m sintap.gmid --corner $$c || exit 1; done
+	for c in tt ss_cold ff_hot; do $(ONKIT) $(PYTHON) -m sintap.gmid --corner $$c || exit 1; done
 
 signoff: all
 	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	  echo "== signoff run $$config"; $(ONKIT) signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build
