@@ -10,10 +10,16 @@ sintap top: the whole circuit calibrating itself, SAR in the loop (schematic)
 * Rp 300 ohm, over the 50 GHz that 10 ps steps carry), each drawn by agauss from the run's seed;
 * no hand-set imbalance. (A source that runs on, trrandom, puts a breakpoint every step, which
 * restarts the integrator at first order: it slowed the runs and shifted the frequency.)
-* Final figures come from the last 40 ns (560..600 ns), after DONE (~500 ns). Power is from VCC and
+* Final figures come from the last 35 ns (535..570 ns), after DONE (~503 ns). Power is from VCC and
 * VDDL into the analog macro; the SAR runs as RTL and draws nothing here.
-.param vtune=0.7 ten=30n
-VCC vcc 0 {vdd}
+* The tank's 2f0 common mode (R3, R16) is printed as its level, its ratio to the single-ended
+* amplitude (kcm) and its phase against the carrier (cm2f0_phase_deg: 0 when the common mode peaks
+* where either side peaks), from a Fourier sum over 70 carrier periods after DONE; thr takes these.
+* Parameters a record may set with `signoff sim ... top --at NAME=VALUE` (defaults: the bench as
+* the limits file runs it): vtune (V), bank (0..3, 0 = least C), and a VCC ramp after EN: VCC starts
+* at vcc0 x vdd and ramps to vdd over tramp from EN (R6; default vcc0 = 1, no ramp).
+.param vtune=0.7 ten=30n bank=1 vcc0=1 tramp=1n
+VCC vcc 0 PWL(0 {vdd*vcc0} {ten} {vdd*vcc0} {ten+tramp} {vdd})
 VDDL vddl 0 {vddl}
 VVR vref_s 0 1.2
 RVR vref_s vref 1k
@@ -23,8 +29,8 @@ VEN en_s 0 PULSE(0 {vddl} {ten} 100p 100p 1 2)
 REN en_s en 50
 VCK clk_s 0 PULSE(0 {vddl} 2.5n 100p 100p 12.4n 25n)
 RCK clk_s clk 50
-VB1 bank1 0 0
-VB0 bank0 0 {vddl}
+VB1 bank1 0 {vddl*floor(bank/2)}
+VB0 bank0 0 {vddl*(bank-2*floor(bank/2))}
 XDUT vcc vddl 0 en clk vref vtune bank1 bank0 outp outn s4 s3 s2 s1 s0 dec sintap
 .include $ROOT/benches/sar_cosim.inc
 XSAR clk en dec s4 s3 s2 s1 s0 done fail vddl 0 sar_cosim vddl={vddl}
@@ -87,7 +93,7 @@ IKICK xdut.cp xdut.cn PWL(0 0 30n 0 {30n+10p} {agauss(0, 1.7u, 1)}
 .csparam vh={vddl/2}
 .csparam vccv={vdd}
 .csparam vddlv={vddl}
-.tran 10p 600n 0 10p
+.tran 10p 570n 0 10p
 .save v(xdut.cp) v(xdut.cn) v(xdut.tail) v(xdut.xc.bp) v(xdut.xc.bn) v(outp) v(outn) v(en) v(dec) v(clk)
 + v(s4) v(s3) v(s2) v(s1) v(s0) v(done) v(fail) i(vcc) i(vddl) v(xdut.det) v(xdut.ref)
 .control
@@ -111,17 +117,16 @@ let t_first = -1
 meas tran t_en when v(en)=vh rise=1
 meas tran t_done when v(done)=vh rise=1
 meas tran t_first when dev=0.5 rise=1
-meas tran amp_v max vd from=560n to=600n
-meas tran amp_min min vd from=560n to=600n
-meas tran out_vpk max vo from=560n to=600n
-meas tran vcep_max max vcep from=560n to=600n
-meas tran vcen_max max vcen from=560n to=600n
-meas tran vbcp_max max vbcp from=560n to=600n
-meas tran vbcn_max max vbcn from=560n to=600n
-meas tran vcm_pp pp vcm from=560n to=600n
-meas tran p_avg avg pw from=560n to=600n
-meas tran det_v avg v(xdut.det) from=560n to=600n
-meas tran ref_v avg v(xdut.ref) from=560n to=600n
+meas tran amp_v max vd from=535n to=570n
+meas tran amp_min min vd from=535n to=570n
+meas tran out_vpk max vo from=535n to=570n
+meas tran vcep_max max vcep from=535n to=570n
+meas tran vcen_max max vcen from=535n to=570n
+meas tran vbcp_max max vbcp from=535n to=570n
+meas tran vbcn_max max vbcn from=535n to=570n
+meas tran p_avg avg pw from=535n to=570n
+meas tran det_v avg v(xdut.det) from=535n to=570n
+meas tran ref_v avg v(xdut.ref) from=535n to=570n
 let n = length(codev)
 let code = codev[n-1]
 let done_end = v(done)[n-1] gt vh
@@ -129,7 +134,34 @@ let fail_end = v(fail)[n-1] gt vh
 let vce_max_v = max(vcep_max, vcen_max)
 let vbc_max_v = max(vbcp_max, vbcn_max)
 let power_mw = p_avg * 1e3
-let vcm_2f0_mv = 0.5 * vcm_pp * 1e3
+let det_ref_mv = (det_v - ref_v) * 1e3
+* the 2f0 common mode: vd = A cos(w (t - tpk)) with tpk a quarter period after a rising crossing;
+* vcm = VCM + c cos(2 w (t - tpk) + phase), so a = c cos(phase), b = -c sin(phase)
+let tz1 = -1
+let tz2 = -1
+meas tran tz1 when vd=0 rise=1 from=535n
+meas tran tz2 when vd=0 rise=71 from=535n
+if tz1 > 0 & tz2 > tz1
+  let f0_ghz = 70 / (tz2 - tz1) / 1e9
+  let tpk = tz1 + 0.25e-9 / f0_ghz
+  let cmc = vcm * cos(4 * pi * f0_ghz * 1e9 * (time - tpk))
+  let cms = vcm * sin(4 * pi * f0_ghz * 1e9 * (time - tpk))
+  meas tran cm_ic integ cmc from=$&tz1 to=$&tz2
+  meas tran cm_is integ cms from=$&tz1 to=$&tz2
+  let cm_a = 2 * cm_ic / (tz2 - tz1)
+  let cm_b = 2 * cm_is / (tz2 - tz1)
+  let vcm_2f0_mv = 1e3 * sqrt(cm_a^2 + cm_b^2)
+  let cm2f0_kcm = vcm_2f0_mv * 1e-3 / (0.5 * amp_v)
+  let cm2f0_phase_deg = 180 / pi * atan(-cm_b / cm_a)
+  if cm_a < 0
+    let cm2f0_phase_deg = cm2f0_phase_deg + 180
+  end
+  if cm2f0_phase_deg > 180
+    let cm2f0_phase_deg = cm2f0_phase_deg - 360
+  end
+else
+  echo "Error: top: no carrier crossings after DONE for the 2f0 common mode"
+end
 if t_en > 0 & t_done > t_en & t_first > t_en
   let cal_cycles = floor((t_done - t_first)/tclk + 0.5) + 1
   let en_to_done_ns = (t_done - t_en) * 1e9
@@ -140,6 +172,8 @@ else
 end
 * the SAR's path: the code it applies and the comparator's answer at each decision (CLK's falling
 * edges at 15 ns + k 25 ns, from the first code step to DONE; DEC read 5 ns after the edge)
+let amp_lo = -1
+let dr_lo = 0
 if t_first > 0 & t_done > t_first
   let tf = 15n
   while tf < t_done + 13n
@@ -149,13 +183,34 @@ if t_first > 0 & t_done > t_first
       let cv = codev[i1]
       let dbit = v(dec)[i2] gt vh
       let tf_ns = tf * 1e9
-      echo "sar decision at $&tf_ns ns: code $&cv, DEC $&dbit"
+      let ta = tf - 5n
+      let tb = tf - 2n
+*     amplitude: the peak over the last 5 ns before the edge; DET - REF: its mean over the last 2 ns
+      let wa = (time gt ta) * (time le tf)
+      let wb = (time gt tb) * (time le tf)
+      let amp_k = vecmax(vd * wa)
+      let dr_k = 1e3 * mean((v(xdut.det) - v(xdut.ref)) * wb) / mean(wb)
+      let amp_k_mv = amp_k * 1e3
+      echo "sar decision at $&tf_ns ns: code $&cv, DEC $&dbit, amplitude $&amp_k_mv mV, DET - REF $&dr_k mV"
+      if dbit = 0 & cv = code - 1
+        let amp_lo = amp_k
+        let dr_lo = dr_k
+      end
     end
     let tf = tf + tclk
   end
 end
+* the threshold in the closed loop (R16): DET - REF = 0 interpolated in amplitude between the code
+* under the final one, as tried in the search (DEC 0), and the final code after DONE
+if amp_lo > 0 & det_ref_mv > dr_lo
+  let thr_loop_mv = 1e3 * (amp_lo + (0 - dr_lo) * (amp_v - amp_lo) / (det_ref_mv - dr_lo))
+  print thr_loop_mv
+else
+  echo "top: no trial at the code under the final one with DEC 0: thr_loop_mv not measured"
+end
 echo "figures: schematic (every analog block as transistors; SAR RTL in d_cosim)"
-print amp_v amp_min out_vpk vce_max_v vbc_max_v power_mw vcm_2f0_mv det_v ref_v
+print amp_v amp_min out_vpk vce_max_v vbc_max_v power_mw det_v ref_v det_ref_mv
+print f0_ghz vcm_2f0_mv cm2f0_kcm cm2f0_phase_deg
 echo "code = $&code"
 echo "done = $&done_end"
 echo "fail = $&fail_end"

@@ -38,10 +38,8 @@ def tune_curves(log_text):
 
 
 def run_name(log):
-    """The corner of a run folder, marked when its deck ran against the ff_hot stand-in's kit shadow."""
-    deck = log.parent / "run.sp"
-    shadow = deck.is_file() and "sintap-kit-ffhot" in deck.read_text()
-    return log.parent.name + (" (stand-in kit)" if shadow else "")
+    """The corner of a run folder (signoff names each run's folder after its corner)."""
+    return log.parent.name
 
 
 def plot_tune(logs):

@@ -80,10 +80,10 @@ run
 let vd = v(xdut.cp) - v(xdut.cn)
 let vb = v(xdut.xc.bp) - v(xdut.xc.bn)
 let codev = 16*(v(s4) gt vh) + 8*(v(s3) gt vh) + 4*(v(s2) gt vh) + 2*(v(s1) gt vh) + (v(s0) gt vh)
-meas tran amp_v max vd from=560n to=600n
-meas tran ampb_v max vb from=560n to=600n
-meas tran tz1 when vd=0 rise=1 from=560n
-meas tran tz2 when vd=0 rise=61 from=560n
+meas tran amp_v max vd from=535n to=570n
+meas tran ampb_v max vb from=535n to=570n
+meas tran tz1 when vd=0 rise=1 from=535n
+meas tran tz2 when vd=0 rise=61 from=535n
 let f0_hz = 60 / (tz2 - tz1)
 let n_tap = amp_v / ampb_v
 let n = length(codev)

@@ -94,24 +94,25 @@ and each names the run that showed it.
    0.309 mA and full scale 4.44 / 6.56 / 9.00 mA at ss_cold / tt / ff_hot, against x0.73..x1.33
    in the design review's estimate; the ss_cold end is lower because the reference's Vgs rises
    cold while VCC is 1.4 V. Whether the threshold is still reached by code 27 at ss_cold is read
-   from top's code at ss_cold: 19 (signoff run), so it is. The LSB in mV at ff_hot is not measured
-   yet: on the stand-in kit (note 13) the SAR lands on code 10 at 0.593 V with code 9 below the
-   threshold, and no code sweep has been run there.
+   from top's code at ss_cold: 19 (signoff run), so it is. At ff_hot, on the mended kit (note 13),
+   the SAR lands on code 10 at 0.593 V (top, schematic, `signoff sim signoff/sintap.toml top
+   --corner tt,ss_cold,ff_hot`, 2026-12-24); the LSB in mV there is not measured by a code sweep.
 
 ## Kit
 
-13. **Nothing at ff_hot runs with the varactors.** Every transient holding sg13_hv_svaricap at 85 C
-   stops at its first time point (startup, tune, top, pn at ff_hot in the signoff run: 'timestep
-   too small' on the core's npn after 'temperature limiting function received NaN'; the tank
-   bench's AC run fails with 'argument out of range for divide'). Cause, in the kit: the
-   varactor wrapper's well diode dsubw has vj = 0.1 V under ngspice's default temperature law, and
-   its junction potential crosses zero at 52.47 C (IHP-Open-PDK issue 1098; mended upstream by
-   pull request 1102, after the kit installed here). Not fixable in the design. The rows stay open
-   (signoff/pending); the project's stand-in, `bash benches/ffhot_standin.sh`, runs startup, tune,
-   top and pn at ff_hot against a shadow of the kit with only that vj changed to 0.3357 V (the
-   kit's own n-well/substrate value). All four met their rows there on 2026-12-24: t90 7.8 ns,
-   tuning 100 % (2.282-2.774 GHz), code 10, amp_v 0.593 V, out_vpk 0.584 V, vce_max 1.176 V,
-   vbc_max 0.195 V, 10.66 mW, pn -116.5 dBc/Hz (schematic, stand-in kit).
+13. **Nothing at ff_hot ran with the varactors on the kit as installed.** Every transient holding
+   sg13_hv_svaricap at 85 C stopped at its first time point (startup, tune, top, pn at ff_hot in
+   the signoff run: 'timestep too small' on the core's npn after 'temperature limiting function
+   received NaN'; the tank bench's AC run failed with 'argument out of range for divide'). Cause,
+   in the kit: the varactor wrapper's well diode dsubw has vj = 0.1 V under ngspice's default
+   temperature law, and its junction potential crosses zero at 52.47 C (IHP-Open-PDK issue 1098).
+   Not fixable in the design. Fix: the kit's maintainers merged vj = 0.3357 V for that card
+   (IHP-Open-PDK pull request 1102) after the kit installed here was made; `make kit` builds
+   build/kit, an overlay of the installed kit in which only the two varactor model files differ,
+   in that one value, and only while the installed files still carry 0.1 (sintap/kit.py, its
+   tests on tests/cases/kit). Every bench runs on it. On it the ff_hot runs go through: top at
+   ff_hot lands on code 10, amp_v 0.593 V, vce_max 1.176 V, vbc_max 0.195 V, 10.66 mW (schematic,
+   2026-12-24); the earlier stand-in script that shadowed the kit is gone.
 
 ## Bench upkeep
 
