@@ -10,11 +10,14 @@ ONKIT := PDK_ROOT=$(KIT) SINTAP_INSTALLED_PDK_ROOT=$(INSTALLED_PDK_ROOT)
 
 include mk/sar.mk
 
-.PHONY: help all kit test top tables signoff clean
+.PHONY: help all kit layout lvs-kit layout-png test top tables signoff clean
 
 help:
 	@echo "make kit      build build/kit: the installed kit with the varactor well-diode correction of IHP-Open-PDK pull request 1102"
-	@echo "make all      build everything that the benches need from source (the kit overlay, the Icarus images of the SAR and of thr's search)"
+	@echo "make all      build everything that the benches need from source (the kit overlay, the Icarus images of the SAR and of thr's search, the core's layout)"
+	@echo "make layout   draw the layouts into build/gds (layout/draw.py: gdstk and the kit's KLayout PCells)"
+	@echo "make lvs-kit  the kit's own KLayout LVS on the drawn core; record in docs/records/lvs_kit_core.txt"
+	@echo "make layout-png  docs/plots/core_layout.png from build/gds/core.gds (KLayout)"
 	@echo "make test     the project's own tests (pytest of sintap/, the SAR's bench and reset test)"
 	@echo "make top      the whole circuit calibrating itself at typical (signoff sim ... top --corner tt)"
 	@echo "make tables   regenerate the gm/I sizing tables in docs/tables (tt, ss_cold, ff_hot)"
@@ -22,7 +25,7 @@ help:
 
 THR_VVP := build/thr/thr_sa.vvp
 
-all: kit sar $(THR_VVP)
+all: kit sar $(THR_VVP) layout
 
 kit: $(KIT)/.built
 
@@ -35,6 +38,19 @@ $(THR_VVP): benches/thr_sa.v
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@.tmp benches/thr_sa.v
 	mv $@.tmp $@
+
+# layouts: build/gds/ (never committed). The kit's PCells are drawn by KLayout, one at a time.
+KLAYOUT_KIT := KLAYOUT_PATH=$(INSTALLED_PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/draw.py layout/core.py layout/pcell.py
+	$(ONKIT) $(PYTHON) layout/draw.py build/gds
+
+lvs-kit: build/gds/core.gds
+	$(ONKIT) bash layout/lvs_kit.sh
+
+layout-png: build/gds/core.gds
+	$(KLAYOUT_KIT) klayout -zz -r layout/plot.py -rd gds=build/gds/core.gds -rd png=docs/plots/core_layout.png
 
 test: all
 	$(ONKIT) $(PYTHON) -m pytest -q sintap/tests

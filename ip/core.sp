@@ -39,10 +39,5 @@ XR2 VB VSS VSS rppd w=1u l=50.6u
 * -- VB decoupling: 1 pF (25.8 um square) puts the divider's node at AC ground above 10 MHz, so
 *    the common-mode base drive is set by CA/CB alone and the divider's noise is filtered.
 XCVB VB VSS cap_cmim w=25.8u l=25.8u
-* -- estimated wire loads: collectors 15 fF (tank routing), bases 5 fF, emitters 8 fF (kept small, R3)
-XWCP CP VSS cparasitic c=15f
-XWCN CN VSS cparasitic c=15f
-XWBP BP VSS cparasitic c=5f
-XWBN BN VSS cparasitic c=5f
-XWT TAIL VSS cparasitic c=8f
+* -- wiring: drawn (layout/core.py); its capacitance comes from the extraction (signoff/core.toml)
 .ends core

@@ -125,3 +125,27 @@ and each names the run that showed it.
    set it before and read 513.51 mV for all three trips at ff_hot). The figures came back equal to
    the old deck's to the last digit: trip 503.72 / 491.41 / 513.51 mV, at -40 C 490.48 / 491.41 /
    490.06 mV, at 85 C 514.39 / 516.07 / 513.51 mV at tt / ss_cold / ff_hot.
+
+## Layout (core)
+
+15. **npn13G2 Nx=8: the PCell's own texts are part of the device.** The kit's sg13g2_pr.gds holds
+   only the Nx = 1 npn13G2, so the pair (Nx = 8) comes from the SG13_dev PCell, which is the Nx = 1
+   cell's shapes repeated at 1.85 um. With its texts stripped, the first trial (scratch run
+   build/exp/out, signoff drc) failed nSDB.e (8) and CntB.h1 (24) inside the device, and so did
+   sg13g2_pr.gds's own Nx = 1 cell stripped alike (build/exp/outexp2). Cause: the deck excludes a
+   bipolar from those rules only where TRANS carries the text 'npn13G2' and the emitter's Metal2
+   pin the text 'E' (sg13g2_maximal.drc: transG2, emi2Pin). Fix: layout/core.py keeps those two
+   texts in the device cell and drops only C, B and the area text (which would name two nets
+   alike once the pair is flattened). DRC clean, LVS 'nx=8' (build/signoff/core).
+16. **signoff LVS refused the schematic's wire-load estimates.** First `signoff run
+   signoff/core.toml --only drc,lvs,pex`: 'the schematic holds ideal elements, which can't be
+   drawn: XWCP, XWCN, XWBP, XWBN, XWT'. Cause: the cparasitic estimates in ip/core.sp. Fix: they
+   go now that the core is drawn; the extraction carries the wiring (96.9 fF in all, CP 10.4 fF
+   and CN 11.2 fF to VSS against the 15 fF estimated; bases 9.1 fF against 5 fF).
+17. **Kit LVS: 'Netlists don't match' on a matching layout.** The kit's KLayout LVS (make lvs-kit)
+   read ip/core.sp's X calls as unknown subcircuits, and then an npn13G2 with we = le = 0 against the
+   layout's 0.07 x 0.9 um. Fix: layout/lvs_kit.sh feeds it the same lines with CDL letters (Q, C,
+   R) and the npn13G2's fixed emitter; match (docs/records/lvs_kit_core.txt).
+18. **core_x bench: 'indexing a scalar'.** A single-point .ac makes a scalar vector, so y[0]
+   failed (build/runs/core_x_tt, first try), and a .param is not seen inside .control ('RHS
+   "-real(y) * rp" invalid'). Fix: no index, the 300 ohm written in the control block.
