@@ -136,8 +136,14 @@ def draw(out_gds_path):
     # then Metal1..Metal3 pads along it (the CP/CN crossing starts here)
     rect(s, M1, QX - 0.925, 1.02, QX + 13.875, 5.3)
     stack(s, QX + 0.8, 4.2, QX + 11.8, 5.2, 1, 3)
-    # base: the device's Metal1 bar (y -1.26..-1.02) carried out to the RB head and the riser
-    rect(s, M1, -26.1, -1.26, QX - 0.9, -1.02)
+    # base: the device's Metal1 bar (y -1.26..-1.02) carried out to the RB head and the riser;
+    # 15 um of 0.24 um Metal1 (~60 squares, ~5 ohm) fed from one end would add ~2 ohm to the
+    # pair's rb (distributed, R/3) and so to the 2 n^2 rb G_TK noise term: a Metal3 strap from the
+    # riser feeds the bar's inner end too (~0.5 ohm, R/12)
+    rect(s, M1, -26.1, -1.26, -2.9, -1.02)
+    rect(s, M1, -3.7, -2.0, -2.9, -1.02)
+    stack(s, -3.7, -2.0, -2.9, -1.3, 1, 3)     # Metal2 pad 0.5 um below the emitters' Metal2
+    rect(s, M3, -24.6, -1.9, -2.9, -1.4)
     # RB 10 k: straight rppd bar, bottom head on the base bar, top head at y ~18.5 on VB
     RBX, RBY = -26.0, -0.8
     s.add(gdstk.Reference(cells["core_rb"], (RBX, RBY)))
@@ -146,8 +152,8 @@ def draw(out_gds_path):
     via_array(s, V1, RBX - 0.1, RBY + 19.3, RBX + 0.6, RBY + 20.0, 0.19, 0.29, 0.06)
     rect(s, M2, -26.4, RBY + 19.2, -25.1, 50.6)                 # VB down to RB on Metal2
     # base riser: Metal1 pad on the base bar -> Metal2 column -> Metal5 -> TopVia1 -> TopMetal1
-    stack(s, -24.6, -1.7, -23.6, -0.7, 1, 2)
-    rect(s, M2, -24.6, -1.7, -23.6, 11.0)
+    stack(s, -24.6, -1.9, -23.6, -0.7, 1, 3)
+    rect(s, M2, -24.6, -1.9, -23.6, 11.0)
     stack(s, -24.6, 10.0, -23.6, 11.0, 2, 5)
     # base strap on TopMetal1 (1.64 min width; 1.875 um from the CA MIM, MIM.e 0.6), arms into
     # both top plates: CB's and CA's top plates are the base
