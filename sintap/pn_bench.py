@@ -71,7 +71,18 @@ def top_circuit(folder):
     link.unlink(missing_ok=True)
     link.symlink_to(image)
     cosim = cosim.replace("$ROOT/build/sar/sar_cal.vvp", "./sar_cal.vvp")
-    return text.replace(".include $ROOT/benches/sar_cosim.inc", cosim)
+    text = text.replace(".include $ROOT/benches/sar_cosim.inc", cosim)
+    return text.replace(TOP_INCLUDE, top_level())
+
+
+# the top level is not a listed cell (a listed parent hides its children's layouts): the decks
+# include it, and signoff's netlist ($SIGNOFF_NETLIST) supplies the leaf blocks, drawn or not
+TOP_INCLUDE = ".include $ROOT/ip/sintap.sp"
+
+
+def top_level():
+    """ip/sintap.sp, the macro's top level, for the decks written here."""
+    return (ROOT / "ip/sintap.sp").read_text()
 
 
 CALIBRATE = """
@@ -107,7 +118,7 @@ def static_circuit(code, en_level):
     keep += [f"VS{k} s{k} 0 {'{vddl}' if bit else 0}" for k, bit in enumerate(bits)]
     # CLK high holds the comparator in reset, so no latch sits metastable in the operating point
     keep += [f"VEN en 0 {en_level}", "VCK clk 0 {vddl}"]
-    return "\n".join(keep)
+    return "\n".join(keep) + "\n" + top_level()
 
 
 def calibrate(folder):
