@@ -8,18 +8,24 @@
 * threshold and mobility mismatch with sigma proportional to 1/sqrt(w l m), so one device of 2^k
 * units has the statistics of 2^k separate units; the layout draws the units in a common-centroid
 * array, and LVS merges a bit's parallel units into this device.
-* Reference: an rppd off VCC (not VDDL, R15) into a diode of five units, 1 mA (R2: a stiff line,
-* gm ~ 14 mS), with a 5 pF reservoir on the line: switching the 8 units of 16->24 (~0.4 pF of
+* Reference: an rppd off VCC (not VDDL, R15) into a diode of five units, ~1 mA in all (R2: a stiff
+* line, gm ~ 14 mS), with a 5 pF reservoir on the line: switching the 8 units of 16->24 (~0.4 pF of
 * gate) onto it dips it by ~0.4/5.4 x 0.45 V = 33 mV, recovering with C/gm ~ 0.4 ns.
-* Spread of the unit current with the reference (rppd and Vgs over corners) is x0.7..x1.3; the
+* Output conductance, cascode-free (R2): the units' gds/Id is 0.55-0.75 /V at the tail's 0.33-0.6 V
+* whatever L (0.59 at l 0.3 um, 0.42 at l 1 um, tt), so the core's slow base-bias drift of TAIL
+* (RB x base current, tau ~10 ns, ~9 mV after 16->24) moved the current by 0.5 % long after a step.
+* A small PMOS from VCC, its gate on TAIL, feeds the diode: as TAIL falls it adds current, and NBIAS
+* rises by gm_c/gm_d of the fall, which lifts every on unit by gm_c/I_d = 0.50 /V (gm_c 0.50 mS, I_d
+* 0.99 mA at tt) against their gds/Id of 0.59 /V: ~85 % of the drift cancels at any code (the ratio
+* holds for every unit that is on). Its loop gain through the core's emitters (~5 ohm) is ~0.01.
+* Spread of the unit current with the reference (rppd and Vgs over corners) is x0.7..x1.35; the
 * amplitude calibration absorbs it (R15: one LSB <= 60 mV at ff_hot, threshold by code <= 27 at
 * ss_cold).
 *
-* Measured (taildac bench, schematic): the steps 16->8, 16->24, 24->20, 14->13 settle to 1 % in
-* 2.6-7.8 ns at tt, 16-24 ns at ss_cold and under 3 ns at ff_hot, so R2's 5 ns is not met yet. At
-* ss_cold the transmission gates, between NBIAS ~0.5 V and VDDL 1.08 V, are barely on, and the
-* bit gates take ~10 ns for their last 50 mV; at tt they reach NBIAS in ~2 ns (not the 0.25 ns
-* aimed at below) and the remaining tail is the core's base bias (design notes 11).
+* Measured (taildac bench, schematic, run build/runs/r2_final): the steps 16->8, 16->24, 24->20, 14->13
+* settle to 1 % within 2.98 ns at tt, 3.88 ns at ss_cold and 2.68 ns at ff_hot (R2: 5 ns); LSB
+* 0.141 / 0.203 / 0.274 mA, code 16 2.23 / 3.22 / 4.39 mA at ss_cold / tt / ff_hot. Reference
+* power from VCC 1.49 mW at tt (code 16, TAIL at 0.46 V). History in design notes 11 and 15.
 * Ports: TAIL (to the core's emitters), D0..D4 code bits and EN (VDDL logic, from kit buffers),
 * VCC (reference), VDDL (switch logic), VSS.
 .subckt taildac TAIL D0 D1 D2 D3 D4 EN VCC VDDL VSS
@@ -27,49 +33,61 @@
 *    lv nmos table, l = 0.3 um) Id/W = 10.1 uA/um, so 0.2 mA a unit (I_LSB), code 16 = 3.2 mA;
 *    Vdsat ~ 0.12 V under the ~0.27 V of tail headroom at ss_cold. l 0.3 um rather than 0.13 um
 *    for output resistance at 2f0 and for matching. Junction areas: the kit's pre-layout defaults (as = 0: computed from w and ng).
-* -- reference: rppd 1 kohm (w 2 um, 7.4 um = 3.7 sq + heads): (1.5 V - 0.45 V)/1.05 kohm = 1 mA.
-XRREF VCC NBIAS VSS rppd w=2u l=7.4u
+* -- reference: rppd 1.4 kohm (w 2 um, 10.5 um = 5.25 sq + heads): (1.5 V - 0.44 V)/1.4 kohm = 0.76 mA;
+*    with the compensation branch's 0.23 mA the diode takes 0.99 mA and VCC gives 1.49 mW at tt.
+XRREF VCC NBIAS VSS rppd w=2u l=10.5u
+* -- gds compensation: rppd 1 kohm (w 2 um, 7.4 um) from VCC into a PMOS w 4 um (l 0.13 um), gate on
+*    TAIL, drain on NBIAS. Degenerated, gm_c = 0.50 mS at 0.23 mA (tt); its bulk is its own n-well at
+*    its source NCS (~1.27 V), so no oxide sees more than ~0.95 V (NCS - TAIL at ss_cold).
+XRCS VCC NCS VSS rppd w=2u l=7.4u
+XMCS NBIAS TAIL NCS NCS sg13_lv_pmos w=4u l=0.13u ng=2
 * -- reservoir: 5 pF cap_cmim (57.7 um square) on the bias line.
 XCRES NBIAS VSS cap_cmim w=57.7u l=57.7u
-* -- diode: five units (1 mA at the unit's density) as one device, w 100 um in 20 fingers.
+* -- diode: five units as one device, w 100 um in 20 fingers: 0.99 mA at tt (0.76 mA from the
+*    reference rppd, 0.23 mA from the compensation branch), the units' density.
 XMREF NBIAS NBIAS VSS VSS sg13_lv_nmos w=100u l=0.3u ng=20
-* -- bit 0: 1 unit (0.2 mA). Switches 0.5u wide (l 0.13 um): R_on ~ 2 kohm um / W
-*    against ~50 fF of unit gates keeps the gate's time constant near 0.25 ns (R2).
+* -- bit 0: 1 unit (0.2 mA). Pass NMOS 6 um (1 finger of 6 um): at ss_cold, gate
+*    1.08 V against NBIAS 0.50 V, it gives 61 kohm um, so ~10 kohm against ~60 fF of gate and wire:
+*    tau ~0.6 ns (R2). PMOS and pull-down 0.5u: the PMOS helps only at tt and ff_hot.
 XND0 OFF0 D0 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
 XIV0 ON0 OFF0 VDDL VSS sg13g2_inv_1
-XTN0 G0 ON0 NBIAS VSS sg13_lv_nmos w=0.5u l=0.13u
+XTN0 G0 ON0 NBIAS VSS sg13_lv_nmos w=6u l=0.13u ng=1
 XTP0 G0 OFF0 NBIAS VDDL sg13_lv_pmos w=0.5u l=0.13u
 XPD0 G0 OFF0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XU0 TAIL G0 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
-* -- bit 1: 2 units (0.4 mA). Switches 1u wide (l 0.13 um): R_on ~ 2 kohm um / W
-*    against ~100 fF of unit gates keeps the gate's time constant near 0.25 ns (R2).
+* -- bit 1: 2 units (0.4 mA). Pass NMOS 12 um (2 fingers of 6 um): at ss_cold, gate
+*    1.08 V against NBIAS 0.50 V, it gives 61 kohm um, so ~5.1 kohm against ~120 fF of gate and wire:
+*    tau ~0.6 ns (R2). PMOS and pull-down 1u: the PMOS helps only at tt and ff_hot.
 XND1 OFF1 D1 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
 XIV1 ON1 OFF1 VDDL VSS sg13g2_inv_1
-XTN1 G1 ON1 NBIAS VSS sg13_lv_nmos w=1u l=0.13u
+XTN1 G1 ON1 NBIAS VSS sg13_lv_nmos w=12u l=0.13u ng=2
 XTP1 G1 OFF1 NBIAS VDDL sg13_lv_pmos w=1u l=0.13u
 XPD1 G1 OFF1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 XU1 TAIL G1 VSS VSS sg13_lv_nmos w=40u l=0.3u ng=8
-* -- bit 2: 4 units (0.8 mA). Switches 2u wide (l 0.13 um): R_on ~ 2 kohm um / W
-*    against ~200 fF of unit gates keeps the gate's time constant near 0.25 ns (R2).
+* -- bit 2: 4 units (0.8 mA). Pass NMOS 24 um (4 fingers of 6 um): at ss_cold, gate
+*    1.08 V against NBIAS 0.50 V, it gives 61 kohm um, so ~2.5 kohm against ~240 fF of gate and wire:
+*    tau ~0.6 ns (R2). PMOS and pull-down 2u: the PMOS helps only at tt and ff_hot.
 XND2 OFF2 D2 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
 XIV2 ON2 OFF2 VDDL VSS sg13g2_inv_1
-XTN2 G2 ON2 NBIAS VSS sg13_lv_nmos w=2u l=0.13u
+XTN2 G2 ON2 NBIAS VSS sg13_lv_nmos w=24u l=0.13u ng=4
 XTP2 G2 OFF2 NBIAS VDDL sg13_lv_pmos w=2u l=0.13u
 XPD2 G2 OFF2 VSS VSS sg13_lv_nmos w=2u l=0.13u
 XU2 TAIL G2 VSS VSS sg13_lv_nmos w=80u l=0.3u ng=16
-* -- bit 3: 8 units (1.6 mA). Switches 4u wide (l 0.13 um): R_on ~ 2 kohm um / W
-*    against ~400 fF of unit gates keeps the gate's time constant near 0.25 ns (R2).
+* -- bit 3: 8 units (1.6 mA). Pass NMOS 48 um (8 fingers of 6 um): at ss_cold, gate
+*    1.08 V against NBIAS 0.50 V, it gives 61 kohm um, so ~1.3 kohm against ~480 fF of gate and wire:
+*    tau ~0.6 ns (R2). PMOS and pull-down 4u: the PMOS helps only at tt and ff_hot.
 XND3 OFF3 D3 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
 XIV3 ON3 OFF3 VDDL VSS sg13g2_inv_1
-XTN3 G3 ON3 NBIAS VSS sg13_lv_nmos w=4u l=0.13u
+XTN3 G3 ON3 NBIAS VSS sg13_lv_nmos w=48u l=0.13u ng=8
 XTP3 G3 OFF3 NBIAS VDDL sg13_lv_pmos w=4u l=0.13u
 XPD3 G3 OFF3 VSS VSS sg13_lv_nmos w=4u l=0.13u
 XU3 TAIL G3 VSS VSS sg13_lv_nmos w=160u l=0.3u ng=32
-* -- bit 4: 16 units (3.2 mA). Switches 8u wide (l 0.13 um): R_on ~ 2 kohm um / W
-*    against ~800 fF of unit gates keeps the gate's time constant near 0.25 ns (R2).
+* -- bit 4: 16 units (3.2 mA). Pass NMOS 96 um (16 fingers of 6 um): at ss_cold, gate
+*    1.08 V against NBIAS 0.50 V, it gives 61 kohm um, so ~0.64 kohm against ~960 fF of gate and wire:
+*    tau ~0.6 ns (R2). PMOS and pull-down 8u: the PMOS helps only at tt and ff_hot.
 XND4 OFF4 D4 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
 XIV4 ON4 OFF4 VDDL VSS sg13g2_inv_1
-XTN4 G4 ON4 NBIAS VSS sg13_lv_nmos w=8u l=0.13u
+XTN4 G4 ON4 NBIAS VSS sg13_lv_nmos w=96u l=0.13u ng=16
 XTP4 G4 OFF4 NBIAS VDDL sg13_lv_pmos w=8u l=0.13u
 XPD4 G4 OFF4 VSS VSS sg13_lv_nmos w=8u l=0.13u
 XU4 TAIL G4 VSS VSS sg13_lv_nmos w=320u l=0.3u ng=64

@@ -125,3 +125,31 @@ and each names the run that showed it.
    set it before and read 513.51 mV for all three trips at ff_hot). The figures came back equal to
    the old deck's to the last digit: trip 503.72 / 491.41 / 513.51 mV, at -40 C 490.48 / 491.41 /
    490.06 mV, at 85 C 514.39 / 516.07 / 513.51 mV at tt / ss_cold / ff_hot.
+
+## Tail DAC: R2 mended (helper h-taildac)
+
+15. **R2: three attempts on the causes of note 11; the steps now settle in 2.7-3.9 ns.** Taildac
+   bench, schematic, all three corners (`signoff sim signoff/sintap.toml taildac`), worst of the four
+   steps (16->8, 16->24, 24->20, 14->13); the first cut gave 7.8 / 24.0 / 2.8 ns at tt / ss_cold /
+   ff_hot (build/runs/base).
+   (a) Cause at ss_cold: the transmission gates' NMOS, 1.08 V on its gate against NBIAS 0.50 V,
+   is near threshold: 61 kohm um at Vds = 0 (3.9 kohm um at tt; the PMOS, 0.50 V of Vsg, adds
+   nothing cold). Attempt 1 (build/runs/r2_a1): pass NMOS 12x wider, 6 um per unit (96 um for bit
+   4), tau ~0.6 ns: 8.1 / 7.2 / 4.4 ns. The bit gates now reach NBIAS in ~4 ns cold; what is left
+   is the base-bias drift, at every corner.
+   (b) Cause at tt (and now ss_cold): after a step the core's bases settle through RB (tau ~10
+   ns), TAIL drifts ~9 mV over 20 ns, and the units' gds/Id of 0.55-0.75 /V turns that into 0.4-0.5
+   % of the current, against the 1 % of a step (which for 16->24 is 0.3 % of the current). A longer
+   unit does not help: gds/Id is 0.59 at l 0.3 um and 0.42 at l 1 um (tt, at equal W/L), for 11x
+   the gate area. Attempt 2 (build/runs/r2_a2): gds compensation, a PMOS from VCC through a 1 kohm
+   rppd, gate on TAIL, drain on NBIAS (w 8 um): as TAIL falls NBIAS rises, by gm_c/I_d per volt in
+   every on unit's current: 2.7 / 3.9 / 2.4 ns, but 1.74 mW of reference at tt, over the 1.5 mW
+   budget. Attempt 3 (build/runs/r2_a3, kept; build/runs/r2_final is the committed netlist): PMOS
+   w 4 um (0.23 mA, gm_c 0.50 mS against gds/Id 0.59 /V, ~85 % of the drift), reference rppd 1.4
+   kohm (0.76 mA): 2.98 / 3.88 / 2.68 ns, 1.49 mW at tt (code 16, TAIL held at 0.46 V).
+   Side effects, same runs: the DAC is more linear (err_13_16_lsb -0.04 / -0.06 / -0.01 LSB,
+   from -0.23 / +0.12 / -0.19), LSB 0.141 / 0.203 / 0.274 mA (from 0.142 / 0.228 / 0.309: the ff_hot
+   LSB falls 11 %, ss_cold holds), code 16 2.23 / 3.22 / 4.39 mA, full scale 4.28 / 6.20 / 8.48 mA.
+   At ss_cold the current of top's old code 19 (2.80 mA) is now reached at code ~20 (<= 27).
+   Startup still runs: t90 11.49 ns tt, 15.93 ns ss_cold (build/runs/startup_r2, schematic; 11.1
+   and 17.6 ns before).
