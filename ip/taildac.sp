@@ -22,8 +22,9 @@
 * amplitude calibration absorbs it (R15: one LSB <= 60 mV at ff_hot, threshold by code <= 27 at
 * ss_cold).
 *
-* Measured (taildac bench, schematic, run build/runs/r2_final): the steps 16->8, 16->24, 24->20, 14->13
-* settle to 1 % within 2.98 ns at tt, 3.88 ns at ss_cold and 2.68 ns at ff_hot (R2: 5 ns); LSB
+* Measured (taildac bench, schematic with the old wire-load estimates, run build/runs/r2_final): the
+* steps 16->8, 16->24, 24->20, 14->13 settle to 1 % within 2.98 ns at tt, 3.88 ns at ss_cold and
+* 2.68 ns at ff_hot (R2: 5 ns); 2.86 / 3.44 / 2.59 ns with none (build/runs/r2_drawnsch); LSB
 * 0.141 / 0.203 / 0.274 mA, code 16 2.23 / 3.22 / 4.39 mA at ss_cold / tt / ff_hot. Reference
 * power from VCC 1.49 mW at tt (code 16, TAIL at 0.46 V). History in design notes 11 and 15.
 * Ports: TAIL (to the core's emitters), D0..D4 code bits and EN (VDDL logic, from kit buffers),
@@ -48,25 +49,25 @@ XCRES NBIAS VSS cap_cmim w=57.7u l=57.7u
 XMREF NBIAS NBIAS VSS VSS sg13_lv_nmos w=100u l=0.3u ng=20
 * -- bit 0: 1 unit (0.2 mA). Pass NMOS 6 um (1 finger of 6 um): at ss_cold, gate
 *    1.08 V against NBIAS 0.50 V, it gives 61 kohm um, so ~10 kohm against ~60 fF of gate and wire:
-*    tau ~0.6 ns (R2). PMOS and pull-down 0.5u: the PMOS helps only at tt and ff_hot.
+*    tau ~0.6 ns (R2). PMOS and pull-down 2u (a drawn finger takes two via rows): the PMOS helps only at tt and ff_hot.
 XND0 OFF0 D0 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
 XIV0 ON0 OFF0 VDDL VSS sg13g2_inv_1
 XTN0 G0 ON0 NBIAS VSS sg13_lv_nmos w=6u l=0.13u ng=1
-XTP0 G0 OFF0 NBIAS VDDL sg13_lv_pmos w=0.5u l=0.13u
-XPD0 G0 OFF0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XTP0 G0 OFF0 NBIAS VDDL sg13_lv_pmos w=2u l=0.13u
+XPD0 G0 OFF0 VSS VSS sg13_lv_nmos w=2u l=0.13u
 XU0 TAIL G0 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
 * -- bit 1: 2 units (0.4 mA). Pass NMOS 12 um (2 fingers of 6 um): at ss_cold, gate
 *    1.08 V against NBIAS 0.50 V, it gives 61 kohm um, so ~5.1 kohm against ~120 fF of gate and wire:
-*    tau ~0.6 ns (R2). PMOS and pull-down 1u: the PMOS helps only at tt and ff_hot.
+*    tau ~0.6 ns (R2). PMOS and pull-down 2u (a drawn finger takes two via rows): the PMOS helps only at tt and ff_hot.
 XND1 OFF1 D1 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
 XIV1 ON1 OFF1 VDDL VSS sg13g2_inv_1
 XTN1 G1 ON1 NBIAS VSS sg13_lv_nmos w=12u l=0.13u ng=2
-XTP1 G1 OFF1 NBIAS VDDL sg13_lv_pmos w=1u l=0.13u
-XPD1 G1 OFF1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XTP1 G1 OFF1 NBIAS VDDL sg13_lv_pmos w=2u l=0.13u
+XPD1 G1 OFF1 VSS VSS sg13_lv_nmos w=2u l=0.13u
 XU1 TAIL G1 VSS VSS sg13_lv_nmos w=40u l=0.3u ng=8
 * -- bit 2: 4 units (0.8 mA). Pass NMOS 24 um (4 fingers of 6 um): at ss_cold, gate
 *    1.08 V against NBIAS 0.50 V, it gives 61 kohm um, so ~2.5 kohm against ~240 fF of gate and wire:
-*    tau ~0.6 ns (R2). PMOS and pull-down 2u: the PMOS helps only at tt and ff_hot.
+*    tau ~0.6 ns (R2). PMOS and pull-down 2u (a drawn finger takes two via rows): the PMOS helps only at tt and ff_hot.
 XND2 OFF2 D2 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
 XIV2 ON2 OFF2 VDDL VSS sg13g2_inv_1
 XTN2 G2 ON2 NBIAS VSS sg13_lv_nmos w=24u l=0.13u ng=4
@@ -84,19 +85,12 @@ XPD3 G3 OFF3 VSS VSS sg13_lv_nmos w=4u l=0.13u
 XU3 TAIL G3 VSS VSS sg13_lv_nmos w=160u l=0.3u ng=32
 * -- bit 4: 16 units (3.2 mA). Pass NMOS 96 um (16 fingers of 6 um): at ss_cold, gate
 *    1.08 V against NBIAS 0.50 V, it gives 61 kohm um, so ~0.64 kohm against ~960 fF of gate and wire:
-*    tau ~0.6 ns (R2). PMOS and pull-down 8u: the PMOS helps only at tt and ff_hot.
+*    tau ~0.6 ns (R2). PMOS and pull-down 8u (2 fingers): the PMOS helps only at tt and ff_hot.
 XND4 OFF4 D4 EN VDDL VSS sg13g2_nand2_1  ; OFF = not (D and EN)
 XIV4 ON4 OFF4 VDDL VSS sg13g2_inv_1
 XTN4 G4 ON4 NBIAS VSS sg13_lv_nmos w=96u l=0.13u ng=16
-XTP4 G4 OFF4 NBIAS VDDL sg13_lv_pmos w=8u l=0.13u
-XPD4 G4 OFF4 VSS VSS sg13_lv_nmos w=8u l=0.13u
+XTP4 G4 OFF4 NBIAS VDDL sg13_lv_pmos w=8u l=0.13u ng=2
+XPD4 G4 OFF4 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XU4 TAIL G4 VSS VSS sg13_lv_nmos w=320u l=0.3u ng=64
-* -- estimated wire loads: bias line 30 fF, each bit's gate line 10 fF per unit, tail 20 fF
-XWNB NBIAS VSS cparasitic c=30f
-XWG0 G0 VSS cparasitic c=10f
-XWG1 G1 VSS cparasitic c=20f
-XWG2 G2 VSS cparasitic c=40f
-XWG3 G3 VSS cparasitic c=80f
-XWG4 G4 VSS cparasitic c=160f
-XWT TAIL VSS cparasitic c=20f
+* -- no wire loads: the block is drawn (layout/taildac.py); its extracted netlist carries the wiring.
 .ends taildac
