@@ -24,7 +24,10 @@
 *
 * Measured (taildac bench, schematic with the old wire-load estimates, run build/runs/r2_final): the
 * steps 16->8, 16->24, 24->20, 14->13 settle to 1 % within 2.98 ns at tt, 3.88 ns at ss_cold and
-* 2.68 ns at ff_hot (R2: 5 ns); 2.86 / 3.44 / 2.59 ns with none (build/runs/r2_drawnsch); LSB
+* 2.68 ns at ff_hot (R2: 5 ns); 2.86 / 3.44 / 2.59 ns with none (build/runs/r2_drawnsch); with the
+* drawn block's extracted netlist in its place (C only, 415 fF of wiring) 3.05 / 3.93 / 2.72 ns
+* (copies of those decks, build/scratch/w_X_*), and on the block alone (signoff/taildac.toml, row
+* settling, extracted) 2.89 / 3.73 / 2.60 ns; LSB
 * 0.141 / 0.203 / 0.274 mA, code 16 2.23 / 3.22 / 4.39 mA at ss_cold / tt / ff_hot. Reference
 * power from VCC 1.49 mW at tt (code 16, TAIL at 0.46 V). History in design notes 11 and 15.
 * Ports: TAIL (to the core's emitters), D0..D4 code bits and EN (VDDL logic, from kit buffers),

@@ -153,3 +153,18 @@ and each names the run that showed it.
    At ss_cold the current of top's old code 19 (2.80 mA) is now reached at code ~20 (<= 27).
    Startup still runs: t90 11.49 ns tt, 15.93 ns ss_cold (build/runs/startup_r2, schematic; 11.1
    and 17.6 ns before).
+16. **taildac drawn: the gate tracks first cost 10x their estimate.** `layout/taildac.py` (gdstk,
+   the kit's PCells and standard cells) draws the 8 x 8 array (28 dummies round 31 bit units and
+   the 5 reference-diode units, mirror quads about the centre), Metal3 trunks, one driver column a
+   bit, the 5 pF cap_cmim, the reference and compensation parts. `signoff run signoff/taildac.toml`:
+   DRC clean (the first pass found a 0.15 um Metal1 join, two Metal1 gaps of 0.09-0.11 um at the
+   compensation PMOS and the n-tap, and a Metal2 notch between two via pads on the VSS rail line),
+   LVS 55 devices and 10 ports on the first pass. The first draw ran every gate track through all
+   eight rows and every trunk to the top: extracted G0 carried 104 fF of wiring (10 fF estimated,
+   against ~50 fF of unit gate) and the block-alone row read 4.55 ns at ss_cold (14->13; 3.46 ns
+   on the schematic). Fix: a track, the NB bus and the TAIL bus only in rows that use them and
+   only as far as their last unit, a gate trunk only up to its highest track: G0 18.8 fF, G4 104
+   fF, wiring 682 -> 415 fF; the row reads 2.89 / 3.73 / 2.60 ns at tt / ss_cold / ff_hot
+   (extracted, signoff run of 2026-12-24), and the core-loaded taildac bench with the extracted
+   DAC 3.05 / 3.93 / 2.72 ns (scratch copies of its run decks, build/scratch/w_X_*). Magic leaves
+   two floating nets of 2-3 fF at the two rppd bodies (net_34_50, net_38_53_1); LVS passes.
