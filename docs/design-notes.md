@@ -168,3 +168,8 @@ and each names the run that showed it.
    (extracted, signoff run of 2026-12-24), and the core-loaded taildac bench with the extracted
    DAC 3.05 / 3.93 / 2.72 ns (scratch copies of its run decks, build/scratch/w_X_*). Magic leaves
    two floating nets of 2-3 fF at the two rppd bodies (net_34_50, net_38_53_1); LVS passes.
+   Whole circuit with the committed netlist (schematic, kit overlay): top lands on code 21 at
+   ss_cold (<= 27, R15) with amp_v 0.555 V, code 11 at ff_hot with amp_v 0.584 V (build/runs/
+   top_final), code 14 and 0.547 V at tt (build/runs/top_r2, the netlist of a8c37de); startup t90
+   11.48 / 15.52 ns tt / ss_cold (build/runs/startup_final). The LSB in mV at ff_hot is still not
+   measured by a code sweep; 0.584 V over 11 codes is ~53 mV a code on average.
