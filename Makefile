@@ -48,10 +48,13 @@ $(THR_VVP): benches/thr_sa.v
 
 # layouts: build/gds/ (never committed). The kit's PCells are drawn by KLayout, one at a time.
 KLAYOUT_KIT := KLAYOUT_PATH=$(INSTALLED_PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-layout: build/gds/core.gds
+layout: build/gds/core.gds build/gds/taildac.gds
 
 build/gds/core.gds: layout/draw.py layout/core.py layout/pcell.py
-	$(ONKIT) $(PYTHON) layout/draw.py build/gds
+	$(ONKIT) $(PYTHON) layout/draw.py build/gds core
+
+build/gds/taildac.gds: layout/draw.py layout/taildac.py
+	$(ONKIT) $(PYTHON) layout/draw.py build/gds taildac
 
 lvs-kit: build/gds/core.gds
 	$(ONKIT) bash layout/lvs_kit.sh

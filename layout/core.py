@@ -51,7 +51,9 @@ PCELLS = {
 def pcell(name, work):
     """One kit PCell, drawn by KLayout into work/NAME.gds and read back as a gdstk cell."""
     kind, params = PCELLS[name]
-    pdk = os.environ.get("SINTAP_INSTALLED_PDK_ROOT") or os.environ.get("PDK_ROOT") or "/opt/pdk"
+    pdk = os.environ.get("SINTAP_INSTALLED_PDK_ROOT") or os.environ.get("PDK_ROOT")
+    if not pdk or not os.path.isdir(os.path.join(pdk, "ihp-sg13g2")):
+        raise SystemExit(f"core.py: PDK_ROOT ({pdk!r}) holds no ihp-sg13g2 kit")
     env = dict(os.environ, KLAYOUT_PATH=f"{pdk}/ihp-sg13g2/libs.tech/klayout")
     out = os.path.join(work, name + ".gds")
     here = os.path.dirname(os.path.abspath(__file__))

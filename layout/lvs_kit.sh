@@ -7,7 +7,7 @@
 # (0.07 x 0.9 um, the model's default and the only npn13G2 emitter the kit draws), are its input.
 set -uo pipefail
 cd "$(dirname "$0")/.."
-KIT="${SINTAP_INSTALLED_PDK_ROOT:-${PDK_ROOT:-/opt/pdk}}"
+KIT="${SINTAP_INSTALLED_PDK_ROOT:-${PDK_ROOT:?lvs_kit.sh: PDK_ROOT is not set}}"
 export KLAYOUT_PATH="$KIT/ihp-sg13g2/libs.tech/klayout" PDK_ROOT="$KIT" PDK=ihp-sg13g2
 out=build/lvs_kit
 rec=docs/records/lvs_kit_core.txt

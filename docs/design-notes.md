@@ -150,3 +150,50 @@ and each names the run that showed it.
 18. **core_x bench: 'indexing a scalar'.** A single-point .ac makes a scalar vector, so y[0]
    failed (build/runs/core_x_tt, first try), and a .param is not seen inside .control ('RHS
    "-real(y) * rp" invalid'). Fix: no index, the 300 ohm written in the control block.
+## Tail DAC: R2 mended
+
+19. **R2: three attempts on the causes of note 11; the steps now settle in 2.7-3.9 ns.** Taildac
+   bench, schematic, all three corners (`signoff sim signoff/sintap.toml taildac`), worst of the four
+   steps (16->8, 16->24, 24->20, 14->13); the first cut gave 7.8 / 24.0 / 2.8 ns at tt / ss_cold /
+   ff_hot (build/runs/base).
+   (a) Cause at ss_cold: the transmission gates' NMOS, 1.08 V on its gate against NBIAS 0.50 V,
+   is near threshold: 61 kohm um at Vds = 0 (3.9 kohm um at tt; the PMOS, 0.50 V of Vsg, adds
+   nothing cold). Attempt 1 (build/runs/r2_a1): pass NMOS 12x wider, 6 um per unit (96 um for bit
+   4), tau ~0.6 ns: 8.1 / 7.2 / 4.4 ns. The bit gates now reach NBIAS in ~4 ns cold; what is left
+   is the base-bias drift, at every corner.
+   (b) Cause at tt (and now ss_cold): after a step the core's bases settle through RB (tau ~10
+   ns), TAIL drifts ~9 mV over 20 ns, and the units' gds/Id of 0.55-0.75 /V turns that into 0.4-0.5
+   % of the current, against the 1 % of a step (which for 16->24 is 0.3 % of the current). A longer
+   unit does not help: gds/Id is 0.59 at l 0.3 um and 0.42 at l 1 um (tt, at equal W/L), for 11x
+   the gate area. Attempt 2 (build/runs/r2_a2): gds compensation, a PMOS from VCC through a 1 kohm
+   rppd, gate on TAIL, drain on NBIAS (w 8 um): as TAIL falls NBIAS rises, by gm_c/I_d per volt in
+   every on unit's current: 2.7 / 3.9 / 2.4 ns, but 1.74 mW of reference at tt, over the 1.5 mW
+   budget. Attempt 3 (build/runs/r2_a3, kept; build/runs/r2_final is the committed netlist): PMOS
+   w 4 um (0.23 mA, gm_c 0.50 mS against gds/Id 0.59 /V, ~85 % of the drift), reference rppd 1.4
+   kohm (0.76 mA): 2.98 / 3.88 / 2.68 ns, 1.49 mW at tt (code 16, TAIL held at 0.46 V).
+   Side effects, same runs: the DAC is more linear (err_13_16_lsb -0.04 / -0.06 / -0.01 LSB,
+   from -0.23 / +0.12 / -0.19), LSB 0.141 / 0.203 / 0.274 mA (from 0.142 / 0.228 / 0.309: the ff_hot
+   LSB falls 11 %, ss_cold holds), code 16 2.23 / 3.22 / 4.39 mA, full scale 4.28 / 6.20 / 8.48 mA.
+   At ss_cold the current of top's old code 19 (2.80 mA) is now reached at code ~20 (<= 27).
+   Startup still runs: t90 11.49 ns tt, 15.93 ns ss_cold (build/runs/startup_r2, schematic; 11.1
+   and 17.6 ns before).
+20. **taildac drawn: the gate tracks first cost 10x their estimate.** `layout/taildac.py` (gdstk,
+   the kit's PCells and standard cells) draws the 8 x 8 array (28 dummies round 31 bit units and
+   the 5 reference-diode units, mirror quads about the centre), Metal3 trunks, one driver column a
+   bit, the 5 pF cap_cmim, the reference and compensation parts. `signoff run signoff/taildac.toml`:
+   DRC clean (the first pass found a 0.15 um Metal1 join, two Metal1 gaps of 0.09-0.11 um at the
+   compensation PMOS and the n-tap, and a Metal2 notch between two via pads on the VSS rail line),
+   LVS 55 devices and 10 ports on the first pass. The first draw ran every gate track through all
+   eight rows and every trunk to the top: extracted G0 carried 104 fF of wiring (10 fF estimated,
+   against ~50 fF of unit gate) and the block-alone row read 4.55 ns at ss_cold (14->13; 3.46 ns
+   on the schematic). Fix: a track, the NB bus and the TAIL bus only in rows that use them and
+   only as far as their last unit, a gate trunk only up to its highest track: G0 18.8 fF, G4 104
+   fF, wiring 682 -> 415 fF; the row reads 2.89 / 3.73 / 2.60 ns at tt / ss_cold / ff_hot
+   (extracted, signoff run of 2026-12-24), and the core-loaded taildac bench with the extracted
+   DAC 3.05 / 3.93 / 2.72 ns (scratch copies of its run decks, build/scratch/w_X_*). Magic leaves
+   two floating nets of 2-3 fF at the two rppd bodies (net_34_50, net_38_53_1); LVS passes.
+   Whole circuit with the committed netlist (schematic, kit overlay): top lands on code 21 at
+   ss_cold (<= 27, R15) with amp_v 0.555 V, code 11 at ff_hot with amp_v 0.584 V (build/runs/
+   top_final), code 14 and 0.547 V at tt (build/runs/top_r2, the netlist of a8c37de); startup t90
+   11.48 / 15.52 ns tt / ss_cold (build/runs/startup_final). The LSB in mV at ff_hot is still not
+   measured by a code sweep; 0.584 V over 11 codes is ~53 mV a code on average.
