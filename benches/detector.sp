@@ -18,6 +18,7 @@ detector: trip, ripple, settling, VREF source and headroom of the replica-refere
 *   slew_mv_ns         DET's fall rate after the 250 mV drop (20 % to 60 % of its step)
 *   settle_ns          from the drop until DET stays within 1 mV of its final value
 *   ref_v              REF at 0.50 V drive; sink_vds_min_v: least sink Vds (hold node with no carrier)
+*   bias_pp_mv         peak-to-peak of the sinks' gate (the Vbe/R loop's output) over 20-105 ns, clock parked
 
 .param f0 = 2.44g
 .param phi = 30
@@ -45,7 +46,7 @@ XDET cp cn vref det ref vcc 0 detector
 XCMP det ref clk dec vddl 0 comparator
 XWDEC dec 0 cparasitic c=5f
 
-.save v(ampf) v(det) v(ref) v(xdet.deth) v(xdet.refh)
+.save v(ampf) v(det) v(ref) v(xdet.deth) v(xdet.refh) v(xdet.vbn)
 .control
 * ---- no carrier: least sink Vds (the hold nodes sit at V_DB - Vbe and VREF - Vbe)
 op
@@ -75,6 +76,9 @@ let dband = dlo + 0.001
 meas tran tset when v(det)=$&dband fall=last from=40n
 let settle_ns = (tset - 40e-9)*1e9
 print slew_mv_ns settle_ns
+meas tran bias_pp pp v(xdet.vbn) from=20n to=105n
+let bias_pp_mv = 1000*bias_pp
+print bias_pp_mv
 alterparam ckon = 1
 
 * ---- trip runs, clock on: 1 at the corner's temperature, VREF through 1 kohm; 2 the same with

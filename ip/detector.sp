@@ -14,11 +14,15 @@
 * with VREF. The ladder ratio is centred by simulation (thr bench at tt, no mismatch), since
 * the coupling-cap divider, the hold ripple and the 2f0 common mode move it a little.
 *
-* Hold node: slew for an amplitude drop = I_D/(C_H + C_F), ripple at 2f0 = I_D/C_H * t_off
-* (t_off ~ 0.8/(2 f0)): C_F/C_H kept ~0.2 so slew >= 21 mV/ns and ripple <= 4.5 mV (R5).
-* Matched ~1 ns rppd/cmim filters on DET and REF take the 2f0 ripple down ~30x.
-* Known limit of this first cut: I_D comes from an rhigh off VCC, so slew and ripple spread with
-* it (detector bench, schematic: 12.9 mV/ns ss_cold, 21.8 tt, 35 ff_hot; ripple 2.9 / 4.0 / 6.7 mV).
+* Hold node: slew for an amplitude drop = I_D/(C_H + C_F + C_par), ripple at 2f0 = I_D/C_H * t_off
+* (t_off ~ 0.8-0.9 of 1/(2 f0), longest cold): ripple/slew >= t_off*(1 + (C_F + C_par)/C_H), so
+* C_F/C_H is kept ~0.12 and I_D must not spread: slew >= 21 mV/ns with ripple <= 4.5 mV leaves
+* I_D a window of only ~+-15 % over the corners (R5).
+* I_D = Vbe/R_rppd: Vbe's -1.9 mV/K against rppd's +170 ppm/K and +-10 % corners, and the cmim's
+* +-10 % tracking the way slew needs (more C and more Vbe cold). Detector bench, schematic, run
+* build/runs/det_a3: slew 22.96 / 22.42 / 23.85 mV/ns, ripple 3.78 / 3.82 / 3.83 mV at tt / ss_cold /
+* ff_hot (the first cut's rhigh off VCC gave 21.8 / 12.9 / 35.1 and 4.0 / 2.9 / 6.7 mV).
+* Matched ~1 ns rppd/cmim filters on DET and REF take the 2f0 ripple down ~20x.
 
 .subckt detector CP CN VREF DET REF VCC VSS
 
@@ -51,11 +55,11 @@ XQN1 VCC BN DETH VSS npn13G2 Nx=1          ; N-side follower 1 of 4
 XQN2 VCC BN DETH VSS npn13G2 Nx=1          ; N-side follower 2 of 4
 XQN3 VCC BN DETH VSS npn13G2 Nx=1          ; N-side follower 3 of 4
 XQN4 VCC BN DETH VSS npn13G2 Nx=1          ; N-side follower 4 of 4
-* hold cap: C_H = 0.6 pF with I_D = 19 uA; with C_F and the emitters' capacitance 21.8 mV/ns at tt (detector bench)
-XCH DETH VSS cap_cmim w=20u l=20u          ; ~0.61 pF hold cap
+* hold cap: C_H = 1.0 pF with I_D ~31 uA; with C_F and the emitters' capacitance 23.0 mV/ns at tt (det_a3)
+XCH DETH VSS cap_cmim w=25.8u l=25.8u      ; ~1.0 pF hold cap: C_F/C_H ~0.12 keeps ripple/slew low
 * weak-inversion sink (gm/Id ~ 16 /V from the lv nmos table, L = 1 um row at Vgs 0.31 V, taken at
 * L = 2 um): W*L = 32 um^2 keeps sink-to-sink sigma(I) ~1 %, i.e. 0.3 mV at DET.
-XMSD DETH VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=2 ad=2.72p as=4.0p pd=17.36u ps=25.0u ; I_D ~19 uA, Vds >= 0.12 V cold
+XMSD DETH VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=2 ad=2.72p as=4.0p pd=17.36u ps=25.0u ; I_D ~31 uA, Vds 0.175 V ss_cold (det_a3)
 
 * ---- replica: four followers at V_RB = VREF, through the same 20 kohm as the detector bases
 XRBR VREF BR VSS rhigh w=0.5u l=7.5u b=0   ; ~20 kohm, matches the detector's base bias drop
@@ -64,17 +68,31 @@ XQR1 VCC BR REFH VSS npn13G2 Nx=1          ; replica follower 1 of 4
 XQR2 VCC BR REFH VSS npn13G2 Nx=1          ; replica follower 2 of 4
 XQR3 VCC BR REFH VSS npn13G2 Nx=1          ; replica follower 3 of 4
 XQR4 VCC BR REFH VSS npn13G2 Nx=1          ; replica follower 4 of 4
-XCHR REFH VSS cap_cmim w=20u l=20u         ; replica hold cap, equal to C_H
+XCHR REFH VSS cap_cmim w=25.8u l=25.8u     ; replica hold cap, equal to C_H
 XMSR REFH VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=2 ad=2.72p as=4.0p pd=17.36u ps=25.0u ; replica sink, same I_D as the detector
 
-* ---- sink bias: rhigh from VCC into a diode, 1:1 mirror (I ~ (VCC - 0.32 V)/60 kohm)
-XRBI VCC VBN VSS rhigh w=1u l=44u b=0      ; ~60 kohm: ~19 uA at VCC = 1.5 V (detector bench: 21.8 mV/ns at tt)
-XMBI VBN VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=2 ad=2.72p as=4.0p pd=17.36u ps=25.0u ; diode of the mirror, same size as the sinks
-XCBI VBN VSS cap_cmim w=20u l=20u          ; ~0.6 pF: keeps the sinks' gate quiet against drain kicks
+* ---- sink bias: I_D = Vbe/R (R5). QR0's Vbe across an rppd sets the current; the loop makes the
+* sinks' gate VBN (QR0's collector) whatever carries it. VBN -> MNR (the sinks' twin) -> PMOS diode
+* MPW -> MPA into XRR and QR0's base -> QR0's collector on VBN: negative feedback, high DC gain.
+* I_D spread over the corners ~+-3 % (VCC current 132.6 / 136.5 / 130.0 uA at tt / ss_cold / ff_hot,
+* det_a3), against x1.8 from the first cut's rhigh off VCC (its rhigh: -2300 ppm/K, +-25 %).
+* QR0's Vce = VBN 0.29-0.41 V: Vbc <= 0.35 V, out of saturation.
+XMNR WB VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=2 ad=2.72p as=4.0p pd=17.36u ps=25.0u ; the sinks' twin: carries I_D
+XMPW WB WB VCC VCC sg13_lv_pmos w=8u l=2u ng=2 ad=1.36p as=2.0p pd=10.7u ps=16.5u ; PMOS diode of MNR's current; L = 2 um against CLM
+XMPA XB WB VCC VCC sg13_lv_pmos w=8u l=2u ng=2 ad=1.36p as=2.0p pd=10.7u ps=16.5u ; 1:1 copy into the rppd and QR0's base
+XRR XB VSS VSS rppd w=1u l=80u b=0         ; ~21 kohm: I_D = Vbe(QR0)/R ~31 uA at tt, slew ~23 mV/ns
+XQR0 VBN XB VSS VSS npn13G2 Nx=1           ; sets Vbe (0.70 V tt, 0.79 ss_cold, 0.62 ff_hot, det_a3); its collector closes the loop on VBN
+XMPC VBN WB VCC VCC sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 1/16 copy: QR0's collector current ~2 uA, low loop gm
+* start-up: the loop also rests with everything off; a resistor (not a weak PMOS: with that the
+* operating point failed at ss_cold, run det_a1) lifts VBN out of it. ~1 uA, a few mV of Vbe.
+XRSU VCC VBN VSS rhigh w=0.5u l=340u b=0   ; ~1 Mohm start-up leak into VBN
+* dominant pole of the loop on VBN: UGB ~ Vbe*Ic/(n VT^2 C) ~ 25 MHz, under XB's ~200 MHz pole.
+* A 50 mV VCC step settles in ~8 ns with ~7 % overshoot at ss_cold (a one-off check, run det_stab).
+XCBI VBN VSS cap_cmim w=45u l=45u          ; ~3 pF: loop compensation, keeps the sinks' gate quiet against drain kicks
 
 * ---- matched ~1 ns filters (R5): rppd 260 ohm/sq, w = 1 um
 XRFD DETH DET VSS rppd w=1u l=30u b=0      ; ~7.9 kohm, DET filter resistor
-XCFD DET VSS cap_cmim w=9u l=9u            ; ~0.12 pF, tau ~ 1 ns; C_F/C_H = 0.2
+XCFD DET VSS cap_cmim w=9u l=9u            ; ~0.12 pF, tau ~ 1 ns; C_F/C_H = 0.12
 XRFR REFH REF VSS rppd w=1u l=30u b=0      ; ~7.9 kohm, REF filter resistor, matched to DET's
 XCFR REF VSS cap_cmim w=9u l=9u            ; ~0.12 pF, matched to DET's
 

@@ -125,3 +125,20 @@ and each names the run that showed it.
    set it before and read 513.51 mV for all three trips at ff_hot). The figures came back equal to
    the old deck's to the last digit: trip 503.72 / 491.41 / 513.51 mV, at -40 C 490.48 / 491.41 /
    490.06 mV, at 85 C 514.39 / 516.07 / 513.51 mV at tt / ss_cold / ff_hot.
+
+## Detector
+
+15. **R5 missed at ss_cold and ff_hot: the sink current spread x1.8.** Detector bench, schematic,
+   runs build/runs/det_base_{tt,ss_cold,ff_hot}: slew 21.8 / 12.9 / 35.1 mV/ns, ripple 4.0 / 2.9 /
+   6.7 mV at tt / ss_cold / ff_hot. Cause: I_D came from an rhigh off VCC (rhigh -2300 ppm/K and
+   +-25 % at the corners, times VCC - Vgs), and ripple/slew is fixed near t_off (0.18-0.23 ns, the
+   longest cold), so a +-15 % window for I_D was all there was. Fix: I_D = Vbe/R_rppd from a loop
+   (QR0's Vbe across an rppd, QR0's collector drives the sinks' gate), whose Vbe tempco cancels the
+   rppd's and whose spread tracks the cmim's; C_H 0.6 -> 1.0 pF so C_F/C_H falls 0.2 -> 0.12.
+   First try (run det_a1): a weak long PMOS as start-up leak; the operating point failed at ss_cold
+   ('timestep too small' after gmin and source stepping, the HBT's self-heating NaN), and in two
+   trip runs at tt and ff_hot. A ~1 Mohm rhigh leak instead converged everywhere (det_a2, R 25.5
+   kohm: slew 18.4 / 18.8 mV/ns ss_cold / tt, ripple 3.1 mV). With R = 21 kohm (det_a3): slew
+   22.96 / 22.42 / 23.85 mV/ns, ripple 3.78 / 3.82 / 3.83 mV, sink Vds >= 0.175 V, VCC current
+   132.6 uA (0.20 mW) at tt. A one-off 50 mV VCC step (det_stab, not a bench) showed the loop
+   settling in ~8 ns with ~7 % overshoot at ss_cold.
