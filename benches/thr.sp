@@ -1,7 +1,7 @@
 thr: detector + comparator threshold, found by a successive approximation inside one transient
 * Detector and comparator as transistors (ip/detector.sp, ip/comparator.sp), driven by the tank's
-* single-ended waveforms: VCC + carrier + a 2f0 common mode, through the tank's impedance per side
-* (Rp/2 = 150 ohm). Carrier 2.44 GHz (61 x 40 MHz, so its phase against CLK stays fixed within a
+* single-ended waveforms: VCC + carrier + the closed loop's 2f0 common mode, behind the tank's
+* impedance (150 ohm a side differential, 10 ohm common mode). Carrier 2.44 GHz (61 x 40 MHz, so its phase against CLK stays fixed within a
 * run); that phase is drawn from the sample's seed (R4). CLK 40 MHz through 50 ohm, 100 ps edges;
 * VREF 1.20 V through 1 kohm. A bench-side SAR (benches/thr_sa.v in d_cosim, Icarus) sets the drive
 * amplitude word on CLK's rising edges and reads DEC: 8 decisions, 1 mV steps from 372 mV.
@@ -13,14 +13,25 @@ thr: detector + comparator threshold, found by a successive approximation inside
 * reference of the parameter, so it is drawn once into a node and read from there.
 .param phi = aunif(180, 180)
 VPHI phn 0 {phi}
-* 2f0 common mode on the collectors: kcm x single-ended amplitude, at phase cmph (degrees) against
-* twice the carrier phase (0: common-mode peaks at the carrier peaks, the sign a tail capacitance and
-* an inductive common-mode load give). kcm = 0.1 is a placeholder until the top bench measures the
-* tank's 2f0 common mode: at phase 0 the threshold moves by about -2 mV per mV of common mode
-* (schematic, tt, ladder 0.180: thr gave 474 mV at kcm 0.1; at kcm 0 DET read 5.5 mV under REF at
-* 500 mV, about 512 mV).
-.param kcm = 0.1
-.param cmph = 0
+* 2f0 common mode on the collectors (R16): kcm x single-ended amplitude, at phase cmph (degrees)
+* against twice the carrier phase (0: the common mode peaks where either side peaks; negative: after).
+* The figures are the closed loop's, typed in from the top bench (schematic, lead's run build/me/top1,
+* after DONE, 535-570 ns, VTUNE 0.7 V, bank 01, /work/briefs/top_cm.txt):
+*   tt       2.16 mV  kcm 0.0077  -33.0 deg  (amp_v 0.564 V, code 13)
+*   ss_cold  1.54 mV  kcm 0.0057  -53.2 deg  (amp_v 0.540 V, code 19)
+*   ff_hot   2.71 mV  kcm 0.0091  -28.3 deg  (amp_v 0.593 V, code 10)
+* The deck is not told its corner, and vdd, vddl move within a corner (the threshold row's supply
+* ends), so the corner is read from the simulation temperature, the one thing that is the corner's
+* alone: below -10 C ss_cold (-40 C), above 50 C ff_hot (85 C), else tt (27 C); behavioural sources
+* read it as temper. Each run prints the kcm and cmph it used.
+.param kcm_tt = 0.0077
+.param cmph_tt = -33.0
+.param kcm_ss = 0.0057
+.param cmph_ss = -53.2
+.param kcm_ff = 0.0091
+.param cmph_ff = -28.3
+BKCM kcmn 0 V = temper < -10 ? {kcm_ss} : (temper > 50 ? {kcm_ff} : {kcm_tt})
+BCMPH cmphn 0 V = temper < -10 ? {cmph_ss} : (temper > 50 ? {cmph_ff} : {cmph_tt})
 * amplitude word: differential peak = a0 + code*lsb (+ lsb/2 when done)
 .param a0 = 0.372
 .param lsb = 1m
@@ -48,13 +59,22 @@ BAMP amp 0 V = {a0} + {lsb}*(128*v(b7) + 64*v(b6) + 32*v(b5) + 16*v(b4) + 8*v(b3
 RAF amp ampf 1k
 CAF ampf 0 1p
 
-* ---- tank waveforms per side through Rp/2; the carrier ramps in over 5 ns like a starting tank
-* (a carrier at full swing in the operating point would charge the coupling caps off centre)
+* ---- tank waveforms: open-circuit sources behind the tank's impedance (R16). The tank bench gives
+* Rp/2 = 150 ohm a side for differential currents and ~10 ohm for common-mode ones (the centre-tapped
+* inductor's common-mode path), so each side has Z11 = (Rcm + Rdm)/2 = 80 ohm in series and a CCVS
+* carrying Z12 = (Rcm - Rdm)/2 = -70 ohm times the other side's current: a common-mode current sees
+* 80 - 70 = 10 ohm, a differential one 80 + 70 = 150 ohm. VIP, VIN sense the currents into the
+* detector. The carrier ramps in over 5 ns like a starting tank (a carrier at full swing in the
+* operating point would charge the coupling caps off centre).
 VENV env 0 pwl(0 0 5n 1)
-BTP tp 0 V = {vdd} + 0.5*v(env)*v(ampf)*cos(2*pi*{f0}*time + v(phn)*pi/180) + {kcm}*0.5*v(env)*v(ampf)*cos(4*pi*{f0}*time + 2*v(phn)*pi/180 + {cmph*pi/180})
-BTN tn 0 V = {vdd} - 0.5*v(env)*v(ampf)*cos(2*pi*{f0}*time + v(phn)*pi/180) + {kcm}*0.5*v(env)*v(ampf)*cos(4*pi*{f0}*time + 2*v(phn)*pi/180 + {cmph*pi/180})
-RTP tp cp 150
-RTN tn cn 150
+BTP tp 0 V = {vdd} + 0.5*v(env)*v(ampf)*cos(2*pi*{f0}*time + v(phn)*pi/180) + v(kcmn)*0.5*v(env)*v(ampf)*cos(4*pi*{f0}*time + 2*v(phn)*pi/180 + v(cmphn)*pi/180)
+BTN tn 0 V = {vdd} - 0.5*v(env)*v(ampf)*cos(2*pi*{f0}*time + v(phn)*pi/180) + v(kcmn)*0.5*v(env)*v(ampf)*cos(4*pi*{f0}*time + 2*v(phn)*pi/180 + v(cmphn)*pi/180)
+RTP tp tpa 80
+HTP tpa tpb VIN -70
+VIP tpb cp 0
+RTN tn tna 80
+HTN tna tnb VIP -70
+VIN tnb cn 0
 
 * ---- the blocks
 XDET cp cn vref det ref vcc 0 detector
@@ -62,13 +82,15 @@ XCMP det ref clk dec vddl 0 comparator
 * DEC's load: the SAR's input (a kit flop's D pin ~2 fF) and its wire
 XWDEC dec 0 cparasitic c=5f
 
-.save v(amp) v(det) v(ref) v(dec) v(clk) v(done) v(phn)
+.save v(amp) v(det) v(ref) v(dec) v(clk) v(done) v(phn) v(kcmn) v(cmphn)
 .control
 tran 10p 306n
 * the SAR decides on the rising edges at 75, 125, 175, 200 ... 300 ns (3 + 2*2 + 5*1 = 12 cycles)
 * and holds the last word plus half a step from 300 ns on
 meas tran done_v find v(done) at=305n
 meas tran phase_deg find v(phn) at=305n
+meas tran kcm_used find v(kcmn) at=305n
+meas tran cmph_used find v(cmphn) at=305n
 meas tran amp_end find v(amp) at=305n
 meas tran ddiff find v(det) at=287.3n
 meas tran rdiff find v(ref) at=287.3n
@@ -79,6 +101,7 @@ if done_v > 0.9
   echo "figures: schematic"
   echo thr trace: DET minus REF just before the last decision, mV: $&det_ref_mv
   echo thr trace: carrier phase against CLK, degrees: $&phase_deg
+  echo thr trace: 2f0 common mode kcm $&kcm_used at $&cmph_used degrees
 else
   echo Error: thr bench: the successive approximation did not finish
 end

@@ -29,11 +29,14 @@
 * ---- threshold ladder on VREF (R9: >= 150 kohm, so a 1 kohm source moves the threshold ~1 mV)
 * rhigh 1360 ohm/sq, w = 2 um: total ~225 kohm, 5.3 uA from VREF. Wide and long for matching:
 * sigma(rsh) 5 %/sqrt(w*l/um^2) -> tap sigma ~1 mV at DET (budget 2 mV, R10).
-* RLT/(RLT+RLB) = 0.191 sets V_RB - V_DB ~ 0.228 V at VREF = 1.20 V: above R1's 0.215 V because the
-* coupling divider (~0.94) and the comparator's kickback pattern lower the peak seen, less the
-* 2f0 common mode (thr's kcm = 0.1) that raises it; centred in thr at tt.
-XRLT VREF VDB VSS rhigh w=2u l=62.8u b=0   ; top leg ~43 kohm: 0.228 V ladder difference, centred in thr at tt
-XRLB VDB VSS VSS rhigh w=2u l=266.2u b=0  ; bottom leg ~181 kohm, the rest of the ladder
+* RLT/(RLT+RLB) = 0.175 sets V_RB - V_DB ~ 0.209 V at VREF = 1.20 V, a little under R1's 0.215 V:
+* the coupling divider (~0.94) lowers the peak the bases see, and the comparator's kickback pattern,
+* the hold ripple and the closed loop's 2f0 common mode move the trip. Centred in thr at tt without
+* mismatch under the closed loop's common mode (kcm 0.0077 at -33 deg behind 10 ohm, R16): 499.5 mV
+* (run build/runs/thr_n3, schematic; 490.5 ss_cold, 509.5 ff_hot, thr_n3x). The old 0.191 read
+* 542.5 mV there (thr_n0).
+XRLT VREF VDB VSS rhigh w=2u l=57.5u b=0   ; top leg ~39 kohm: 0.209 V ladder difference, centred in thr at tt
+XRLB VDB VSS VSS rhigh w=2u l=271.5u b=0  ; bottom leg ~188 kohm, the rest of the ladder
 XCDB VDB VSS cap_cmim w=30u l=30u          ; ~1.35 pF: holds V_DB against the base-current pulses at the peaks
 
 * ---- detector followers: bases AC-coupled to the tank, biased at V_DB
