@@ -1,7 +1,8 @@
 detector: trip, ripple, settling, VREF source and headroom of the replica-referenced peak detector
 * The detector (ip/detector.sp) loaded by its next stage, the comparator (ip/comparator.sp),
 * clocked at 40 MHz through 50 ohm with 100 ps edges, so that the kickback pattern is in. The tank
-* is two single-ended waveforms (VCC + carrier + 2f0 common mode, as in thr) through 150 ohm a side.
+* is two single-ended waveforms (VCC + carrier + the closed loop's 2f0 common mode) behind the tank's
+* impedance (150 ohm a side differential, 10 ohm common mode), as in thr (R16).
 * Amplitude programme (differential peak, V):
 *   0-5 ns ramp in to 0.65, hold to 40 ns; 40-41 ns drop 250 mV to 0.40 (slew, settling), hold to 80;
 *   80-85 ns to 0.50, hold to 105 (ripple at 95-105 ns, REF); 105-110 ns to 0.42;
@@ -22,8 +23,18 @@ detector: trip, ripple, settling, VREF source and headroom of the replica-refere
 
 .param f0 = 2.44g
 .param phi = 30
-.param kcm = 0.1
-.param cmph = 0
+* 2f0 common mode: the closed loop's, as in thr (top bench, schematic, lead's run build/me/top1):
+* kcm x single-ended amplitude at cmph degrees, the corner read from the temperature as in thr
+* (below -10 C ss_cold's, above 50 C ff_hot's, else tt's; so the -40 C and 85 C trip runs take the
+* cold and hot corners' common mode).
+.param kcm_tt = 0.0077
+.param cmph_tt = -33.0
+.param kcm_ss = 0.0057
+.param cmph_ss = -53.2
+.param kcm_ff = 0.0091
+.param cmph_ff = -28.3
+BKCM kcmn 0 V = temper < -10 ? {kcm_ss} : (temper > 50 ? {kcm_ff} : {kcm_tt})
+BCMPH cmphn 0 V = temper < -10 ? {cmph_ss} : (temper > 50 ? {cmph_ff} : {cmph_tt})
 .param ckon = 1
 .param rvref = 1k
 
@@ -37,10 +48,16 @@ RCK cks clk 50
 
 * amplitude programme (bench side)
 VAMP ampf 0 pwl(0 0 5n 0.65 40n 0.65 41n 0.40 80n 0.40 85n 0.50 105n 0.50 110n 0.42 260n 0.58)
-BTP tp 0 V = {vdd} + 0.5*v(ampf)*cos(2*pi*{f0}*time + {phi*pi/180}) + {kcm}*0.5*v(ampf)*cos(4*pi*{f0}*time + {2*phi*pi/180 + cmph*pi/180})
-BTN tn 0 V = {vdd} - 0.5*v(ampf)*cos(2*pi*{f0}*time + {phi*pi/180}) + {kcm}*0.5*v(ampf)*cos(4*pi*{f0}*time + {2*phi*pi/180 + cmph*pi/180})
-RTP tp cp 150
-RTN tn cn 150
+BTP tp 0 V = {vdd} + 0.5*v(ampf)*cos(2*pi*{f0}*time + {phi*pi/180}) + v(kcmn)*0.5*v(ampf)*cos(4*pi*{f0}*time + {2*phi*pi/180} + v(cmphn)*pi/180)
+BTN tn 0 V = {vdd} - 0.5*v(ampf)*cos(2*pi*{f0}*time + {phi*pi/180}) + v(kcmn)*0.5*v(ampf)*cos(4*pi*{f0}*time + {2*phi*pi/180} + v(cmphn)*pi/180)
+* tank impedance per side: Z11 = 80 ohm in series, Z12 = -70 ohm times the other side's current
+* (common mode 80 - 70 = 10 ohm, differential 80 + 70 = 150 ohm), as in thr
+RTP tp tpa 80
+HTP tpa tpb VIN -70
+VIP tpb cp 0
+RTN tn tna 80
+HTN tna tnb VIP -70
+VIN tnb cn 0
 
 XDET cp cn vref det ref vcc 0 detector
 XCMP det ref clk dec vddl 0 comparator
