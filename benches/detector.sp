@@ -1,7 +1,8 @@
 detector: trip, ripple, settling, VREF source and headroom of the replica-referenced peak detector
 * The detector (ip/detector.sp) loaded by its next stage, the comparator (ip/comparator.sp),
 * clocked at 40 MHz through 50 ohm with 100 ps edges, so that the kickback pattern is in. The tank
-* is two single-ended waveforms (VCC + carrier + 2f0 common mode, as in thr) through 150 ohm a side.
+* is two single-ended waveforms (VCC + carrier + the closed loop's 2f0 common mode) behind the tank's
+* impedance (150 ohm a side differential, 10 ohm common mode), as in thr (R16).
 * Amplitude programme (differential peak, V):
 *   0-5 ns ramp in to 0.65, hold to 40 ns; 40-41 ns drop 250 mV to 0.40 (slew, settling), hold to 80;
 *   80-85 ns to 0.50, hold to 105 (ripple at 95-105 ns, REF); 105-110 ns to 0.42;
@@ -18,11 +19,22 @@ detector: trip, ripple, settling, VREF source and headroom of the replica-refere
 *   slew_mv_ns         DET's fall rate after the 250 mV drop (20 % to 60 % of its step)
 *   settle_ns          from the drop until DET stays within 1 mV of its final value
 *   ref_v              REF at 0.50 V drive; sink_vds_min_v: least sink Vds (hold node with no carrier)
+*   bias_pp_mv         peak-to-peak of the sinks' gate (the Vbe/R loop's output) over 20-105 ns, clock parked
 
 .param f0 = 2.44g
 .param phi = 30
-.param kcm = 0.1
-.param cmph = 0
+* 2f0 common mode: the closed loop's, as in thr (top bench, schematic, lead's run build/me/top1):
+* kcm x single-ended amplitude at cmph degrees, the corner read from the temperature as in thr
+* (below -10 C ss_cold's, above 50 C ff_hot's, else tt's; so the -40 C and 85 C trip runs take the
+* cold and hot corners' common mode).
+.param kcm_tt = 0.0077
+.param cmph_tt = -33.0
+.param kcm_ss = 0.0057
+.param cmph_ss = -53.2
+.param kcm_ff = 0.0091
+.param cmph_ff = -28.3
+BKCM kcmn 0 V = temper < -10 ? {kcm_ss} : (temper > 50 ? {kcm_ff} : {kcm_tt})
+BCMPH cmphn 0 V = temper < -10 ? {cmph_ss} : (temper > 50 ? {cmph_ff} : {cmph_tt})
 .param ckon = 1
 .param rvref = 1k
 
@@ -36,16 +48,22 @@ RCK cks clk 50
 
 * amplitude programme (bench side)
 VAMP ampf 0 pwl(0 0 5n 0.65 40n 0.65 41n 0.40 80n 0.40 85n 0.50 105n 0.50 110n 0.42 260n 0.58)
-BTP tp 0 V = {vdd} + 0.5*v(ampf)*cos(2*pi*{f0}*time + {phi*pi/180}) + {kcm}*0.5*v(ampf)*cos(4*pi*{f0}*time + {2*phi*pi/180 + cmph*pi/180})
-BTN tn 0 V = {vdd} - 0.5*v(ampf)*cos(2*pi*{f0}*time + {phi*pi/180}) + {kcm}*0.5*v(ampf)*cos(4*pi*{f0}*time + {2*phi*pi/180 + cmph*pi/180})
-RTP tp cp 150
-RTN tn cn 150
+BTP tp 0 V = {vdd} + 0.5*v(ampf)*cos(2*pi*{f0}*time + {phi*pi/180}) + v(kcmn)*0.5*v(ampf)*cos(4*pi*{f0}*time + {2*phi*pi/180} + v(cmphn)*pi/180)
+BTN tn 0 V = {vdd} - 0.5*v(ampf)*cos(2*pi*{f0}*time + {phi*pi/180}) + v(kcmn)*0.5*v(ampf)*cos(4*pi*{f0}*time + {2*phi*pi/180} + v(cmphn)*pi/180)
+* tank impedance per side: Z11 = 80 ohm in series, Z12 = -70 ohm times the other side's current
+* (common mode 80 - 70 = 10 ohm, differential 80 + 70 = 150 ohm), as in thr
+RTP tp tpa 80
+HTP tpa tpb VIN -70
+VIP tpb cp 0
+RTN tn tna 80
+HTN tna tnb VIP -70
+VIN tnb cn 0
 
 XDET cp cn vref det ref vcc 0 detector
 XCMP det ref clk dec vddl 0 comparator
 XWDEC dec 0 cparasitic c=5f
 
-.save v(ampf) v(det) v(ref) v(xdet.deth) v(xdet.refh)
+.save v(ampf) v(det) v(ref) v(xdet.deth) v(xdet.refh) v(xdet.vbn)
 .control
 * ---- no carrier: least sink Vds (the hold nodes sit at V_DB - Vbe and VREF - Vbe)
 op
@@ -75,6 +93,9 @@ let dband = dlo + 0.001
 meas tran tset when v(det)=$&dband fall=last from=40n
 let settle_ns = (tset - 40e-9)*1e9
 print slew_mv_ns settle_ns
+meas tran bias_pp pp v(xdet.vbn) from=20n to=105n
+let bias_pp_mv = 1000*bias_pp
+print bias_pp_mv
 alterparam ckon = 1
 
 * ---- trip runs, clock on: 1 at the corner's temperature, VREF through 1 kohm; 2 the same with
