@@ -213,3 +213,16 @@ and each names the run that showed it.
    22.96 / 22.42 / 23.85 mV/ns, ripple 3.78 / 3.82 / 3.83 mV, sink Vds >= 0.175 V, VCC current
    132.6 uA (0.20 mW) at tt. A one-off 50 mV VCC step (det_stab, not a bench) showed the loop
    settling in ~8 ns with ~7 % overshoot at ss_cold.
+
+## Whole circuit, drawn
+
+22. **The drawn tail DAC made the whole-circuit runs time out.** With the DAC's layout key in
+   signoff/sintap.toml, top simulates its extracted netlist: 334 MOS, one per 5 um finger (31 units
+   and 5 reference units of 4 fingers, 28 dummies of 4 fingers with every terminal on VSS, the
+   switches and the kit gates), against ~25 devices in the schematic. The taildac bench went from
+   26 s (schematic) to 127 s (extracted) at tt (sim taildac, tt, with and without --schematic), and
+   `make top-ends` (12 top runs, 4 at a time beside two other simulations) saw 8 of 12 runs stop at
+   the bench's 20-minute limit (docs/records/top_ends.txt, commit b46934e); the four that finished
+   calibrated normally (tt bank 0 VTUNE 0.2 V: code 13, 0.511 V). Cause: finger-level extraction
+   multiplies the PSP evaluations. Fix: fewer, wider fingers and fewer dummies in the drawn DAC
+   (the note after this one).
