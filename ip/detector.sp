@@ -20,8 +20,8 @@
 * I_D a window of only ~+-15 % over the corners (R5).
 * I_D = Vbe/R_rppd: Vbe's -1.9 mV/K against rppd's +170 ppm/K and +-10 % corners, and the cmim's
 * +-10 % tracking the way slew needs (more C and more Vbe cold). Detector bench, schematic, run
-* build/runs/det_b2 (closed-loop 2f0 common mode, as thr): slew 23.15 / 22.65 / 24.01 mV/ns, ripple
-* 3.61 / 3.67 / 3.64 mV at tt / ss_cold / ff_hot (the first cut's rhigh off VCC gave 21.8 / 12.9 /
+* build/runs/det_c1 and det_c1f (closed-loop 2f0 common mode, as thr): slew 23.53 / 22.83 / 24.72
+* mV/ns, ripple 3.68 / 3.71 / 3.77 mV at tt / ss_cold / ff_hot (the first cut's rhigh off VCC gave 21.8 / 12.9 /
 * 35.1 mV/ns and 4.0 / 2.9 / 6.7 mV, det_base_*, under thr's old kcm 0.1).
 * Matched ~1 ns rppd/cmim filters on DET and REF take the 2f0 ripple down ~20x.
 
@@ -33,8 +33,8 @@
 * RLT/(RLT+RLB) = 0.175 sets V_RB - V_DB ~ 0.209 V at VREF = 1.20 V, a little under R1's 0.215 V:
 * the coupling divider (~0.94) lowers the peak the bases see, and the comparator's kickback pattern,
 * the hold ripple and the closed loop's 2f0 common mode move the trip. Centred in thr at tt without
-* mismatch under the closed loop's common mode (kcm 0.0077 at -33 deg behind 10 ohm, R16): 499.5 mV
-* (run build/runs/thr_n4, schematic; 490.5 ss_cold, 509.5 ff_hot, thr_n4 and thr_n4f). The old
+* mismatch under the closed loop's common mode (kcm 0.0077 at -33 deg behind 10 ohm, R16): 501.5 mV
+* (run build/runs/thr_n5, schematic; 490.5 ss_cold, 509.5 ff_hot, thr_n5 and det_c1f). The old
 * 0.191 read 542.5 mV there (thr_n0).
 XRLT VREF VDB VSS rhigh w=2u l=57.5u b=0   ; top leg ~39 kohm: 0.209 V ladder difference, centred in thr at tt
 XRLB VDB VSS VSS rhigh w=2u l=271.5u b=0  ; bottom leg ~188 kohm, the rest of the ladder
@@ -59,11 +59,11 @@ XQN1 VCC BN DETH VSS npn13G2 Nx=1          ; N-side follower 1 of 4
 XQN2 VCC BN DETH VSS npn13G2 Nx=1          ; N-side follower 2 of 4
 XQN3 VCC BN DETH VSS npn13G2 Nx=1          ; N-side follower 3 of 4
 XQN4 VCC BN DETH VSS npn13G2 Nx=1          ; N-side follower 4 of 4
-* hold cap: C_H = 1.0 pF with I_D ~33 uA; with C_F and the emitters' capacitance 23.2 mV/ns at tt (det_b2)
+* hold cap: C_H = 1.0 pF with I_D ~33 uA; with C_F and the emitters' capacitance 23.5 mV/ns at tt (det_c1)
 XCH DETH VSS cap_cmim w=25.8u l=25.8u      ; ~1.0 pF hold cap: C_F/C_H ~0.12 keeps ripple/slew low
 * weak-inversion sink (gm/Id ~ 16 /V from the lv nmos table, L = 1 um row at Vgs 0.31 V, taken at
 * L = 2 um): W*L = 32 um^2 keeps sink-to-sink sigma(I) ~1 %, i.e. 0.3 mV at DET.
-XMSD DETH VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=2 ad=2.72p as=4.0p pd=17.36u ps=25.0u ; I_D ~33 uA, Vds 0.193 V ss_cold (det_b2)
+XMSD DETH VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=2 ad=2.72p as=4.0p pd=17.36u ps=25.0u ; I_D ~34 uA, Vds 0.193 V ss_cold (det_c1)
 
 * ---- replica: four followers at V_RB = VREF, through the same 20 kohm as the detector bases
 XRBR VREF BR VSS rhigh w=0.5u l=7.5u b=0   ; ~20 kohm, matches the detector's base bias drop
@@ -78,18 +78,20 @@ XMSR REFH VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=2 ad=2.72p as=4.0p pd=17.36u ps
 * ---- sink bias: I_D = Vbe/R (R5). QR0's Vbe across an rppd sets the current; the loop makes the
 * sinks' gate VBN (QR0's collector) whatever carries it. VBN -> MNR (the sinks' twin) -> PMOS diode
 * MPW -> MPA into XRR and QR0's base -> QR0's collector on VBN: negative feedback, high DC gain.
-* I_D spread over the corners ~+-3 % (VCC current 140.3 / 144.5 / 137.4 uA at tt / ss_cold / ff_hot,
-* det_b2: 0.21 mW at tt), against x1.8 from the first cut's rhigh off VCC (-2300 ppm/K, +-25 %).
+* I_D spread over the corners ~+-3 % (VCC current 145.6 / 147.4 / 146.7 uA at tt / ss_cold / ff_hot,
+* det_c1, det_c1f: 0.22 mW at tt), against x1.8 from the first cut's rhigh off VCC (-2300 ppm/K, +-25 %).
 * QR0's Vce = VBN 0.29-0.41 V: Vbc <= 0.35 V, out of saturation.
 XMNR WB VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=2 ad=2.72p as=4.0p pd=17.36u ps=25.0u ; the sinks' twin: carries I_D
 XMPW WB WB VCC VCC sg13_lv_pmos w=8u l=2u ng=2 ad=1.36p as=2.0p pd=10.7u ps=16.5u ; PMOS diode of MNR's current; L = 2 um against CLM
 XMPA XB WB VCC VCC sg13_lv_pmos w=8u l=2u ng=2 ad=1.36p as=2.0p pd=10.7u ps=16.5u ; 1:1 copy into the rppd and QR0's base
-XRR XB VSS VSS rppd w=1u l=76u b=0         ; ~20 kohm: I_D = Vbe(QR0)/R ~33 uA at tt, slew ~23 mV/ns
-XQR0 VBN XB VSS VSS npn13G2 Nx=1           ; sets Vbe (0.70 V tt, 0.79 ss_cold, 0.62 ff_hot, det_b2); its collector closes the loop on VBN
+XRR XB VSS VSS rppd w=1u l=76u b=0         ; ~20 kohm: I_D = Vbe(QR0)/R ~34 uA at tt, slew ~23.5 mV/ns
+XQR0 VBN XB VSS VSS npn13G2 Nx=1           ; sets Vbe (0.71 V tt, 0.80 ss_cold, 0.64 ff_hot, det_c1); its collector closes the loop on VBN
 XMPC VBN WB VCC VCC sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 1/16 copy: QR0's collector current ~2 uA, low loop gm
-* start-up: the loop also rests with everything off; a resistor (not a weak PMOS: with that the
-* operating point failed at ss_cold, run det_a1) lifts VBN out of it. ~1 uA, a few mV of Vbe.
-XRSU VCC VBN VSS rhigh w=0.5u l=340u b=0   ; ~1 Mohm start-up leak into VBN
+* start-up: the loop also rests with everything off; a resistor lifts VBN out of it. Not a weak PMOS
+* (the operating point failed at ss_cold, det_a1), nor 1 Mohm (3 of 120 thr runs failed their
+* operating point at vdd 1.6 V, thr_full2): ~4 uA into QR0's collector, +~20 mV of Vbe, ~1 % of
+* I_D over VCC.
+XRSU VCC VBN VSS rhigh w=0.5u l=101u b=0   ; ~300 kohm start-up leak into VBN, ~4 uA
 * dominant pole of the loop on VBN: UGB ~ Vbe*Ic/(n VT^2 C) ~ 25 MHz, under XB's ~200 MHz pole.
 * A 50 mV VCC step settles in ~8 ns with ~7 % overshoot at ss_cold (a one-off check, run det_stab).
 XCBI VBN VSS cap_cmim w=45u l=45u          ; ~3 pF: loop compensation, keeps the sinks' gate quiet against drain kicks

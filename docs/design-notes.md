@@ -142,3 +142,31 @@ and each names the run that showed it.
    22.96 / 22.42 / 23.85 mV/ns, ripple 3.78 / 3.82 / 3.83 mV, sink Vds >= 0.175 V, VCC current
    132.6 uA (0.20 mW) at tt. A one-off 50 mV VCC step (det_stab, not a bench) showed the loop
    settling in ~8 ns with ~7 % overshoot at ss_cold.
+   With the closed loop's 2f0 common mode in the detector bench (note 16) the slew fell to 22.13 /
+   21.68 / 22.91 mV/ns (det_b1: only 3 % over 21 at ss_cold); R 21 -> 20 kohm (I_D +5 %) gave
+   slew 23.15 / 22.65 / 24.01 mV/ns, ripple 3.61 / 3.67 / 3.64 mV, sink Vds >= 0.193 V, VCC
+   current 140.3 uA (0.21 mW) at tt (det_b2).
+
+16. **R16: thr read 537.5 mV at tt on the real common mode; its 2f0 stimulus was a placeholder.**
+   Cause: kcm 0.1 at phase 0 behind 150 ohm a side, where the closed loop makes kcm 0.0077 at
+   -33 deg (tt), 0.0057 at -53.2 deg (ss_cold), 0.0091 at -28.3 deg (ff_hot) (lead's top run
+   build/me/top1, schematic) behind the tank's ~10 ohm common-mode impedance; the ladder had been
+   centred on the placeholder. Fix: thr and the detector bench take those figures per corner
+   (read from the temperature, the one thing the deck knows that is the corner's alone) and drive
+   through Z11 = 80 ohm plus a CCVS of Z12 = -70 ohm times the other side's current (10 ohm common
+   mode, 150 ohm differential; signs checked in a one-off DC test, run thr_signtest). Under it the
+   old ladder (0.191) read 542.5 mV at tt without mismatch (thr_n0); 0.176 read 504.5 (thr_n1),
+   0.174 read 497.5 (thr_n2), 0.175 (57.5 / 271.5 um) 499.5 mV (thr_n3, and thr_n4 with the final
+   I_D), 490.5 ss_cold, 509.5 ff_hot (thr_n4, thr_n4f).
+
+17. **thr: 3 of 120 runs failed their operating point.** Run thr_full2 (tt, 30 samples x 4
+   supply ends, schematic): samples 29 (vdd 1.6, vddl 1.08), 14 and 21 (vdd 1.6, vddl 1.32) stopped
+   in gmin and source stepping ('timestep too small'; the rppd of the Vbe/R loop past vmax), where
+   the same bench with R = 21 kohm had run all 120 (thr_full, 478.5-530.5 mV). Cause: the
+   self-biased Vbe/R loop also rests with everything off, and its 1 Mohm start-up leak (~1 uA) was
+   weak against the loop's ~2 uA in QR0, so the continuation met a fold between the two states.
+   Fix: a 300 kohm leak (~4 uA); sample 14 at vdd 1.6, vddl 1.32 converged (thr_s14, 14 samples:
+   478.5-530.5 mV); thr at tt without mismatch 501.5 mV (thr_n5); detector bench: slew 23.53 /
+   22.83 / 24.72 mV/ns, ripple 3.68 / 3.71 / 3.77 mV, VCC current 145.6 uA (0.22 mW) at tt
+   (det_c1, det_c1f). Threshold row at tt, 30 samples x 4 supply ends: all 120 ran, 478.5-531.5 mV
+   (thr_full3, schematic).
