@@ -16,7 +16,8 @@ VPHI phn 0 {phi}
 * 2f0 common mode on the collectors (R16): kcm x single-ended amplitude, at phase cmph (degrees)
 * against twice the carrier phase (0: the common mode peaks where either side peaks; negative: after).
 * The figures are the closed loop's, typed in from the top bench (schematic, lead's run build/me/top1,
-* after DONE, 535-570 ns, VTUNE 0.7 V, bank 01, /work/briefs/top_cm.txt):
+* after DONE, 535-570 ns, VTUNE 0.7 V, bank 01; `signoff sim signoff/sintap.toml top --corner
+* tt,ss_cold,ff_hot` of 2026-12-24, on the detector before its Vbe/R sink):
 *   tt       2.16 mV  kcm 0.0077  -33.0 deg  (amp_v 0.564 V, code 13)
 *   ss_cold  1.54 mV  kcm 0.0057  -53.2 deg  (amp_v 0.540 V, code 19)
 *   ff_hot   2.71 mV  kcm 0.0091  -28.3 deg  (amp_v 0.593 V, code 10)
