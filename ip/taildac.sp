@@ -3,7 +3,7 @@
 * (m would share one mismatch draw between bits), gate-switched: a bit's gates go to the bias line NBIAS
 * through a transmission gate, or to VSS through a pull-down; no series switch in the tail, which
 * has only ~0.25 V of headroom cold. EN low (or a bit low) pulls that bit's gates to VSS.
-* Each bit is one device of 2^k units' width (w = 2^k x 20 um, 4 fingers a unit), a separate
+* Each bit is one device of 2^k units' width (w = 2^k x 20 um, 2 fingers of 10 um a unit), a separate
 * instance per bit so that the bits draw their mismatch independently. The kit draws a device's
 * threshold and mobility mismatch with sigma proportional to 1/sqrt(w l m), so one device of 2^k
 * units has the statistics of 2^k separate units; the layout draws the units in a common-centroid
@@ -27,16 +27,24 @@
 * 2.68 ns at ff_hot (R2: 5 ns); 2.86 / 3.44 / 2.59 ns with none (build/runs/r2_drawnsch); with the
 * drawn block's extracted netlist in its place (C only, 415 fF of wiring) 3.05 / 3.93 / 2.72 ns
 * (copies of those decks, build/scratch/w_X_*), and on the block alone (signoff/taildac.toml, row
-* settling, extracted) 2.89 / 3.73 / 2.60 ns; LSB
+* settling, extracted) 2.89 / 3.73 / 2.60 ns. Redrawn with 2 fingers a unit and 12 dummies (design
+* note on finger count): 162 extracted devices instead of 334; the taildac bench, extracted, settles in
+* 3.01 / 3.69 / 2.68 ns at tt / ss_cold / ff_hot (build/runs/nf_x_tt, build/runs/nf_x_corners), the
+* block-alone row 2.85 / 3.49 / 2.57 ns (signoff run signoff/taildac.toml, 10:32 UTC); first figures' LSB
 * 0.141 / 0.203 / 0.274 mA, code 16 2.23 / 3.22 / 4.39 mA at ss_cold / tt / ff_hot. Reference
 * power from VCC 1.49 mW at tt (code 16, TAIL at 0.46 V). History in design notes 11 and 15.
 * Ports: TAIL (to the core's emitters), D0..D4 code bits and EN (VDDL logic, from kit buffers),
 * VCC (reference), VDDL (switch logic), VSS.
 .subckt taildac TAIL D0 D1 D2 D3 D4 EN VCC VDDL VSS
-* -- unit: sg13_lv_nmos w 20 um (4 fingers of 5 um), l 0.3 um: at gm/Id ~ 11.4 /V (Vgs 0.45 V,
+* -- unit: sg13_lv_nmos w 20 um (2 fingers of 10 um), l 0.3 um: at gm/Id ~ 11.4 /V (Vgs 0.45 V,
 *    lv nmos table, l = 0.3 um) Id/W = 10.1 uA/um, so 0.2 mA a unit (I_LSB), code 16 = 3.2 mA;
 *    Vdsat ~ 0.12 V under the ~0.27 V of tail headroom at ss_cold. l 0.3 um rather than 0.13 um
 *    for output resistance at 2f0 and for matching. Junction areas: the kit's pre-layout defaults (as = 0: computed from w and ng).
+*    Two fingers of 10 um a unit, not four of 5 um: Magic extracts each finger as a device, and
+*    the 4-finger array with its ring of 28 dummies gave 334 devices, the top bench ~3x slower.
+*    The gate of a 10 um finger (contacted at one end) is ~33 sq of gate poly, R_g/3 ~ 0.1 kohm
+*    against ~30 fF: a few ps, nothing beside the switches' ~0.6 ns. The layout keeps dummies
+*    (one finger of 10 um, all on VSS, not in this netlist) only at the row ends, across the gates.
 * -- reference: rppd 1.4 kohm (w 2 um, 10.5 um = 5.25 sq + heads): (1.5 V - 0.44 V)/1.4 kohm = 0.76 mA;
 *    with the compensation branch's 0.23 mA the diode takes 0.99 mA and VCC gives 1.49 mW at tt.
 XRREF VCC NBIAS VSS rppd w=2u l=10.5u
@@ -47,9 +55,9 @@ XRCS VCC NCS VSS rppd w=2u l=7.4u
 XMCS NBIAS TAIL NCS NCS sg13_lv_pmos w=4u l=0.13u ng=2
 * -- reservoir: 5 pF cap_cmim (57.7 um square) on the bias line.
 XCRES NBIAS VSS cap_cmim w=57.7u l=57.7u
-* -- diode: five units as one device, w 100 um in 20 fingers: 0.99 mA at tt (0.76 mA from the
+* -- diode: five units as one device, w 100 um in 10 fingers: 0.99 mA at tt (0.76 mA from the
 *    reference rppd, 0.23 mA from the compensation branch), the units' density.
-XMREF NBIAS NBIAS VSS VSS sg13_lv_nmos w=100u l=0.3u ng=20
+XMREF NBIAS NBIAS VSS VSS sg13_lv_nmos w=100u l=0.3u ng=10
 * -- bit 0: 1 unit (0.2 mA). Pass NMOS 6 um (1 finger of 6 um): at ss_cold, gate
 *    1.08 V against NBIAS 0.50 V, it gives 61 kohm um, so ~10 kohm against ~60 fF of gate and wire:
 *    tau ~0.6 ns (R2). PMOS and pull-down 2u (a drawn finger takes two via rows): the PMOS helps only at tt and ff_hot.
@@ -58,7 +66,7 @@ XIV0 ON0 OFF0 VDDL VSS sg13g2_inv_1
 XTN0 G0 ON0 NBIAS VSS sg13_lv_nmos w=6u l=0.13u ng=1
 XTP0 G0 OFF0 NBIAS VDDL sg13_lv_pmos w=2u l=0.13u
 XPD0 G0 OFF0 VSS VSS sg13_lv_nmos w=2u l=0.13u
-XU0 TAIL G0 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XU0 TAIL G0 VSS VSS sg13_lv_nmos w=20u l=0.3u ng=2
 * -- bit 1: 2 units (0.4 mA). Pass NMOS 12 um (2 fingers of 6 um): at ss_cold, gate
 *    1.08 V against NBIAS 0.50 V, it gives 61 kohm um, so ~5.1 kohm against ~120 fF of gate and wire:
 *    tau ~0.6 ns (R2). PMOS and pull-down 2u (a drawn finger takes two via rows): the PMOS helps only at tt and ff_hot.
@@ -67,7 +75,7 @@ XIV1 ON1 OFF1 VDDL VSS sg13g2_inv_1
 XTN1 G1 ON1 NBIAS VSS sg13_lv_nmos w=12u l=0.13u ng=2
 XTP1 G1 OFF1 NBIAS VDDL sg13_lv_pmos w=2u l=0.13u
 XPD1 G1 OFF1 VSS VSS sg13_lv_nmos w=2u l=0.13u
-XU1 TAIL G1 VSS VSS sg13_lv_nmos w=40u l=0.3u ng=8
+XU1 TAIL G1 VSS VSS sg13_lv_nmos w=40u l=0.3u ng=4
 * -- bit 2: 4 units (0.8 mA). Pass NMOS 24 um (4 fingers of 6 um): at ss_cold, gate
 *    1.08 V against NBIAS 0.50 V, it gives 61 kohm um, so ~2.5 kohm against ~240 fF of gate and wire:
 *    tau ~0.6 ns (R2). PMOS and pull-down 2u (a drawn finger takes two via rows): the PMOS helps only at tt and ff_hot.
@@ -76,7 +84,7 @@ XIV2 ON2 OFF2 VDDL VSS sg13g2_inv_1
 XTN2 G2 ON2 NBIAS VSS sg13_lv_nmos w=24u l=0.13u ng=4
 XTP2 G2 OFF2 NBIAS VDDL sg13_lv_pmos w=2u l=0.13u
 XPD2 G2 OFF2 VSS VSS sg13_lv_nmos w=2u l=0.13u
-XU2 TAIL G2 VSS VSS sg13_lv_nmos w=80u l=0.3u ng=16
+XU2 TAIL G2 VSS VSS sg13_lv_nmos w=80u l=0.3u ng=8
 * -- bit 3: 8 units (1.6 mA). Pass NMOS 48 um (8 fingers of 6 um): at ss_cold, gate
 *    1.08 V against NBIAS 0.50 V, it gives 61 kohm um, so ~1.3 kohm against ~480 fF of gate and wire:
 *    tau ~0.6 ns (R2). PMOS and pull-down 4u: the PMOS helps only at tt and ff_hot.
@@ -85,7 +93,7 @@ XIV3 ON3 OFF3 VDDL VSS sg13g2_inv_1
 XTN3 G3 ON3 NBIAS VSS sg13_lv_nmos w=48u l=0.13u ng=8
 XTP3 G3 OFF3 NBIAS VDDL sg13_lv_pmos w=4u l=0.13u
 XPD3 G3 OFF3 VSS VSS sg13_lv_nmos w=4u l=0.13u
-XU3 TAIL G3 VSS VSS sg13_lv_nmos w=160u l=0.3u ng=32
+XU3 TAIL G3 VSS VSS sg13_lv_nmos w=160u l=0.3u ng=16
 * -- bit 4: 16 units (3.2 mA). Pass NMOS 96 um (16 fingers of 6 um): at ss_cold, gate
 *    1.08 V against NBIAS 0.50 V, it gives 61 kohm um, so ~0.64 kohm against ~960 fF of gate and wire:
 *    tau ~0.6 ns (R2). PMOS and pull-down 8u (2 fingers): the PMOS helps only at tt and ff_hot.
@@ -94,6 +102,6 @@ XIV4 ON4 OFF4 VDDL VSS sg13g2_inv_1
 XTN4 G4 ON4 NBIAS VSS sg13_lv_nmos w=96u l=0.13u ng=16
 XTP4 G4 OFF4 NBIAS VDDL sg13_lv_pmos w=8u l=0.13u ng=2
 XPD4 G4 OFF4 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XU4 TAIL G4 VSS VSS sg13_lv_nmos w=320u l=0.3u ng=64
+XU4 TAIL G4 VSS VSS sg13_lv_nmos w=320u l=0.3u ng=32
 * -- no wire loads: the block is drawn (layout/taildac.py); its extracted netlist carries the wiring.
 .ends taildac

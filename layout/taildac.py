@@ -9,9 +9,12 @@ build/gds/pcells/), sg13g2_nand2_1 and sg13g2_inv_1 from the kit's standard-cell
 hand, Metal1 to Metal3 (Metal4/5 and TopMetal1 only to reach the reservoir cap).
 
 Floorplan (um, origin at the lower left unit of the array):
-  array   8 x 8 units (nmos w 20 um, 4 fingers, l 0.3 um) at 3.5 x 10.4 pitch: a ring of 28 dummies
-          (all terminals on VSS) round 36 live units, 31 bit units and the 5 units of the reference
-          diode, placed in mirror quads about the centre (common centroid in x and y).
+  array   8 x 6 units (nmos w 20 um, 2 fingers of 10 um, l 0.3 um) at 3.5 x 15.4 pitch: 36 live units,
+          31 bit units and the 5 units of the reference diode, placed in mirror quads about the centre
+          (common centroid in x and y), between 12 dummies (one finger of 10 um, all terminals on VSS)
+          at the row ends, across the gates, where the poly and active neighbourhood matters. Few
+          wide fingers: Magic extracts every finger as a device, and each one costs the whole-circuit
+          benches simulation time (4 fingers a unit and a ring of 28 dummies gave 334 devices).
           A row: VSS, TAIL, NB buses in Metal2 over the actives, then seven Metal2 gate tracks
           (VSS, NB, G0..G4) above; each unit's gate bar rises in Metal1 to its track.
   trunks  Metal3, left of the array: VSS, NB, G4..G0; right: TAIL. p-taps left and right.
@@ -166,11 +169,11 @@ class Mos:
 
 
 # ---- the array -------------------------------------------------------------------------------------
-CX, RY = 3.5, 10.4           # unit pitch
-NCOL = NROW = 8
+CX, RY = 3.5, 15.4           # unit pitch (a unit: 2 fingers of 10 um, active 10 um high)
+NCOL, NROW = 8, 6            # dummies only at the row ends (columns 0 and 7), across the gates
 TRK = {"VSS": 0, "NB": 1, "G0": 2, "G1": 3, "G2": 4, "G3": 5, "G4": 6}
 BUS = {"VSS": (0.25, 1.25), "TAIL": (2.0, 3.0), "NB": (3.75, 4.75)}   # Metal2 over the actives, row-relative
-TRK_Y0, TRK_P = 5.95, 0.62   # gate tracks: centre of track 0, pitch (0.3 um wide)
+TRK_Y0, TRK_P = 10.95, 0.62  # gate tracks: centre of track 0 (0.62 above the gate pad), pitch (0.3 um wide)
 # left trunks (Metal3, x0, x1); the right trunk TAIL
 TRUNK = {"VSS": (-3.4, -2.4), "NB": (-4.2, -3.8), "G4": (-5.0, -4.6), "G3": (-5.8, -5.4), "G2": (-6.6, -6.2),
          "G1": (-7.4, -7.0), "G0": (-8.2, -7.8), "TAIL": (29.6, 31.6)}
@@ -183,18 +186,18 @@ def assignment():
     for r in range(NROW):
         for c in range(NCOL):
             role[r, c] = "D"
-    # mirror quads of the inner 6 x 6, (i, j) in 0..2 each standing for (i, j), (5-i, j), (i, 5-j), (5-i, 5-j)
+    # mirror quads of the live 6 x 6 (columns 1..6), (i, j) in 0..2 each standing for (i, j), (5-i, j), (i, 5-j), (5-i, 5-j)
     quads = {(0, 0): 2, (0, 1): 4, (1, 0): 4, (0, 2): 4, (2, 0): 4, (1, 2): 3, (2, 1): 3}
     for (i, j), b in quads.items():
         for ii, jj in ((i, j), (5 - i, j), (i, 5 - j), (5 - i, 5 - j)):
-            role[ii + 1, jj + 1] = b
+            role[ii, jj + 1] = b
     # the centre quad: three diode units and bit 0; the quad (1, 1): two diode units and bit 1
     for (ii, jj), v in {(2, 2): "R", (3, 3): "R", (3, 2): "R", (2, 3): 0, (1, 1): "R", (4, 4): "R", (4, 1): 1, (1, 4): 1}.items():
-        role[ii + 1, jj + 1] = v
+        role[ii, jj + 1] = v
     return role
 
 
-def draw_array(top, unit):
+def draw_array(top, unit, dummy):
     role = assignment()
     ytop = (NROW - 1) * RY + TRK_Y0 + 6 * TRK_P + 0.15
     reach = {}                   # the highest track of each gate net: its trunk goes no further
@@ -202,7 +205,7 @@ def draw_array(top, unit):
         yb = r * RY
         for c in range(NCOL):
             what = role[r, c]
-            m = Mos(top, unit, c * CX, yb)
+            m = Mos(top, dummy if what == "D" else unit, c * CX, yb)
             mid = lambda name: yb + sum(BUS[name]) / 2
             # sources (even strips) on VSS; drains (odd) on TAIL, NB (diode) or VSS (dummy)
             dys = (-0.225, 0.225)
@@ -412,12 +415,13 @@ def draw_reference(top, cells, ytop):
 def draw(out_gds_path):
     cache = os.path.join(ROOT, "build", "gds", "pcells")
     cells = {
-        "unit": pcell("nmos", "taildac_unit", {"w": "20u", "l": "0.3u", "ng": 4}, cache),
+        "unit": pcell("nmos", "taildac_unit", {"w": "20u", "l": "0.3u", "ng": 2}, cache),
+        "dummy": pcell("nmos", "taildac_dummy", {"w": "10u", "l": "0.3u", "ng": 1}, cache),
         "rref": pcell("rppd", "taildac_rref", {"w": "2u", "l": "10.5u", "b": 0}, cache),
         "rcs": pcell("rppd", "taildac_rcs", {"w": "2u", "l": "7.4u", "b": 0}, cache),
         "pcs": pcell("pmos", "taildac_pcs", {"w": "4u", "l": "0.13u", "ng": 2}, cache),
         "cres": pcell("cmim", "taildac_cres", {"w": "57.7u", "l": "57.7u"}, cache),
-        "ptap": pcell("ptap1", "taildac_ptap", {"w": "1u", "l": "83u"}, cache),
+        "ptap": pcell("ptap1", "taildac_ptap", {"w": "1u", "l": "92u"}, cache),
         "ntap_sw": pcell("ntap1", "taildac_ntap_sw", {"w": "22u", "l": "1u"}, cache),
         "ntap_cs": pcell("ntap1", "taildac_ntap_cs", {"w": "1.5u", "l": "1u"}, cache),
     }
@@ -428,7 +432,7 @@ def draw(out_gds_path):
         cells[f"tp{k}"] = pcell("pmos", f"taildac_tp{k}", {"w": f"{wp}u", "l": "0.13u", "ng": ng}, cache)
         cells[f"pd{k}"] = pcell("nmos", f"taildac_pd{k}", {"w": f"{wp}u", "l": "0.13u", "ng": ng}, cache)
     top = Top("taildac")
-    ytop, reach = draw_array(top, cells["unit"])
+    ytop, reach = draw_array(top, cells["unit"], cells["dummy"])
     top.place(cells["ptap"], PTAP_L, 0.0)
     top.place(cells["ptap"], PTAP_R, 0.0)
     # trunks
@@ -470,7 +474,7 @@ def plot(gds, png):
     ax.set_ylim(y0 - 2, y1 + 2)
     ax.set_aspect("equal")
     ax.set_xlabel("um")
-    ax.set_title("taildac (layout/taildac.py): 8 x 8 unit array, Metal3 trunks, drivers (lower left),\n"
+    ax.set_title("taildac (layout/taildac.py): 8 x 6 unit array, Metal3 trunks, drivers (lower left),\n"
                  "5 pF reservoir cap_cmim (bottom), reference and compensation rppd and PMOS (right)", fontsize=8)
     fig.tight_layout()
     fig.savefig(png)

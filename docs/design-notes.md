@@ -213,3 +213,15 @@ and each names the run that showed it.
    22.96 / 22.42 / 23.85 mV/ns, ripple 3.78 / 3.82 / 3.83 mV, sink Vds >= 0.175 V, VCC current
    132.6 uA (0.20 mW) at tt. A one-off 50 mV VCC step (det_stab, not a bench) showed the loop
    settling in ~8 ns with ~7 % overshoot at ss_cold.
+
+N. **Extracted tail DAC too slow to simulate: one device a finger.** Magic extracts every finger of
+   a multi-finger PCell as its own device, so the drawn DAC (units of 4 fingers of 5 um, a ring of 28
+   dummies of 4 fingers each) came back as 334 MOS against ~25 in the schematic; the taildac bench
+   took 127 s at tt extracted (26 s schematic) and top ~20 min under load against its 8 min budget
+   (R8). Fix: each unit (and the reference diode's five) 2 fingers of 10 um, same w and l, same
+   common-centroid order with the diode inside; dummies only at the row ends across the gates (12,
+   one finger of 10 um each), the top and bottom dummy rows dropped (array 8 x 6). Extracted devices
+   334 -> 162 (159 MOS). Gate R of a 10 um finger ~0.1 kohm against ~30 fF: a few ps. taildac bench,
+   extracted: 73 s at tt (build/runs/nf_x_tt, wall time under load 5.8), settling 3.01 / 3.69 / 2.68 ns
+   tt / ss_cold / ff_hot (build/runs/nf_x_tt, nf_x_corners); signoff run signoff/taildac.toml PASS
+   (row 2.85 / 3.49 / 2.57 ns, planted fault caught by LVS).
