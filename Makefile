@@ -99,8 +99,8 @@ top-mc: all
 	  top --corner $(CORNERS) --samples 10 -j $(J)
 
 thr-200: all
-	-RECORD_TABLE="thr threshold_mv --bound threshold_mv:455:545" bash benches/record.sh thr_200 "the detector-plus-comparator threshold over 200 fixed-seed mismatch samples at tt (schematic)" \
-	  thr --corner tt --samples 200 -j $(J)
+	-RECORD_TABLE="thr threshold_mv --bound threshold_mv:455:545" bash benches/record.sh thr_200 "the detector-plus-comparator threshold over 200 fixed-seed mismatch samples at tt, nominal supplies (schematic)" \
+	  thr --corner tt --samples 200 --at vdd=1.5 --at vddl=1.2 -j $(J)
 
 # crossings: each block's shortest bench at the four crossing corners of benches/crossings.toml
 crossings: all
