@@ -14,7 +14,7 @@ include mk/sar.mk
 
 help:
 	@echo "make kit      build build/kit: the installed kit with the varactor well-diode correction of IHP-Open-PDK pull request 1102"
-	@echo "make all      build everything that the benches need from source (the kit overlay, the Icarus images of the SAR and of thr's search, the core's layout)"
+	@echo "make all      build everything that the benches need from source (the kit overlay, the Icarus images of the SAR and of thr's search, the layouts, the DAC's merged extraction)"
 	@echo "make layout   draw the layouts into build/gds (layout/draw.py: gdstk and the kit's KLayout PCells)"
 	@echo "make lvs-kit  the kit's own KLayout LVS on the drawn core; record in docs/records/lvs_kit_core.txt"
 	@echo "make layout-png  docs/plots/core_layout.png from build/gds/core.gds (KLayout)"
@@ -31,8 +31,9 @@ help:
 	@echo "make thr-agree R16: thr without mismatch against the closed loop's threshold in top, each corner"
 
 THR_VVP := build/thr/thr_sa.vvp
+DAC_MERGED := build/extracted/taildac_merged.spice
 
-all: kit sar $(THR_VVP) layout
+all: kit sar $(THR_VVP) layout $(DAC_MERGED)
 
 kit: $(KIT)/.built
 
@@ -55,6 +56,14 @@ build/gds/core.gds: layout/draw.py layout/core.py layout/pcell.py
 
 build/gds/taildac.gds: layout/draw.py layout/taildac.py
 	$(ONKIT) $(PYTHON) layout/draw.py build/gds taildac
+
+# The tail DAC's extraction for the whole-circuit rows: Magic's flat netlist (signoff extract) with
+# its parallel fingers merged into m-devices and shorted dummies dropped (layout/merge.py); every
+# capacitance is kept. signoff/sintap.toml names it as the DAC's `extracted` netlist, and the
+# signoff run matches it against the schematic and Magic's capacitance.
+$(DAC_MERGED): build/gds/taildac.gds layout/merge.py ip/taildac.sp
+	$(ONKIT) signoff extract $(CONFIG) taildac
+	$(PYTHON) layout/merge.py build/extracted/taildac.spice $@
 
 lvs-kit: build/gds/core.gds
 	$(ONKIT) bash layout/lvs_kit.sh

@@ -266,3 +266,18 @@ and each names the run that showed it.
    extracted: 73 s at tt (build/runs/nf_x_tt, wall time under load 5.8), settling 3.01 / 3.69 / 2.68 ns
    tt / ss_cold / ff_hot (build/runs/nf_x_tt, nf_x_corners); signoff run signoff/taildac.toml PASS
    (row 2.85 / 3.49 / 2.57 ns, planted fault caught by LVS).
+
+26. **Top still took twice its budget with the drawn DAC.** After note 25, top at tt with the
+   extracted core and DAC took 16 min 17 s on a quiet machine (build/me/top5, signoff sim
+   signoff/sintap.toml top --corner tt), against 7 min 47 s for the schematic, and top at ss_cold
+   stopped at the bench's 20-minute limit (build/me/top6). A 150 ns cut of the same deck: 239 s with
+   Magic's netlist, 26806 accepted and 8840 rejected time points. Cause: 159 MOS instances in the
+   extracted DAC, 84 of them unit fingers between the same three nets, each evaluated on every step.
+   Fix: `make all` writes the DAC's extraction for the whole-circuit rows through layout/merge.py:
+   parallel fingers of one model, W and L on the same four nets become one device with m (the kit's
+   MOS passes m to the model as mult and scales its mismatch by 1/sqrt(m)), the 12 shorted dummies
+   go, and every extracted capacitance stays (159 MOS -> 52). The 150 ns cut took 142 s; top at tt
+   8 min 03 s (build/me/top7) with the same figures: amplitude 0.5204 V at code 13 both, thr_loop_mv
+   497.05 against 497.08 mV; taildac_x at ss_cold gave the same seven currents and settling times to
+   the printed digit with either netlist (build/me/cmp_taildac, cmp_taildac_m). signoff/sintap.toml
+   names the merged netlist as the DAC's `extracted` one; signoff/taildac.toml keeps Magic's own.
