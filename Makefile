@@ -16,7 +16,7 @@ help:
 	@echo "make kit      build build/kit: the installed kit with the varactor well-diode correction of IHP-Open-PDK pull request 1102"
 	@echo "make all      build everything that the benches need from source (the kit overlay, the Icarus images of the SAR and of thr's search, the layouts, the DAC's merged extraction)"
 	@echo "make layout   draw the layouts into build/gds (layout/draw.py: gdstk and the kit's KLayout PCells)"
-	@echo "make lvs-kit  the kit's own KLayout LVS on the drawn core; record in docs/records/lvs_kit_core.txt"
+	@echo "make lvs-kit  the kit's own KLayout LVS on the drawn core and tail DAC (bash layout/lvs_kit.sh CELL); records in docs/records/lvs_kit_core.txt and lvs_kit_taildac.txt, failures too"
 	@echo "make layout-png  docs/plots/core_layout.png from build/gds/core.gds (KLayout)"
 	@echo "make test     the project's own tests (pytest of sintap/, the SAR's bench and reset test)"
 	@echo "make top      the whole circuit calibrating itself at typical (signoff sim ... top --corner tt)"
@@ -65,8 +65,11 @@ $(DAC_MERGED): build/gds/taildac.gds layout/merge.py ip/taildac.sp
 	$(ONKIT) signoff extract $(CONFIG) taildac
 	$(PYTHON) layout/merge.py build/extracted/taildac.spice $@
 
-lvs-kit: build/gds/core.gds
-	$(ONKIT) bash layout/lvs_kit.sh
+# The kit's own KLayout LVS, a second opinion beside signoff's Magic/netgen LVS: one record a cell
+# (docs/records/lvs_kit_CELL.txt), a failure recorded too, and make goes on to the next cell.
+lvs-kit: build/gds/core.gds build/gds/taildac.gds
+	-$(ONKIT) bash layout/lvs_kit.sh core
+	-$(ONKIT) bash layout/lvs_kit.sh taildac
 
 layout-png: build/gds/core.gds
 	$(KLAYOUT_KIT) klayout -zz -r layout/plot.py -rd gds=build/gds/core.gds -rd png=docs/plots/core_layout.png

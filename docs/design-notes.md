@@ -281,3 +281,17 @@ and each names the run that showed it.
    497.05 against 497.08 mV; taildac_x at ss_cold gave the same seven currents and settling times to
    the printed digit with either netlist (build/me/cmp_taildac, cmp_taildac_m). signoff/sintap.toml
    names the merged netlist as the DAC's `extracted` one; signoff/taildac.toml keeps Magic's own.
+
+27. **The kit's own KLayout LVS fails on the drawn tail DAC; the core passes.** `make lvs-kit`
+   (layout/lvs_kit.sh taildac, run build/lvs_kit/taildac/run, record docs/records/lvs_kit_taildac.txt):
+   FAIL, where signoff's Magic/netgen LVS passes. Cause: layout/taildac.py writes its port texts on
+   the pin purpose only (8/2, 10/2, 30/2); the kit's deck names nets from texts on the text purpose
+   (layer/25) alone, so it sees no DAC port, takes VCC for an inner node and merges RREF and RCS in
+   series (one rppd of 17.9 um against 10.5 and 7.4 um). The core labels on layer/25 and passes. On a
+   copy with the same texts also on layer/25 (no shape changed, build/lvs_kit/taildac/diag/run) every
+   device and net matches; the kit's strict port check still fails in its flat mode, because the
+   kit cells' own pin texts join the DAC's net names (A|D0, B|EN, VDD|VDDL), and passes with
+   --ignore_top_ports_mismatch. Fix (not applied: the layout is the lead's): Top.label in
+   layout/taildac.py also writes each text on (layer, 25), as layout/core.py does; then choose
+   between --ignore_top_ports_mismatch for cells holding kit cells and deep mode (which keeps the
+   12 shorted dummy fingers as one unmatched 120 um device on VSS).
