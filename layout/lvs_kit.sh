@@ -15,6 +15,9 @@
 #             the layout's cell instances are flattened and the comparison flattens the schematic's
 #             cells, which have no layout circuit of their own, into their transistors.
 # Inline comments (' ; ...') are dropped; the kit's reader takes none.
+# The result is the kit's run with its default options on the drawn GDS. When it does not pass, the
+# record adds diagnostics, never the result: the same run on a copy whose pin-purpose texts are also
+# on the text purpose (the deck's only labels), then with --ignore_top_ports_mismatch and in deep mode.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 cell="${1:-}"
