@@ -60,9 +60,10 @@ build/gds/taildac.gds: layout/draw.py layout/taildac.py
 # The tail DAC's extraction for the whole-circuit rows: Magic's flat netlist (signoff extract) with
 # its parallel fingers merged into m-devices and shorted dummies dropped (layout/merge.py); every
 # capacitance is kept. signoff/sintap.toml names it as the DAC's `extracted` netlist, and the
-# signoff run matches it against the schematic and Magic's capacitance.
+# signoff run matches it against the schematic and Magic's capacitance. (Extracted through
+# signoff/taildac.toml: signoff/sintap.toml names this file, so it can't be read before it exists.)
 $(DAC_MERGED): build/gds/taildac.gds layout/merge.py ip/taildac.sp
-	$(ONKIT) signoff extract $(CONFIG) taildac
+	$(ONKIT) signoff extract signoff/taildac.toml taildac
 	$(PYTHON) layout/merge.py build/extracted/taildac.spice $@
 
 # The kit's own KLayout LVS, a second opinion beside signoff's Magic/netgen LVS: one record a cell

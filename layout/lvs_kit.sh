@@ -71,7 +71,13 @@ lvs() {  # lvs GDS RUNDIR [OPTION]  -> prints the deck's outcome line
 }
 xref() { python3 layout/lvs_kit_report.py xref "$1" 2>&1 | sed 's/^/#   /'; }
 
-status=$(lvs "$gds" "$out/run")
+# A cell that holds kit standard cells runs with --ignore_top_ports_mismatch: flat, the kit cells'
+# own pin texts (A, B, Y, VDD, VSS) land on the cell's nets and join their names (A|D0, VDD|VDDL),
+# which the strict port check counts as missing ports (design notes 27). Every device and net is
+# still compared; signoff's Magic/netgen LVS compares the ports.
+portopt=""
+[ -z "$stdcells" ] || { portopt=--ignore_top_ports_mismatch; echo "# option: $portopt (the cell holds kit standard cells; see layout/lvs_kit.sh)" >> "$rec"; }
+status=$(lvs "$gds" "$out/run" $portopt)
 echo "result: $status" >> "$rec"
 echo "# cross-reference, items that do not match (layout | schematic):" >> "$rec"
 xref "$out/run/$cell.lvsdb" >> "$rec"

@@ -127,7 +127,10 @@ class Top:
     def label(self, layer, text, x0, y0, x1, y1):
         pin = PIN[layer]
         self.rect(pin, x0, y0, x1, y1)
-        self.cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=pin[0], texttype=pin[1]))
+        # the text on the pin purpose (Magic reads it) and on the text purpose (25), the only one the
+        # kit's KLayout LVS reads (design notes 27)
+        for texttype in (pin[1], 25):
+            self.cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=pin[0], texttype=texttype))
 
 
 class Mos:

@@ -295,3 +295,8 @@ and each names the run that showed it.
    layout/taildac.py also writes each text on (layer, 25), as layout/core.py does; then choose
    between --ignore_top_ports_mismatch for cells holding kit cells and deep mode (which keeps the
    12 shorted dummy fingers as one unmatched 120 um device on VSS).
+   Fix applied: Top.label in layout/taildac.py writes each port text on the pin purpose and on
+   (layer, 25); layout/lvs_kit.sh runs a cell that holds kit standard cells with the kit's
+   --ignore_top_ports_mismatch (every device and net is still compared; signoff's Magic/netgen
+   LVS compares the ports). `make lvs-kit`: core PASS, tail DAC PASS (docs/records/lvs_kit_core.txt,
+   lvs_kit_taildac.txt); `signoff run signoff/taildac.toml` still PASS after the relabelling.
