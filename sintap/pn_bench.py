@@ -167,34 +167,47 @@ end
     return rp, f_res, q, kvco
 
 
-def active_point(folder, code, temp_k):
-    """gm and beta of a core transistor, the control-voltage noise density at 1 MHz and the tail's current noise."""
+def active_point(folder, code, temp_k, f0_hz):
+    """gm and beta of a core transistor, the control-voltage noise density at 1 MHz and the tail's current noise at 2 f0."""
     active = static_circuit(code, "{vddl}") + """
 EFM1 fm1 0 xdut.xt.gp vtune 0.5
 EFM2 fmn fm1 xdut.xt.gn vtune 0.5
 * .noise needs an input source with an AC value; this one drives only its own resistor
 VNZ nz 0 0 ac 1
 RNZ nz 0 1k
+* the tail DAC's current noise: a copy of the DAC at the same code, EN and supplies, its TAIL held
+* by VTD at the core's TAIL voltage of the operating point; its current through VTS becomes a
+* voltage on tn through a 1 ohm transresistance, so .noise at tn gives S_i in A^2/Hz. (Its
+* devices are read by name nowhere, so the extracted netlist serves as well as the schematic.)
+XDN tailn s0 s1 s2 s3 s4 en vcc vddl 0 taildac
+VTS tailn tailh 0
+VTD tailh 0 0.3
+HTN tn 0 VTS 1
 .control
 op
+let vtail = v(xdut.tail)
+echo "v_tail = $&vtail"
+alter VTD dc = vtail
 let gmq = @q.xdut.xc.xqp.qnpn13g2[gm]
 let icq = @q.xdut.xc.xqp.qnpn13g2[ic]
 let ibq = @q.xdut.xc.xqp.qnpn13g2[ib]
 echo "gm_core = $&gmq"
 let betaq = icq / ibq
 echo "beta_core = $&betaq"
-""" + "\n".join(f"let g{k} = @n.xdut.xd.xu{k}.nsg13_lv_nmos[gm]\necho \"gm_u{k} = $&g{k}\"" for k in range(5)) + """
 noise v(fmn) VNZ lin 1 1meg 1meg
-setplot noise1
+* each noise run leaves its spectrum as the current plot (one frequency: no integrated plot)
 let sv = onoise_spectrum^2
 echo "sv_ctrl = $&sv"
+noise v(tn) VNZ lin 1 """ + f"{2 * f0_hz:.6g} {2 * f0_hz:.6g}" + """
+let si = onoise_spectrum^2
+echo "si_tail = $&si"
 .endc
 """
     log = ngspice("active", active, folder)
     gm_core, beta, s_v = _one(log, "gm_core"), _one(log, "beta_core"), _one(log, "sv_ctrl")
-    bits = [(code >> k) & 1 for k in range(5)]
-    gm_tail = sum(_one(log, f"gm_u{k}") for k in range(5) if bits[k])
-    s_i = 4 * pnoise.BOLTZMANN * temp_k * 1.0 * gm_tail
+    s_i = _one(log, "si_tail")
+    # the tail's noise as the gm of a white 4kT gm source, for the datasheet's terms
+    gm_tail = s_i / (4 * pnoise.BOLTZMANN * temp_k)
     return gm_core, beta, s_v, gm_tail, s_i
 
 
@@ -204,9 +217,9 @@ def main():
     cal = calibrate(folder)
     code = int(round(cal["code"]))
     rp, f_res, q, kvco = passive_tank(folder, code)
-    gm_core, beta, s_v, gm_tail, s_i = active_point(folder, code, temp_k)
+    gm_core, beta, s_v, gm_tail, s_i = active_point(folder, code, temp_k, cal["f0_hz"])
     terms = pnoise.estimate(1e6, cal["f0_hz"], q, rp, cal["amp_v"], cal["n_tap"], RB_CORE, gm_core, beta, kvco, s_v, s_i, temp_k)
-    print("figures: schematic; pn_1m_dbc is an ESTIMATE (Leeson with the tapped-tank noise factor, .noise terms)")
+    print("figures: the core and tail DAC extracted, the other blocks schematic; pn_1m_dbc is an ESTIMATE (Leeson with the tapped-tank noise factor, .noise terms)")
     print(f"code = {code}")
     for name, value in (("f0_ghz", cal["f0_hz"] / 1e9), ("amp_v", cal["amp_v"]), ("rp_ohm", rp), ("q_loaded", q),
                         ("n_tap", cal["n_tap"]), ("rb_ohm", RB_CORE), ("gm_core_ms", gm_core * 1e3), ("beta", beta),

@@ -300,3 +300,16 @@ and each names the run that showed it.
    --ignore_top_ports_mismatch (every device and net is still compared; signoff's Magic/netgen
    LVS compares the ports). `make lvs-kit`: core PASS, tail DAC PASS (docs/records/lvs_kit_core.txt,
    lvs_kit_taildac.txt); `signoff run signoff/taildac.toml` still PASS after the relabelling.
+
+28. **Top over its 8-minute budget: a looser time step is not accurate enough (attempt rejected).**
+   ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices (the d_cosim SAR): on a 150 ns
+   cut of top (build/me/speed) it took 35798 time points with 8238 rejected; with `set xtrtol=7`
+   in the deck's control, 17326 with 998 rejected, 99 s against 160 s. The whole top at tt
+   (extracted core and merged DAC): trtol 1: 8 min 03 s, amp_v 0.5204 V, f0 2.4991 GHz, 2f0
+   common mode kcm 0.0112 at -18.7 deg (build/me/top7); trtol 2: 6 min 35 s under load, 0.5182 V,
+   2.4945 GHz, -6.7 deg (top9); trtol 7: 3 min 49 s, 0.5128 V, 2.4871 GHz, kcm 0.0082 at -84.6 deg
+   (top8). Cause: Gear's numerical damping and phase error grow with the step; the amplitude that
+   the SAR compares and the 2f0 phase that thr takes (R16) move by more than the loop's own
+   tolerances. Not adopted: top and pn keep ngspice's trtol of 1, and R8 stays missed at 8 min
+   03 s (signoff/pending: top_budget). The trend (f0 2.4871 -> 2.4945 -> 2.4991 GHz as trtol
+   falls) says that even trtol 1 leaves a few MHz and a few mV of numerical error in top.
