@@ -9,8 +9,12 @@ take their own DC bias. At start-up the VCO calibrates its own amplitude: a peak
 StrongARM comparator judge the swing against a VREF-ratiometric threshold, and a SAR sets the
 5-bit tail DAC to the lowest code that passes.
 
-This is a first cut: every block is hand-written SPICE on the kit's devices, simulated as a
-schematic (nothing is drawn yet).
+Every block is hand-written SPICE on the kit's devices, one file a block under `ip/`. The core
+and the tail DAC are drawn (`layout/`, DRC and LVS clean in `signoff/core.toml` and
+`signoff/taildac.toml`) and every row simulates their extracted netlists; the tank, inductor,
+detector, comparator and buffer are simulated as schematics. The kit is ihp-sg13g2 as installed,
+with the varactor well-diode correction of IHP-Open-PDK pull request 1102 (`make kit` builds the
+overlay in `build/kit`, and only while the installed kit lacks the correction).
 
 ## Block diagram
 
@@ -33,42 +37,49 @@ logic is `rtl/sar_cal.sv`.
 
 ## Results
 
-Schematic figures (every analog block as transistors from its netlist, the SAR's RTL in
-d_cosim), from `signoff run signoff/sintap.toml` on 2026-12-24; phase noise from `signoff sim
-signoff/sintap.toml pn` of the same day, after its Kvco fix (design notes 6).
+From `signoff run signoff/sintap.toml -j 8` of 2026-12-24 (commit 32e9129; build/signoff/sintap):
+the core and the tail DAC extracted, the other blocks schematic, the SAR's RTL in d_cosim.
 Corners: tt 1.5 V / 1.2 V / 27 C; ss_cold 1.4 V / 1.08 V / -40 C (passives and HBT wcs);
-ff_hot 1.6 V / 1.32 V / 85 C (bcs). On the kit as installed no run at ff_hot holds the varactors:
-the kit's varactor model fails above 52.5 C (design notes 13). The ff_hot column is the project's
-stand-in (`make ffhot`: the same benches on a shadow of the kit with only that model's well diode
-mended), which is not a sign-off; those rows stay open in `signoff/pending`. The datasheet
-(`docs/datasheet.md`) has the rest, with the phase-noise terms and the run record.
+ff_hot 1.6 V / 1.32 V / 85 C (bcs). It ends SIGNOFF OPEN: 13 of 20 items passed (phase noise failed there on a
+bench fault since mended, sim pn below), every other item in `signoff/pending`. The datasheet (`docs/datasheet.md`) has
+the rest, with the phase-noise terms and the run record.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_tt: out_vpk after calibration (top) | >= 0.30 V | 0.553 V | — | — | met (schematic) |
-| function: out_vpk, every corner (top) | >= 0.30 V | 0.553 V | 0.522 V | 0.584 V (stand-in) | open (ff_hot) |
-| amplitude: amp_v after calibration (top) | 0.40-0.65 V | 0.564 V, code 13 | 0.540 V, code 19 | 0.593 V, code 10 (stand-in) | open (ff_hot) |
-| vce: peak Vce after calibration (top) | <= 1.5 V | 1.220 V | 1.266 V | 1.176 V (stand-in) | open (ff_hot) |
-| vbc: peak Vbc forward (top) | <= 0.4 V | 0.181 V | 0.177 V | 0.195 V (stand-in) | open (ff_hot) |
-| power (top) | <= 12 mW at tt | 8.64 mW | — | — | met (schematic) |
-| startup: t90 at code 16 (startup) | <= 200 ns, extracted | 11.1 ns | 17.6 ns | 7.8 ns (stand-in) | open (ff_hot, not drawn) |
-| tuning: 2.36-2.52 GHz covered (tune) | 100 %, extracted | 100 % (2.200-2.698 GHz) | 100 % (2.128-2.618 GHz) | 100 % (2.282-2.774 GHz, stand-in) | open (ff_hot, not drawn) |
-| threshold: 30 mismatch samples x 4 supply ends (thr) | 455-545 mV | 482.5-521.5 mV over 120 runs | — | — | met (schematic) |
-| phase_noise at 1 MHz, an estimate (pn) | <= -108 dBc/Hz, extracted | -117.1 | -117.6 | -116.5 (stand-in) | open (ff_hot, not drawn) |
+| function_tt: out_vpk after calibration (top) | >= 0.30 V | 0.510 V | — | — | met |
+| function: out_vpk, every corner (top) | >= 0.30 V | 0.510 V | 0.501 V | 0.539 V | met |
+| amplitude: amp_v after calibration (top) | 0.40-0.65 V | 0.520 V, code 13 | 0.517 V, code 19 | 0.547 V, code 10 | met |
+| vce: peak Vce after calibration (top) | <= 1.5 V | 1.203 V | 1.257 V | 1.158 V | met |
+| vbc: peak Vbc forward (top) | <= 0.4 V | 0.151 V | 0.161 V | 0.163 V | met |
+| power (top) | <= 12 mW at tt | 8.32 mW | — | — | met |
+| startup: t90 at code 16 (startup) | <= 200 ns | 11.5 ns | 17.1 ns | 8.2 ns | met |
+| tuning: 2.36-2.52 GHz covered (tune) | 100 % | 100 % (2.202-2.704 GHz) | 100 % (2.061-2.619 GHz) | 100 % (2.282-2.782 GHz) | met |
+| threshold: 30 mismatch samples x 4 supply ends (thr, schematic) | 455-545 mV | 478.5-529.5 mV over 120 runs | — | — | met |
+| phase_noise at 1 MHz, an estimate (pn) | <= -108 dBc/Hz | -116.41 | not measured (the bench's passive step does not converge at -40 C) | -115.96 | open (ss_cold) |
 | leeson_1m / leeson_2m, estimator known answer (leeson) | -127.0 +-0.05 / 6.0 +-0.05 dB | -127.02 / 6.02 dB | — | — | met |
-| sar_bench / sar_reset (sar, Icarus) | 0 / 0 | 0 of 130 cases / 0 unknown | — | — | met |
+| sar_bench / sar_reset (sar, Icarus) | 0 / 0 | 0 misses / 0 unknown | — | — | met |
 | model_agreement, flow_route, setup/hold slow/fast | as locked | no bench yet | | | open |
 
-The top run at tt shows the calibration on transistor-level core, detector and comparator (its
-"sar decision" lines, read on CLK's falling edges): after its start-up wait at code 16 the SAR
-keeps 16 (DEC 1), tries 8 and 12 (DEC 0, two cycles each), 14 and 13 (DEC 1), and loads 13 with
-DONE 7 cycles after its first trial and 472.6 ns after EN (`signoff sim signoff/sintap.toml top
---corner tt`, 2026-12-24).
+The drawn blocks alone: `signoff run signoff/core.toml` and `signoff run signoff/taildac.toml`
+end SIGNOFF PASS (DRC zero in the kit's deck, LVS match, extraction; the core's loop gain 2.53 /
+2.90 / 2.26 and the DAC's 1 % settling 2.85 / 3.49 / 2.57 ns at tt / ss_cold / ff_hot, each
+with its planted layout fault caught by LVS). The kit's own KLayout LVS passes on both
+(`make lvs-kit`, docs/records/lvs_kit_core.txt, lvs_kit_taildac.txt).
+
+![core layout](docs/plots/core_layout.png) ![tail DAC layout](docs/plots/taildac_layout.png)
+
+The top run at tt shows the calibration on the transistor-level loop (its "sar decision" lines,
+read on CLK's falling edges): after its start-up wait at code 16 the SAR keeps 16 (DEC 1), tries
+8 and 12 (DEC 0, two cycles each), 14 and 13 (DEC 1), and loads 13 with DONE 7 cycles after its
+first trial and 472.6 ns after EN. The closed loop's threshold (amplitude less DET - REF through
+the detector's slope) is 497.1 / 489.0 / 503.5 mV at tt / ss_cold / ff_hot, within 0.4 / 0.5 /
+5.0 mV of the threshold bench's (docs/records/thr_agree.txt).
 
 ## On a fresh machine
 
 The tools the project needs: ngspice 45 with its d_cosim bridge to Icarus Verilog, Icarus
-Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest and NumPy, GNU make, and
+Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module, Magic and Netgen
+(the layouts' DRC, LVS and extraction), Python 3 with pytest, NumPy and gdstk, GNU make, and
 `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off; SIGNOFF OPEN means that everything that failed is on the open list
 (`signoff/pending`).
@@ -83,13 +94,21 @@ its reset test):
 
     make test
 
-CI (`.ci/run`) installs what these use, builds from source, runs `make test`, prints the open
-list, and runs `signoff run` on each configuration in `signoff/`: 16 min 35 s on 8 cores from a
-clean clone (2026-12-24), ending SIGNOFF OPEN.
+CI (`.ci/run`) installs what these use, builds from source (the kit overlay, the SAR's and the
+threshold search's Icarus images, both layouts, the DAC's extraction), runs `make test`, prints
+the open list, and runs `signoff run` on each configuration in `signoff/`: CI_TIME on 8 cores
+from a clean clone with an empty HOME (2026-12-24), ending SIGNOFF OPEN for sintap and SIGNOFF
+PASS for the core and the tail DAC.
+
+Longer runs, outside CI, each recorded in `docs/records/` with its command, commit and wall time,
+failures too (`make help` lists them): `make top-ends`, `top-ramp`, `top-mc`, `thr-200`,
+`thr-agree`, `crossings`, `lvs-kit`.
 
 ## Layout of the repository
 
-`ip/` blocks · `rtl/` calibration SAR · `benches/` ngspice decks and command benches ·
-`sintap/` Python: gm/I tables, measurements, the phase-noise estimator, with `tests/` ·
-`tests/sar/` the SAR's Icarus benches · `signoff/` configuration, locked limits, open list ·
-`docs/` datasheet, design notes, design review table, gm/I tables.
+`ip/` blocks · `rtl/` calibration SAR · `benches/` ngspice decks, command benches, record script ·
+`layout/` the core's and the DAC's layout (gdstk and the kit's PCells), the DAC extraction's merge,
+the kit's LVS · `sintap/` Python: the kit overlay, gm/I tables, measurements, records, the
+phase-noise estimator, with `tests/` · `tests/` the SAR's Icarus benches, planted faults, own cases ·
+`signoff/` configurations, locked limits, open list · `docs/` datasheet, design notes, design review
+table, records, plots, gm/I tables.

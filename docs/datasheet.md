@@ -1,17 +1,35 @@
-# sintap — datasheet (first cut, schematic)
+# sintap — datasheet
 
 2.4 GHz differential LC VCO hard macro, IHP SG13G2: quasi-capacitively tapped npn13G2 pair
 (n = 1 + CA/CB = 2.5), 5-bit tail DAC, 2-bit capacitor bank and accumulation varactors, and a
 start-up amplitude calibration (peak detector, StrongARM comparator, SAR).
 
-**Every figure here is schematic**: each analog block simulated from its hand-written netlist in
-`ip/`, with the kit's devices, junction areas and estimated wire loads; nothing is drawn or
-extracted yet. Each figure names its run. "signoff run" is `signoff run signoff/sintap.toml
--j 8` of 2026-12-24 (the run before the last edits to the top and pn benches); "sim X" is
-`signoff sim signoff/sintap.toml X --corner ...` of the same day. No figure here comes from a
-model.
+Kit: ihp-sg13g2 as installed, with the varactor well-diode correction of IHP-Open-PDK pull request
+1102 (`make kit`). **What the figures are**: the core and the tail DAC are drawn (layout/) and
+every figure of the whole circuit simulates their extracted netlists (Magic's, the DAC's with
+its parallel fingers merged, design notes 26); the inductor, tank, detector, comparator and buffer
+are hand-written netlists simulated as schematics with their junction areas and estimated wire
+loads; the SAR runs as its RTL in ngspice's d_cosim. No figure here comes from a model (the model
+is not written yet). Each figure names its run: "signoff run" is `signoff run
+signoff/sintap.toml -j 8` of 2026-12-24 on commit 32e9129; "sim X" is `signoff sim
+signoff/sintap.toml X --corner ...` of the same day; "record NAME" is docs/records/NAME.txt.
 
-## Conditions
+## Pins
+
+| pin | direction | supply domain | range | function |
+|---|---|---|---|---|
+| VCC | supply | — | 1.4-1.6 V | core, tank centre tap, detector, buffer, DAC reference |
+| VDDL | supply | — | 1.08-1.32 V | comparator, DAC switch drivers, kit buffers, the SAR |
+| VSS | supply | — | 0 V | one ground |
+| EN | in | VDDL | logic | high: tail on, calibration starts; low: tail off, SAR reset |
+| CLK | in | VDDL | logic, 40 MHz | calibration clock |
+| VREF | in | VCC | 1.20 V, 1 kohm source | threshold reference; the threshold is ratiometric to it |
+| VTUNE | in | VCC | 0.2-1.2 V, 1 kohm source | varactor control |
+| BANK1:0 | in | VDDL | logic | capacitor bank; 00 = least C (highest band) |
+| OUTP, OUTN | out | VCC | ~0.5 V differential peak | carrier to the next stage |
+| S4:0 (CODE), DONE, FAIL | out | VDDL | logic | calibrated code; done; calibration implausible (code parked at 16) |
+
+## Operating conditions
 
 | corner | process | VCC | VDDL | temperature | passives, HBT |
 |---|---|---|---|---|---|
@@ -19,42 +37,62 @@ model.
 | ss_cold | ss | 1.4 V | 1.08 V | -40 C | wcs |
 | ff_hot | ff | 1.6 V | 1.32 V | 85 C | bcs |
 
+EN must rise after VCC and VDDL are in range: a calibration started while VCC ramps is not
+guaranteed (R6; record top_ramp: 5 of 6 runs with VCC ramping from 0 after EN miss).
 Bench conditions (all benches): VREF 1.20 V and VTUNE through 1 kohm; CLK 40 MHz and EN through
 50 ohm with 100 ps edges; BANK = 01 and VTUNE 0.7 V unless a bench sweeps them; each output loaded
 with the next stage's input (100 fF cap_cmim and an lv NMOS gate, W 10 um, L 0.13 um); start-up
 kicked only by a seeded noise current across the tank (1 ns, 1.7 uA rms, agauss from the run's
 seed).
 
-**ff_hot**: the kit's varactor model (sg13_hv_svaricap, ihp-sg13g2 0.3.0 on this machine) stops
-every transient above 52.5 C (its well diode's junction potential crosses zero; IHP-Open-PDK issue
-1098, mended upstream by pull request 1102). The ff_hot column therefore comes from the project's
-own stand-in, `bash benches/ffhot_standin.sh`: the same benches against a shadow of the kit in
-which only that diode's vj is changed (0.1 to 0.3357 V, the kit's own n-well/substrate value).
-These figures are a stand-in, not a sign-off; the rows stay open.
+## Block diagram
 
-## Main figures
+```
+   VCC ── ind_q10 (centre tap) ── CP ═══ tank (varactors on VTUNE, 2-bit bank) ═══ CN
+          core: QP, QN npn13G2, bases tapped from the opposite collectors (CB 400f / CA 600f)
+                emitters ── TAIL ── taildac (5-bit, 31 units, reference diode inside the array)
+   CP, CN ── buffer ── OUTP, OUTN
+   CP, CN ── detector ── DET ─┐
+   VREF ladder replica ── REF ─┴─ comparator ── DEC ── SAR (EN, CLK) ── S4:0, DONE, FAIL ── taildac
+```
 
-| figure | limit | tt | ss_cold | ff_hot (stand-in) | bench, run |
-|---|---|---|---|---|---|
-| out_vpk after calibration (function, function_tt) | >= 0.30 V | 0.553 V | 0.522 V | 0.584 V | top; signoff run, ff_hot stand-in |
-| amp_v, differential tank peak after calibration | 0.40-0.65 V | 0.564 V | 0.540 V | 0.593 V | top; signoff run, ff_hot stand-in |
-| calibrated code | — | 13 | 19 | 10 | top; signoff run, ff_hot stand-in |
-| cal_cycles (first trial to DONE) / EN to DONE | <= 8 | 7 / 472.6 ns | 7 / 472.6 ns | 7 / 472.6 ns | top; signoff run, ff_hot stand-in |
-| vce_max | <= 1.5 V | 1.220 V | 1.266 V | 1.176 V | top; signoff run, ff_hot stand-in |
-| vbc_max (forward) | <= 0.4 V | 0.181 V | 0.177 V | 0.195 V | top; signoff run, ff_hot stand-in |
-| power, VCC and VDDL | <= 12 mW (tt) | 8.64 mW | 7.13 mW | 10.66 mW | top; signoff run, ff_hot stand-in |
-| 2f0 common mode at the collectors (half peak-to-peak) | — | 4.0 mV | 4.0 mV | 4.1 mV | top; signoff run, ff_hot stand-in |
-| t90 after EN at code 16 | <= 200 ns | 11.1 ns | 17.6 ns | 7.8 ns | startup; signoff run, ff_hot stand-in |
-| tuning coverage of 2.36-2.52 GHz | 100 % | 100 % | 100 % | 100 % | tune; signoff run, ff_hot stand-in |
-| tuning range (4 banks, VTUNE 0.2-1.2 V) | — | 2.200-2.698 GHz | 2.128-2.618 GHz | 2.282-2.774 GHz | tune |
-| phase noise at 1 MHz, an estimate | <= -108 dBc/Hz | -117.1 | -117.6 | -116.5 | pn; sim pn (tt, ss_cold), ff_hot stand-in |
-| threshold, 120 mismatch runs at tt | 455-545 mV | 482.5-521.5 mV | — | — | thr; signoff run |
+## Every row at every corner
 
-The top run at tt (sim top, tt) prints the SAR's path on transistor-level core, detector and
-comparator: after the start-up wait at code 16 it keeps 16 (DEC 1), tries 8 and 12 (DEC 0, two
-cycles each), 14 and 13 (DEC 1), and loads 13 with DONE, 7 cycles after its first trial. At
-ss_cold (CI's signoff run of commit a73a4dc) it is 16 (0), 24 (1), 20 (1), 18 (0), 19 (1): code 19; at
-ff_hot (stand-in) 16 (1), 8 (0), 12 (1), 10 (1), 9 (0): code 10.
+| row | limit | tt | ss_cold | ff_hot | margin (worst) | bench, run |
+|---|---|---|---|---|---|---|
+| function_tt: out_vpk after calibration | >= 0.30 V | 0.510 V | — | — | 0.210 V | top; signoff run |
+| function: out_vpk | >= 0.30 V | 0.510 V | 0.501 V | 0.539 V | 0.201 V | top; signoff run |
+| amplitude: amp_v after calibration | 0.40-0.65 V | 0.520 V | 0.517 V | 0.547 V | 0.103 V to 0.65 | top; signoff run |
+| calibrated code | — | 13 | 19 | 10 | — | top; signoff run |
+| cal_cycles (first trial to DONE) | <= 8 | 7 | 7 | 7 | 1 | top; signoff run |
+| vce: peak Vce | <= 1.5 V | 1.203 V | 1.257 V | 1.158 V | 0.243 V | top; signoff run |
+| vbc: peak Vbc forward | <= 0.4 V | 0.151 V | 0.161 V | 0.163 V | 0.237 V | top; signoff run |
+| power, VCC and VDDL | <= 12 mW (tt) | 8.32 mW | 7.00 mW | 10.13 mW | 3.68 mW | top; signoff run (ss_cold, ff_hot: record top_corners) |
+| startup: t90 after EN at code 16 | <= 200 ns | 11.5 ns | 17.1 ns | 8.2 ns | 182.9 ns | startup; signoff run |
+| tuning: 2.36-2.52 GHz covered | 100 % | 100 % | 100 % | 100 % | f_lo 2.202 GHz, f_hi 2.619 GHz at the tightest | tune; signoff run |
+| tuning range (4 banks, VTUNE 0.2-1.2 V) | — | 2.202-2.704 GHz | 2.061-2.619 GHz | 2.282-2.782 GHz | — | tune; signoff run |
+| threshold, 30 mismatch samples x 4 supply ends at tt | 455-545 mV | 478.5-529.5 mV (120 runs) | — | — | 15.5 mV | thr; signoff run (schematic) |
+| phase noise at 1 MHz, an estimate | <= -108 dBc/Hz | -116.41 | not measured | -115.96 | 7.96 dB (tt, ff_hot) | pn; sim pn (build/me/pn6) |
+| leeson_1m / leeson_2m (estimator known answer) | -127.0 / 6.0 +-0.05 | -127.02 / 6.02 | — | — | 0.03 | leeson; signoff run |
+| sar_bench / sar_reset | 0 / 0 | 0 / 0 | — | — | — | sar (Icarus); signoff run |
+| model_agreement, flow_route, setup/hold slow/fast | as locked | not built | | | | signoff/pending |
+
+The SAR's path (top, "sar decision" lines, amplitude and DET - REF at each decision; record
+top_corners): tt 16 (1), 8 (0), 12 (0), 14 (1), 13 (1): code 13; ss_cold 16 (0), 24 (1), 20 (1),
+18 (0), 19 (1): code 19; ff_hot 16 (1), 8 (0), 12 (1), 10 (1), 9 (0): code 10. DONE 472.6 ns
+after EN at every corner. One LSB near the threshold is 45.9 mV at tt (12 -> 13), 30.5 mV at
+ss_cold (18 -> 19) and 57.3 mV at ff_hot (9 -> 10).
+
+The threshold in the closed loop (amplitude after DONE less DET - REF through the detector's
+slope) against the threshold bench without mismatch (R16; records top_corners, thr_nominal,
+thr_agree):
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| thr bench, no mismatch (schematic) | 497.5 mV | 489.5 mV | 508.5 mV |
+| closed loop, top (core and DAC extracted) | 497.1 mV | 489.0 mV | 503.5 mV |
+| difference (limit +-10 mV) | -0.4 mV | -0.5 mV | -5.0 mV |
+| 2f0 common mode that thr takes from top: level, kcm, phase | 2.93 mV, 0.0112, -18.7 deg | 1.91 mV, 0.0074, -50.1 deg | 2.87 mV, 0.0105, -22.5 deg |
 
 ![tuning curves](plots/tuning.png)
 
@@ -66,20 +104,29 @@ The plots are drawn by `python3 -m sintap.plots` from the logs of the runs named
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so pn_1m_dbc is
 an **estimate**: Leeson's expression as the specification gives it, with F = 1 + A_T from the
-tapped-tank expression (Tasic and Serdijn, eq. 15), a tail term and the FM term from .noise at the
-varactor control and the tank's Kvco (`sintap/pnoise.py`, `sintap/pn_bench.py`). Terms at the
-calibrated code (sim pn):
+tapped-tank expression (Tasic and Serdijn, eq. 15), a tail term from the tail DAC's current noise
+at 2 f0 (.noise on a copy of the DAC at the calibrated code, its TAIL held at the core's
+operating point) and the FM term from .noise at the varactor control and the tank's Kvco
+(`sintap/pnoise.py`, `sintap/pn_bench.py`). Terms at the calibrated code (sim pn, build/me/pn6;
+core and DAC extracted):
 
-| term | tt | ss_cold | ff_hot (stand-in) |
+| term | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code, f0, amp_v | 13, 2.497 GHz, 0.564 V | 19, 2.423 GHz, 0.540 V | 10, 2.581 GHz, 0.593 V |
-| Rp, loaded Q (passive tank, tail off) | 306 ohm, 9.63 | 288 ohm, 9.33 | 327 ohm, 9.94 |
-| n (collector over base amplitude) | 2.71 | 2.71 | 2.71 |
-| gm of a core device, beta | 49.8 mS, 790 | 64.0 mS, 839 | 43.7 mS, 1036 |
-| A_T, A_tail, F | 4.54, 0.99, 6.53 | 5.38, 1.22, 7.60 | 4.24, 0.87, 6.12 |
-| Kvco, control noise | 160 MHz/V, 1.6e-17 V^2/Hz | 143 MHz/V, 1.2e-17 V^2/Hz | 180 MHz/V, 2.1e-17 V^2/Hz |
-| tank alone / Leeson with F / FM term | -125.7 / -117.6 / -126.9 dBc/Hz | -126.7 / -117.9 / -129.2 dBc/Hz | -125.1 / -117.2 / -124.6 dBc/Hz |
-| **pn_1m_dbc** | **-117.1** | **-117.6** | **-116.5** |
+| code, f0, amp_v | 13, 2.499 GHz, 0.520 V | not run (see below) | 10, 2.582 GHz, 0.547 V |
+| Rp, loaded Q (passive tank, tail off) | 306 ohm, 9.62 | — | 327 ohm, 9.96 |
+| n (collector over base amplitude) | 2.74 | — | 2.74 |
+| gm of a core device, beta | 47.2 mS, 792 | — | 40.9 mS, 1040 |
+| tail current noise at 2 f0 (as a 4kT gm source) | 6.67e-22 A^2/Hz (40.3 mS) | — | 6.08e-22 A^2/Hz (30.7 mS) |
+| A_T, A_tail, F | 4.35, 1.25, 6.59 | — | 4.03, 1.02, 6.05 |
+| Kvco, control noise at 1 MHz | 160 MHz/V, 1.6e-17 V^2/Hz | — | 180 MHz/V, 2.1e-17 V^2/Hz |
+| tank alone / Leeson with F / FM term | -125.0 / -116.8 / -126.9 dBc/Hz | — | -124.4 / -116.6 / -124.7 dBc/Hz |
+| **pn_1m_dbc** | **-116.41** | **not measured** | **-115.96** |
+
+At ss_cold the pn bench stops in its passive step: the operating point of the macro with the
+tail off (EN low) does not converge at -40 C (every node NaN after gmin, source stepping and the
+transient fallback; the same with the schematic core, with a 10 Mohm bleed on TAIL, with gmin
+1e-10 and with EN high at code 0; build/me/pnpas). The top, startup and tune benches do converge
+at ss_cold. The row stays open (signoff/pending: sintap:spec:phase_noise).
 
 The estimator's known answer (leeson bench): -127.02 dBc/Hz at Rp 300 ohm, V 0.6 V, Q 10, F 1,
 300 K, 2.4 GHz, 1 MHz; 6.02 dB less at 2 MHz.
@@ -88,40 +135,53 @@ The estimator's known answer (leeson bench): -127.02 dBc/Hz at Rp 300 ohm, V 0.6
 
 | block | figure | tt | ss_cold | ff_hot | bench, run |
 |---|---|---|---|---|---|
-| taildac | LSB / code 16 / full scale | 0.228 / 3.46 / 6.56 mA | 0.142 / 2.37 / 4.44 mA | 0.309 / 4.74 / 9.00 mA | sim taildac |
-| taildac | settling to 1 %: 16->8, 16->24, 24->20, 14->13 (R2: <= 5 ns) | 2.6, 7.8, 3.4, 5.9 ns | 16.7, 16.3, 19.1, 24.0 ns | 1.9, 2.0, 2.7, 2.8 ns | sim taildac |
-| tank | resonance over banks and VTUNE, passive | 2.175-2.654 GHz | 2.105-2.574 GHz | not run (kit) | sim tank |
-| tank | common-mode impedance at 2f0, worst (R3: <= 20 ohm) | 10.5 ohm | 10.2 ohm | not run (kit) | sim tank |
-| detector | trip amplitude (VREF 1.2 V, 0 and 1 kohm source) | 503.7 / 505.7 mV | 491.4 / 492.7 mV | 513.5 / 516.5 mV | sim detector |
-| detector | slew after a 250 mV drop (R5: >= 21 mV/ns) | 21.8 mV/ns | 12.9 mV/ns | 35.1 mV/ns | sim detector |
-| detector | 2f0 ripple on the hold cap / after the filter (R5: <= 4.5 mV) | 4.0 / 0.17 mV | 2.9 / 0.18 mV | 6.7 / 0.30 mV | sim detector |
-| detector | REF level; least sink Vds (R11) | 0.487 V; 0.279 V | 0.412 V; 0.199 V | 0.550 V; 0.346 V | sim detector |
-| detector | trip at -40 / 85 C, tt process | 490.5 / 514.4 mV | | | sim detector (tt) |
-| SAR | self-checking bench: misses / cases; unknown outputs after reset | 0 / 130; 0 | | | sar; signoff run |
+| core (drawn) | loop gain at start-up (R: >= 2) | 2.53 | 2.89 | 2.26 | core_x; `signoff run signoff/core.toml` (extracted) |
+| core (drawn) | area; wiring capacitance | 5417 um^2; 100.7 fF | | | core run |
+| taildac (drawn) | 1 % settling, worst of 16->8, 16->24, 24->20, 14->13 (R2: <= 5 ns) | 2.85 ns | 3.49 ns | 2.57 ns | taildac_x; `signoff run signoff/taildac.toml` (extracted) |
+| taildac (drawn) | area; wiring capacitance | 15380 um^2; 403 fF | | | taildac run |
+| taildac | LSB / code 16 | 0.207 / 3.29 mA | 0.144 / 2.28 mA | 0.278 / 4.46 mA | sim taildac (extracted) |
+| tank | resonance over banks and VTUNE, passive | 2.175-2.654 GHz | 2.105-2.574 GHz | 2.252-2.743 GHz | sim tank (schematic) |
+| tank | common-mode impedance at 2f0, worst (R3: <= 20 ohm) | 10.53 ohm | 10.23 ohm | 10.86 ohm | sim tank (schematic) |
+| detector | trip amplitude, VREF 1.2 V | 502.3 mV | 492.95 mV | 509.95 mV | sim detector (schematic) |
+| detector | trip shift with a 1 kohm VREF source (R9) | -1.97 mV | -1.35 mV | -3.01 mV | sim detector |
+| detector | slew after a 250 mV drop (R5: >= 21 mV/ns) | 23.53 mV/ns | 22.83 mV/ns | 24.72 mV/ns | sim detector |
+| detector | 2f0 ripple on the hold cap (R5: <= 4.5 mV) | 3.68 mV | 3.71 mV | 3.77 mV | sim detector |
+| detector | least sink Vds (R11) | 0.282 V | 0.193 V | 0.364 V | sim detector |
+| detector | trip at -40 / 85 C, tt process | 491.2 / 511.3 mV | | | sim detector (tt) |
+| SAR | self-checking bench misses; unknown outputs after reset | 0; 0 | | | sar; signoff run |
 
-The ff_hot column of the blocks holds no varactor and runs on the kit as installed.
+## Layout
+
+The core (5417 um^2) and the tail DAC (15380 um^2), drawn by `layout/draw.py` with the kit's
+npn13G2 cell and KLayout PCells; DRC zero in the kit's deck and LVS match in `signoff run
+signoff/core.toml` and `signoff/taildac.toml`, and the kit's own KLayout LVS passes on both (records
+lvs_kit_core, lvs_kit_taildac).
+
+![core layout](plots/core_layout.png)
+
+![tail DAC layout](plots/taildac_layout.png)
 
 ## Run record (R8)
 
-Wall time of one run at tt on this machine (8 cores). Times marked 'signoff run' are read from
-that run's folders, while up to 8 runs shared the cores; budgets are the architecture's.
+Wall time of one run on this machine (8 cores). "alone" is a run with the machine otherwise
+idle; "signoff run" times are read from that run's folders, with up to 8 runs sharing the cores.
 
 | bench | time | budget | note |
 |---|---|---|---|
-| top | 8 min 17 s | 8 min a corner | over by 17 s (sim top, tt, alone); 8 min 33 s inside the signoff run |
-| startup | 53 s | 2 min | signoff run |
-| tune (20 points) | 3 min 12 s | 6 min | signoff run; ss_cold 3 min 38 s |
-| thr | ~20 s a run, 120 runs in ~5 min on 8 cores | 10 min for 120 runs | signoff run |
-| pn (includes the calibration transient) | 8 min 55 s | 8 min | over: the calibration alone is a top run |
-| taildac | 28 s | — (own bench) | sim taildac |
-| tank + detector, three corners | 1 min 36 s | — (own benches) | sim tank detector |
+| top, tt | 8 min 03 s alone; 9 min 31 s in the signoff run | 8 min | over (design notes 26, 28) |
+| top, ss_cold / ff_hot | 10 min 33 s / 10 min 15 s | — | signoff run |
+| pn, tt (a top run for the calibration, then .ac and .noise) | 8 min 29 s (signoff run, to its failure); 10 min 33 s for three corners with -j 3 beside six other runs (sim pn) | 8 min | over: the calibration alone is a top run |
+| startup | 1 min 42 s tt, 1 min 51 s ss_cold | 2 min | signoff run |
+| tune (20 points) | 4 min 48 s tt, 4 min 52 s ss_cold | 6 min | signoff run |
+| thr | ~30 s a run, 120 runs in ~6 min on 8 cores | 10 min for 120 runs | signoff run |
 | leeson, sar | < 1 s each | 6 min | signoff run |
-| whole spec check of signoff run | 17 min 19 s on 8 cores | CI 30 min | signoff run |
-| whole CI, clean clone, empty HOME (install, build, tests, signoff run) | 16 min 35 s (spec check 16 min 29 s) on 8 cores | 30 min | `.ci/run` at commit a73a4dc |
+| whole spec check of signoff run | 23 min 52 s on 8 cores | CI 30 min | signoff run |
+| taildac_x (three corners) | 12-16 s | — | taildac run |
+| whole CI, clean clone, empty HOME | CI_TIME on 8 cores | 30 min | `.ci/run` |
 
 ## What is not yet here
 
-See `signoff/pending` for every open row and item: ff_hot on the kit as installed, the model and
-its agreement row, the SAR's flow and timing rows, the layout and extraction, the planted faults,
-R2 (tail settling), R5 at the corners, the VCC-ramp top run, the crossings runs and the
-200-sample mismatch run.
+See `signoff/pending` for every open row and item: the model and its agreement row, the SAR's
+flow and timing rows, the circuit and logic faults, R6 (calibration while VCC ramps), R8 (top and
+pn over their budget), and the records of the loop under mismatch, the 200-sample threshold run,
+the crossings and the tuning-range ends where they are not yet in docs/records/.

@@ -1,29 +1,33 @@
 # sintap — design review table
 
 The design review of the plan (findings R1–R15; the design review document of the plan, its
-table) names for each finding the test that must show it fixed. This table says, for each, the
-bench, row or test that shows it here, its latest figure and the run that made it, or why not yet.
-All figures are schematic (nothing is drawn yet). "tt" is 1.5 V / 1.2 V / 27 C; "ss_cold"
-1.4 V / 1.08 V / -40 C with passives and HBT at wcs; "ff_hot" 1.6 V / 1.32 V / 85 C at bcs.
-Runs, all of 2026-12-24: "signoff run" is `signoff run signoff/sintap.toml`; "sim X" is
-`signoff sim signoff/sintap.toml X` at the corners named; "stand-in" is `bash
-benches/ffhot_standin.sh` (ff_hot on a shadow of the kit with its varactor well diode mended;
-design notes 13), which is not a sign-off.
+table) and the project's own review (R16, the threshold bench's stimulus) name for each finding the
+test that must show it fixed. This table says, for each, the bench, row or test that shows it here,
+its latest figure and the run that made it, or why not yet.
+
+The kit is ihp-sg13g2 as installed, with the varactor well-diode correction of IHP-Open-PDK pull
+request 1102. "tt" is 1.5 V / 1.2 V / 27 C; "ss_cold" 1.4 V / 1.08 V / -40 C with passives and
+HBT at wcs; "ff_hot" 1.6 V / 1.32 V / 85 C at bcs. Runs, all of 2026-12-24: "signoff run" is
+`signoff run signoff/sintap.toml -j 8` on commit 32e9129 (core and tail DAC extracted, other
+blocks schematic); "taildac run" and "core run" are `signoff run signoff/taildac.toml` and
+`signoff/core.toml` (the drawn block alone, extracted); "sim X" is `signoff sim
+signoff/sintap.toml X` at the corners named; "record NAME" is docs/records/NAME.txt.
 
 | id | what must show it | where here | latest figure (run) | status |
 |---|---|---|---|---|
-| R1 | thr at tt without mismatch near 500 mV; detector trip against vhat at -40, 27, 85 C | thr row; detector bench | thr 499.5 mV at tt, nominal (sim thr, --samples 0); detector trip 490.5 / 503.7 / 514.4 mV at -40 / 27 / 85 C, tt process (sim detector) | shown |
-| R2 | taildac bench: steps 16->8, 16->24, 24->20, 14->13 settle to 1 % in <= 5 ns, driven by kit cells | taildac bench (benches/taildac.sp) | tt 2.6 / 7.8 / 3.4 / 5.9 ns; ss_cold 16.7 / 16.3 / 19.1 / 24.0 ns; ff_hot 1.9 / 2.0 / 2.7 / 2.8 ns (sim taildac) | **missed** at tt and ss_cold; causes and planned fix in design notes 11 (signoff/pending: taildac_r2) |
-| R3 | tank bench: common-mode impedance at the collectors <= 20 ohm at 2f0, every bank; top prints the 2f0 common mode | tank bench; top's vcm_2f0_mv | zcm at 2f0 worst 10.5 ohm tt, 10.2 ohm ss_cold (sim tank); top vcm_2f0 4.0 mV tt and ss_cold (signoff run), 4.1 mV ff_hot (stand-in) | shown at tt and ss_cold; the tank bench at ff_hot can't run on the kit as installed |
-| R4 | thr bench as written; top's calibrated amplitude against thr's threshold at tt | thr bench; top | thr 482.5-521.5 mV over 120 runs (signoff run); top tt lands on code 13 at 0.564 V with code 12 below the threshold (sim top) | thr as written; its 2f0 common-mode level (kcm 0.1) is a placeholder against the 4.0 mV (0.7 %) that top measures (signoff/pending: thr_cm_level) |
-| R5 | detector bench: ripple_mv and settling after a 250 mV drop | detector bench | slew 21.8 / 12.9 / 35.1 mV/ns, hold ripple 4.0 / 2.9 / 6.7 mV at tt / ss_cold / ff_hot (sim detector) | met at tt only (signoff/pending: detector_r5) |
-| R6 | sar bench cases: DEC stuck 0, stuck 1, toggling; a recorded top run with VCC ramping after EN | sar bench (tests/sar/tb_sar_cal.sv) | 0 misses in 130 cases (signoff run) | cases shown; the VCC-ramp top run is not recorded yet (signoff/pending: top_vcc_ramp) |
-| R7 | sar bench: EN swept +-1 ns around a CLK edge; top: first decision at code 16 right at every corner | sar bench; top's "sar decision" lines | EN sweep cases pass (signoff run); first decision at code 16: DEC 1 at tt (sim top), DEC 0 at ss_cold (CI's signoff run of a73a4dc; then 24, 20, 18, 19), DEC 1 at ff_hot (stand-in) | shown at tt and ss_cold; ff_hot on the stand-in kit only |
-| R8 | each bench's run time in the datasheet's run record; whole CI time | datasheet, run record | top 8 min 17 s (budget 8), pn 8 min 55 s (budget 8), startup 53 s, tune 3 min 12 s, thr ~5 min for 120 runs on 8 cores; spec check 17 min 19 s | top and pn over budget (signoff/pending: top_budget) |
-| R9 | detector bench: threshold with 0 and 1 kohm VREF source | detector bench | shift -1.95 / -1.32 / -3.01 mV at tt / ss_cold / ff_hot (sim detector) | shown |
-| R10 | thr row (30 samples x 4 supply points) and its spread in the datasheet | thr row | 482.5-521.5 mV over 120 runs (signoff run); datasheet plot | met on schematic |
-| R11 | detector bench at ss_cold: REF level and sink Vds | detector bench | REF 0.412 V, least sink Vds 0.199 V at ss_cold (sim detector) | shown |
-| R12 | leeson rows; pn bench prints each term; sintap/pnoise.py tests | leeson rows; pn bench; sintap/tests/test_pnoise.py | leeson -127.02 dBc/Hz, 6.02 dB (signoff run); pn -117.1 / -117.6 dBc/Hz tt / ss_cold (sim pn), -116.5 ff_hot (stand-in), each with its terms | estimator shown; pn is an estimate, and says so |
-| R13 | sar bench cycle count; top: cal_cycles <= 8 and amp_v at every corner | sar bench; top | sar bench: 0 misses; top cal_cycles 7 at tt and ss_cold (signoff run) and ff_hot (stand-in); amp_v 0.564 / 0.540 / 0.593 V | shown; ff_hot on the stand-in kit only |
-| R14 | tune row with f_lo and f_hi margins printed, extracted once drawn | tune row (post: sintap.measure coverage) | 2.200-2.698 GHz tt, 2.128-2.618 ss_cold (signoff run), 2.282-2.774 ff_hot (stand-in); 100 % covered at each | shown on schematic; not extracted (nothing drawn) |
-| R15 | taildac bench: full scale and LSB at each corner; top's code at each corner | taildac bench; top | LSB 0.142 / 0.228 / 0.309 mA, full scale 4.44 / 6.56 / 9.00 mA at ss_cold / tt / ff_hot (sim taildac); code 19 ss_cold, 13 tt (signoff run), 10 ff_hot (stand-in) | threshold by code <= 27 at ss_cold shown; LSB in mV at ff_hot not measured (signoff/pending: taildac_r15) |
+| R1 | thr at tt without mismatch near 500 mV; detector trip against vhat at -40, 27, 85 C | thr bench; detector bench | thr 497.5 mV at tt without mismatch (record thr_nominal, schematic); detector trip 491.2 / 502.3 / 511.3 mV at -40 / 27 / 85 C, tt process (sim detector, schematic) | shown |
+| R2 | taildac bench: steps 16->8, 16->24, 24->20, 14->13 settle to 1 % in <= 5 ns, driven by kit cells | taildac_x row (signoff/taildac.toml) | worst 2.85 / 3.49 / 2.57 ns at tt / ss_cold / ff_hot (taildac run, extracted) | met at every corner, extracted |
+| R3 | tank bench: common-mode impedance at the collectors <= 20 ohm at 2f0, every bank; top prints the 2f0 common mode | tank bench; top's vcm_2f0_mv | zcm at 2f0 worst 10.53 / 10.23 / 10.86 ohm (sim tank, schematic); top vcm_2f0 2.93 / 1.91 / 2.87 mV (record top_corners) | shown at every corner; the tank bench loads the tank with estimates of the other blocks' inputs (signoff/pending: tank_loads) |
+| R4 | thr bench as written; top's calibrated amplitude against thr's threshold at tt | thr bench; top | thr drives the detector with the tank's single-ended waveforms, the 2f0 common mode at the level and phase that top measures at each corner, carrier phase against CLK from the sample's seed; top's closed-loop threshold within 0.4 mV of thr's at tt (record thr_agree) | shown |
+| R5 | detector bench: ripple_mv and settling after a 250 mV drop | detector bench | slew 23.53 / 22.83 / 24.72 mV/ns, hold ripple 3.68 / 3.71 / 3.77 mV at tt / ss_cold / ff_hot (sim detector, schematic) | met at every corner |
+| R6 | sar bench cases: DEC stuck 0, stuck 1, toggling; a recorded top run with VCC ramping after EN | sar bench; record top_ramp (make top-ramp) | sar bench 0 misses (signoff run); VCC ramping from 0 over 150 / 300 ns after EN: 5 of 6 runs miss (ss_cold FAIL at code 16; tt 300 ns and ff_hot 300 ns DONE at code 8, 0.167 / 0.313 V; tt 150 ns stops in the simulator); ff_hot 150 ns code 12, 0.532 V | cases shown; the ramp is a **miss**: the detector's hold node is pumped high while VCC rises (signoff/pending: top_vcc_ramp) |
+| R7 | sar bench: EN swept +-1 ns around a CLK edge; top: first decision at code 16 right at every corner | sar bench; top's "sar decision" lines | EN sweep cases pass (signoff run); first decision at code 16: DEC 1 at 653 mV tt, DEC 0 at 425 mV ss_cold, DEC 1 at 784 mV ff_hot (record top_corners), each right against that corner's threshold | shown |
+| R8 | each bench's run time in the datasheet's run record; whole CI time | datasheet, run record | top at tt 8 min 03 s alone, 9 min 31 s inside the signoff run (budget 8); pn 8 min 29 s at tt inside the signoff run (to its failure, a full run ~9 min); whole spec check 23 min 52 s; CI see README | top and pn **over** their 8-minute budget (signoff/pending: top_budget; design notes 26, 28) |
+| R9 | detector bench: threshold with 0 and 1 kohm VREF source | detector bench | shift -1.97 / -1.35 / -3.01 mV at tt / ss_cold / ff_hot (sim detector, schematic) | shown |
+| R10 | thr row (30 samples x 4 supply points) and its spread in the datasheet | thr row | 478.5-529.5 mV over 120 runs (signoff run, schematic); datasheet plot | met |
+| R11 | detector bench at ss_cold: REF level and sink Vds | detector bench; top | least sink Vds 0.193 V at ss_cold (sim detector, schematic); REF 0.390 V in top at ss_cold after calibration (record top_corners) | shown |
+| R12 | leeson rows; pn bench prints each term; sintap/pnoise.py tests | leeson rows; pn bench; sintap/tests/test_pnoise.py | leeson -127.02 dBc/Hz, 6.02 dB (signoff run); pn -116.41 / not measured / -115.96 dBc/Hz at tt / ss_cold / ff_hot, each with its terms (sim pn, build/me/pn6); at ss_cold the bench's passive step does not converge | estimator shown; pn is an estimate, and says so |
+| R13 | sar bench cycle count; top: cal_cycles <= 8 and amp_v at every corner | sar bench; top | cal_cycles 7 at every corner; amp_v 0.520 / 0.517 / 0.547 V at tt / ss_cold / ff_hot (signoff run) | shown |
+| R14 | tune row with f_lo and f_hi margins printed, extracted once drawn | tune row (post: sintap.measure coverage) | 2.202-2.704 GHz tt, 2.061-2.619 ss_cold, 2.282-2.782 ff_hot, 100 % covered at each (signoff run, core and DAC extracted) | shown |
+| R15 | taildac bench: full scale and LSB at each corner; top's code at each corner | taildac bench; top | LSB 0.207 / 0.144 / 0.278 mA at tt / ss_cold / ff_hot (sim taildac, extracted); top's codes 13 / 19 / 10; LSB in amplitude at ff_hot 57.3 mV (codes 9 -> 10, 489.9 -> 547.2 mV, record top_corners); threshold reached by code 19 <= 27 at ss_cold | shown (57.3 mV against 60: little margin) |
+| R16 | thr's stimulus is the closed loop's; thr and the closed loop agree within 10 mV at tt, ss_cold and ff_hot without mismatch | thr bench (kcm and cmph from top at each corner); record thr_agree (make thr-agree) | thr 497.5 / 489.5 / 508.5 mV against the closed loop's 497.1 / 489.0 / 503.5 mV: -0.4 / -0.5 / -5.0 mV (records thr_nominal, top_corners, thr_agree) | shown |
