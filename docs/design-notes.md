@@ -313,3 +313,18 @@ and each names the run that showed it.
    tolerances. Not adopted: top and pn keep ngspice's trtol of 1, and R8 stays missed at 8 min
    03 s (signoff/pending: top_budget). The trend (f0 2.4871 -> 2.4945 -> 2.4991 GHz as trtol
    falls) says that even trtol 1 leaves a few MHz and a few mV of numerical error in top.
+
+29. **The pn bench's passive step found no operating point at ss_cold: the detector's start-up.**
+   pn at ss_cold stopped in its passive step (the macro with the tail off, for the tank's Rp, Q and
+   Kvco): every node NaN after gmin stepping, source stepping and the transient fallback (sim pn,
+   build/me/pn6, ss_cold; tt and ff_hot ran). The same deck converged with the detector and
+   comparator taken out, or with only the comparator in on fixed inputs, and failed with only the
+   comparator taken out; it failed too with the schematic core, a 10 Mohm bleed on TAIL, gmin 1e-10,
+   EN high at code 0, and a nodeset on the sink loop's VBN (build/me/pnpas, decks p2-p7, q1-q10).
+   Cause: the detector's Vbe/R sink loop, which also rests with everything off; at -40 C with no
+   carrier the 300 kohm start-up leak (~4 uA) did not lift the whole macro's operating point out of
+   it. Fix: a 100 kohm leak (~12 uA; rhigh w 0.5 um, l 34 um): the passive deck converged (q8,
+   Rp 287.8 ohm at ss_cold). Detector bench (build/runs/det_su1, schematic): slew 24.09 / 23.14 /
+   25.68 mV/ns, ripple 3.79 / 3.77 / 3.97 mV, trip 502.4 / 493.0 / 510.0 mV at tt / ss_cold /
+   ff_hot (was 23.53 / 22.83 / 24.72, 3.68 / 3.71 / 3.77, 502.3 / 492.95 / 509.95); thr without
+   mismatch 498.5 / 490.5 / 509.5 mV (build/runs/thr_su1; was 497.5 / 489.5 / 508.5).
