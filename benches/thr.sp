@@ -17,20 +17,20 @@ VPHI phn 0 {phi}
 * against twice the carrier phase (0: the common mode peaks where either side peaks; negative: after).
 * The figures are the closed loop's, typed in from the top bench (core and tail DAC extracted,
 * other blocks schematic; after DONE, 535-570 ns, VTUNE 0.7 V, bank 01; docs/records/top_corners.txt,
-* `signoff sim signoff/sintap.toml top --corner tt,ss_cold,ff_hot` of 2026-12-24, commit 1be07f7):
-*   tt       2.93 mV  kcm 0.0112  -18.7 deg  (amp_v 0.520 V, code 13)
-*   ss_cold  1.91 mV  kcm 0.0074  -50.1 deg  (amp_v 0.517 V, code 19)
-*   ff_hot   2.87 mV  kcm 0.0105  -22.5 deg  (amp_v 0.547 V, code 10)
+* `signoff sim signoff/sintap.toml top --corner tt,ss_cold,ff_hot` of 2026-12-24, commit 6618f89):
+*   tt       2.82 mV  kcm 0.0109  -19.4 deg  (amp_v 0.520 V, code 13)
+*   ss_cold  1.91 mV  kcm 0.0074  -50.5 deg  (amp_v 0.517 V, code 19)
+*   ff_hot   2.98 mV  kcm 0.0109  -21.6 deg  (amp_v 0.547 V, code 10)
 * The deck is not told its corner, and vdd, vddl move within a corner (the threshold row's supply
 * ends), so the corner is read from the simulation temperature, the one thing that is the corner's
 * alone: below -10 C ss_cold (-40 C), above 50 C ff_hot (85 C), else tt (27 C); behavioural sources
 * read it as temper. Each run prints the kcm and cmph it used.
-.param kcm_tt = 0.0112
-.param cmph_tt = -18.7
+.param kcm_tt = 0.0109
+.param cmph_tt = -19.4
 .param kcm_ss = 0.0074
-.param cmph_ss = -50.1
-.param kcm_ff = 0.0105
-.param cmph_ff = -22.5
+.param cmph_ss = -50.5
+.param kcm_ff = 0.0109
+.param cmph_ff = -21.6
 BKCM kcmn 0 V = temper < -10 ? {kcm_ss} : (temper > 50 ? {kcm_ff} : {kcm_tt})
 BCMPH cmphn 0 V = temper < -10 ? {cmph_ss} : (temper > 50 ? {cmph_ff} : {cmph_tt})
 * amplitude word: differential peak = a0 + code*lsb (+ lsb/2 when done)
