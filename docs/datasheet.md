@@ -12,7 +12,11 @@ are hand-written netlists simulated as schematics with their junction areas and 
 loads; the SAR runs as its RTL in ngspice's d_cosim. No figure here comes from a model (the model
 is not written yet). Each figure names its run: "signoff run" is `signoff run
 signoff/sintap.toml -j 8` of 2026-12-24 on commit 32e9129; "sim X" is `signoff sim
-signoff/sintap.toml X --corner ...` of the same day; "record NAME" is docs/records/NAME.txt.
+signoff/sintap.toml X --corner ...` of the same day; "record NAME" is docs/records/NAME.txt,
+which names its command and commit. After that signoff run the detector's start-up leak went from
+300 to 100 kohm (design notes 29); the figures marked pn_su1, det_su1 and the records
+top_corners, thr_nominal and thr_agree are on the new detector (top's amplitude, Vce and Vbc moved by
+less than 0.1 mV, its codes not at all, its power by +0.02 mW there).
 
 ## Pins
 
@@ -72,7 +76,7 @@ seed).
 | tuning: 2.36-2.52 GHz covered | 100 % | 100 % | 100 % | 100 % | f_lo 2.202 GHz, f_hi 2.619 GHz at the tightest | tune; signoff run |
 | tuning range (4 banks, VTUNE 0.2-1.2 V) | — | 2.202-2.704 GHz | 2.061-2.619 GHz | 2.282-2.782 GHz | — | tune; signoff run |
 | threshold, 30 mismatch samples x 4 supply ends at tt | 455-545 mV | 478.5-529.5 mV (120 runs) | — | — | 15.5 mV | thr; signoff run (schematic) |
-| phase noise at 1 MHz, an estimate | <= -108 dBc/Hz | -116.41 | not measured | -115.96 | 7.96 dB (tt, ff_hot) | pn; sim pn (build/me/pn6) |
+| phase noise at 1 MHz, an estimate | <= -108 dBc/Hz | -116.41 | -117.33 | -115.96 | 7.96 dB | pn; sim pn (run pn_su1, commit 01487c7) |
 | leeson_1m / leeson_2m (estimator known answer) | -127.0 / 6.0 +-0.05 | -127.02 / 6.02 | — | — | 0.03 | leeson; signoff run |
 | sar_bench / sar_reset | 0 / 0 | 0 / 0 | — | — | — | sar (Icarus); signoff run |
 | model_agreement, flow_route, setup/hold slow/fast | as locked | not built | | | | signoff/pending |
@@ -89,10 +93,10 @@ thr_agree):
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| thr bench, no mismatch (schematic) | 497.5 mV | 489.5 mV | 508.5 mV |
-| closed loop, top (core and DAC extracted) | 497.1 mV | 489.0 mV | 503.5 mV |
-| difference (limit +-10 mV) | -0.4 mV | -0.5 mV | -5.0 mV |
-| 2f0 common mode that thr takes from top: level, kcm, phase | 2.93 mV, 0.0112, -18.7 deg | 1.91 mV, 0.0074, -50.1 deg | 2.87 mV, 0.0105, -22.5 deg |
+| thr bench, no mismatch (schematic) | 498.5 mV | 490.5 mV | 508.5 mV |
+| closed loop, top (core and DAC extracted) | 497.2 mV | 489.0 mV | 503.6 mV |
+| difference (limit +-10 mV) | -1.3 mV | -1.5 mV | -4.9 mV |
+| 2f0 common mode that thr takes from top: level, kcm, phase | 2.82 mV, 0.0109, -19.4 deg | 1.91 mV, 0.0074, -50.5 deg | 2.98 mV, 0.0109, -21.6 deg |
 
 ![tuning curves](plots/tuning.png)
 
@@ -107,26 +111,20 @@ an **estimate**: Leeson's expression as the specification gives it, with F = 1 +
 tapped-tank expression (Tasic and Serdijn, eq. 15), a tail term from the tail DAC's current noise
 at 2 f0 (.noise on a copy of the DAC at the calibrated code, its TAIL held at the core's
 operating point) and the FM term from .noise at the varactor control and the tank's Kvco
-(`sintap/pnoise.py`, `sintap/pn_bench.py`). Terms at the calibrated code (sim pn, build/me/pn6;
-core and DAC extracted):
+(`sintap/pnoise.py`, `sintap/pn_bench.py`). Terms at the calibrated code (sim pn on commit
+01487c7, the detector with its 100 kohm start-up leak, run pn_su1; core and DAC extracted):
 
 | term | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code, f0, amp_v | 13, 2.499 GHz, 0.520 V | not run (see below) | 10, 2.582 GHz, 0.547 V |
-| Rp, loaded Q (passive tank, tail off) | 306 ohm, 9.62 | — | 327 ohm, 9.96 |
-| n (collector over base amplitude) | 2.74 | — | 2.74 |
-| gm of a core device, beta | 47.2 mS, 792 | — | 40.9 mS, 1040 |
-| tail current noise at 2 f0 (as a 4kT gm source) | 6.67e-22 A^2/Hz (40.3 mS) | — | 6.08e-22 A^2/Hz (30.7 mS) |
-| A_T, A_tail, F | 4.35, 1.25, 6.59 | — | 4.03, 1.02, 6.05 |
-| Kvco, control noise at 1 MHz | 160 MHz/V, 1.6e-17 V^2/Hz | — | 180 MHz/V, 2.1e-17 V^2/Hz |
-| tank alone / Leeson with F / FM term | -125.0 / -116.8 / -126.9 dBc/Hz | — | -124.4 / -116.6 / -124.7 dBc/Hz |
-| **pn_1m_dbc** | **-116.41** | **not measured** | **-115.96** |
-
-At ss_cold the pn bench stops in its passive step: the operating point of the macro with the
-tail off (EN low) does not converge at -40 C (every node NaN after gmin, source stepping and the
-transient fallback; the same with the schematic core, with a 10 Mohm bleed on TAIL, with gmin
-1e-10 and with EN high at code 0; build/me/pnpas). The top, startup and tune benches do converge
-at ss_cold. The row stays open (signoff/pending: sintap:spec:phase_noise).
+| code, f0, amp_v | 13, 2.499 GHz, 0.520 V | 19, 2.424 GHz, 0.517 V | 10, 2.582 GHz, 0.547 V |
+| Rp, loaded Q (passive tank, tail off) | 306 ohm, 9.62 | 288 ohm, 9.33 | 327 ohm, 9.96 |
+| n (collector over base amplitude) | 2.74 | 2.73 | 2.74 |
+| gm of a core device, beta | 47.2 mS, 792 | 62.1 mS, 839 | 40.9 mS, 1040 |
+| tail current noise at 2 f0 (as a 4kT gm source) | 6.67e-22 A^2/Hz (40.3 mS) | 5.02e-22 A^2/Hz (39.0 mS) | 6.08e-22 A^2/Hz (30.7 mS) |
+| A_T, A_tail, F | 4.35, 1.25, 6.59 | 5.25, 1.14, 7.39 | 4.03, 1.02, 6.05 |
+| Kvco, control noise at 1 MHz | 160 MHz/V, 1.6e-17 V^2/Hz | 142 MHz/V, 1.2e-17 V^2/Hz | 180 MHz/V, 2.1e-17 V^2/Hz |
+| tank alone / Leeson with F / FM term | -125.0 / -116.8 / -126.9 dBc/Hz | -126.3 / -117.6 / -129.3 dBc/Hz | -124.4 / -116.6 / -124.7 dBc/Hz |
+| **pn_1m_dbc** | **-116.41** | **-117.33** | **-115.96** |
 
 The estimator's known answer (leeson bench): -127.02 dBc/Hz at Rp 300 ohm, V 0.6 V, Q 10, F 1,
 300 K, 2.4 GHz, 1 MHz; 6.02 dB less at 2 MHz.
@@ -142,13 +140,29 @@ The estimator's known answer (leeson bench): -127.02 dBc/Hz at Rp 300 ohm, V 0.6
 | taildac | LSB / code 16 | 0.207 / 3.29 mA | 0.144 / 2.28 mA | 0.278 / 4.46 mA | sim taildac (extracted) |
 | tank | resonance over banks and VTUNE, passive | 2.175-2.654 GHz | 2.105-2.574 GHz | 2.252-2.743 GHz | sim tank (schematic) |
 | tank | common-mode impedance at 2f0, worst (R3: <= 20 ohm) | 10.53 ohm | 10.23 ohm | 10.86 ohm | sim tank (schematic) |
-| detector | trip amplitude, VREF 1.2 V | 502.3 mV | 492.95 mV | 509.95 mV | sim detector (schematic) |
-| detector | trip shift with a 1 kohm VREF source (R9) | -1.97 mV | -1.35 mV | -3.01 mV | sim detector |
-| detector | slew after a 250 mV drop (R5: >= 21 mV/ns) | 23.53 mV/ns | 22.83 mV/ns | 24.72 mV/ns | sim detector |
-| detector | 2f0 ripple on the hold cap (R5: <= 4.5 mV) | 3.68 mV | 3.71 mV | 3.77 mV | sim detector |
-| detector | least sink Vds (R11) | 0.282 V | 0.193 V | 0.364 V | sim detector |
-| detector | trip at -40 / 85 C, tt process | 491.2 / 511.3 mV | | | sim detector (tt) |
+| detector | trip amplitude, VREF 1.2 V | 502.4 mV | 493.0 mV | 510.0 mV | sim detector (schematic), run det_su1 |
+| detector | trip shift with a 1 kohm VREF source (R9) | -1.97 mV | -1.35 mV | -3.02 mV | sim detector, det_su1 |
+| detector | slew after a 250 mV drop (R5: >= 21 mV/ns) | 24.09 mV/ns | 23.14 mV/ns | 25.68 mV/ns | sim detector, det_su1 |
+| detector | 2f0 ripple on the hold cap (R5: <= 4.5 mV) | 3.79 mV | 3.77 mV | 3.97 mV | sim detector, det_su1 |
+| detector | least sink Vds (R11) | 0.281 V | 0.192 V | 0.363 V | sim detector, det_su1 |
+| detector | trip at -40 / 85 C, tt process | 491.2 / 511.4 mV | | | sim detector (tt), det_su1 |
 | SAR | self-checking bench misses; unknown outputs after reset | 0; 0 | | | sar; signoff run |
+
+## Records outside CI
+
+Longer runs, each kept in docs/records/ by benches/record.sh with its command, commit and wall
+time, failures too (core and tail DAC extracted, other blocks schematic unless said):
+
+| record | what | result |
+|---|---|---|
+| top_ends (make top-ends) | calibrated amplitude, Vce, Vbc at bank 0 and 3, VTUNE 0.2 and 1.2 V, every corner | 12 of 12 calibrate: 0.492-0.536 V, codes 8-25, 7 cycles, Vce <= 1.270 V, Vbc <= 0.162 V |
+| top_mc (make top-mc) | the loop under mismatch, 10 fixed seeds a corner (before design notes 29) | 28 of 30 calibrate: 0.486-0.554 V, codes 10-21, 7 cycles; ss_cold samples 4 and 10 failed their operating point |
+| top_mc_ss_cold | the same at ss_cold after the detector's start-up fix | 10 of 10: 0.486-0.522 V, codes 18-19, 7 cycles, closed-loop threshold 487.0-497.7 mV |
+| top_ramp (make top-ramp) | R6: VCC ramping from 0 over 150 or 300 ns after EN | **5 of 6 miss** (see the operating conditions) |
+| top_corners, thr_nominal, thr_agree (make thr-agree) | R16: thr against the closed loop without mismatch | within 1.3 / 1.5 / 4.9 mV at tt / ss_cold / ff_hot |
+| thr_200 (make thr-200) | the threshold over 200 fixed-seed samples at tt, nominal supplies (schematic) | THR200 |
+| crossings (make crossings) | each block's shortest bench at slow-cold high supply, fast-hot low supply, ss MOS with bcs passives, ff MOS with wcs passives | every block works at all four: startup t90 10.4-11.9 ns, tuning 100 %, DAC settling <= 3.12 ns, thr 489.5-508.5 mV; **R5 missed at two**: hold ripple 4.80 mV at ss_bcs, detector slew 19.6 mV/ns at ff_wcs |
+| lvs_kit_core, lvs_kit_taildac (make lvs-kit) | the kit's own KLayout LVS on the drawn cells | both match |
 
 ## Layout
 
@@ -170,7 +184,7 @@ idle; "signoff run" times are read from that run's folders, with up to 8 runs sh
 |---|---|---|---|
 | top, tt | 8 min 03 s alone; 9 min 31 s in the signoff run | 8 min | over (design notes 26, 28) |
 | top, ss_cold / ff_hot | 10 min 33 s / 10 min 15 s | — | signoff run |
-| pn, tt (a top run for the calibration, then .ac and .noise) | 8 min 29 s (signoff run, to its failure); 10 min 33 s for three corners with -j 3 beside six other runs (sim pn) | 8 min | over: the calibration alone is a top run |
+| pn, tt (a top run for the calibration, then .ac and .noise) | 8 min 29 s (signoff run, to a bench fault since mended); 9 min 52 s for three corners with -j 3 beside six other runs (sim pn, run pn_su1) | 8 min | over: the calibration alone is a top run |
 | startup | 1 min 42 s tt, 1 min 51 s ss_cold | 2 min | signoff run |
 | tune (20 points) | 4 min 48 s tt, 4 min 52 s ss_cold | 6 min | signoff run |
 | thr | ~30 s a run, 120 runs in ~6 min on 8 cores | 10 min for 120 runs | signoff run |
@@ -183,5 +197,4 @@ idle; "signoff run" times are read from that run's folders, with up to 8 runs sh
 
 See `signoff/pending` for every open row and item: the model and its agreement row, the SAR's
 flow and timing rows, the circuit and logic faults, R6 (calibration while VCC ramps), R8 (top and
-pn over their budget), and the records of the loop under mismatch, the 200-sample threshold run,
-the crossings and the tuning-range ends where they are not yet in docs/records/.
+pn over their budget), and the records' misses above.
