@@ -160,7 +160,7 @@ time, failures too (core and tail DAC extracted, other blocks schematic unless s
 | top_mc_ss_cold | the same at ss_cold after the detector's start-up fix | 10 of 10: 0.486-0.522 V, codes 18-19, 7 cycles, closed-loop threshold 487.0-497.7 mV |
 | top_ramp (make top-ramp) | R6: VCC ramping from 0 over 150 or 300 ns after EN | **5 of 6 miss** (see the operating conditions) |
 | top_corners, thr_nominal, thr_agree (make thr-agree) | R16: thr against the closed loop without mismatch | within 1.3 / 1.5 / 4.9 mV at tt / ss_cold / ff_hot |
-| thr_200 (make thr-200) | the threshold over 200 fixed-seed samples at tt, nominal supplies (schematic) | THR200 |
+| thr_200 (make thr-200) | the threshold over 200 fixed-seed samples at tt, nominal supplies (schematic) | 200 of 200 in 478.5-526.5 mV (limit 455-545), mean 501.0 mV, sigma 8.8 mV |
 | crossings (make crossings) | each block's shortest bench at slow-cold high supply, fast-hot low supply, ss MOS with bcs passives, ff MOS with wcs passives | every block works at all four: startup t90 10.4-11.9 ns, tuning 100 %, DAC settling <= 3.12 ns, thr 489.5-508.5 mV; **R5 missed at two**: hold ripple 4.80 mV at ss_bcs, detector slew 19.6 mV/ns at ff_wcs |
 | lvs_kit_core, lvs_kit_taildac (make lvs-kit) | the kit's own KLayout LVS on the drawn cells | both match |
 
