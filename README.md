@@ -40,8 +40,11 @@ logic is `rtl/sar_cal.sv`.
 From `signoff run signoff/sintap.toml -j 8` of 2026-12-24 (commit 32e9129; build/signoff/sintap):
 the core and the tail DAC extracted, the other blocks schematic, the SAR's RTL in d_cosim.
 Corners: tt 1.5 V / 1.2 V / 27 C; ss_cold 1.4 V / 1.08 V / -40 C (passives and HBT wcs);
-ff_hot 1.6 V / 1.32 V / 85 C (bcs). It ends SIGNOFF OPEN: 13 of 20 items passed (phase noise failed there on a
-bench fault since mended, sim pn below), every other item in `signoff/pending`. The datasheet (`docs/datasheet.md`) has
+ff_hot 1.6 V / 1.32 V / 85 C (bcs). It ended SIGNOFF OPEN: 13 of 20 items passed, every other item in
+`signoff/pending`. Phase noise failed there on two faults since mended (the pn bench read the DAC's
+devices by their schematic names; at ss_cold the macro's operating point with the tail off did not
+converge until the detector got a stronger start-up leak, design notes 29); its row comes from
+`signoff sim signoff/sintap.toml pn` on commit 01487c7. The datasheet (`docs/datasheet.md`) has
 the rest, with the phase-noise terms and the run record.
 
 | row | limit | tt | ss_cold | ff_hot | status |
@@ -55,7 +58,7 @@ the rest, with the phase-noise terms and the run record.
 | startup: t90 at code 16 (startup) | <= 200 ns | 11.5 ns | 17.1 ns | 8.2 ns | met |
 | tuning: 2.36-2.52 GHz covered (tune) | 100 % | 100 % (2.202-2.704 GHz) | 100 % (2.061-2.619 GHz) | 100 % (2.282-2.782 GHz) | met |
 | threshold: 30 mismatch samples x 4 supply ends (thr, schematic) | 455-545 mV | 478.5-529.5 mV over 120 runs | — | — | met |
-| phase_noise at 1 MHz, an estimate (pn) | <= -108 dBc/Hz | -116.41 | not measured (the bench's passive step does not converge at -40 C) | -115.96 | open (ss_cold) |
+| phase_noise at 1 MHz, an estimate (pn) | <= -108 dBc/Hz | -116.41 | -117.33 | -115.96 | met (sim pn, commit 01487c7) |
 | leeson_1m / leeson_2m, estimator known answer (leeson) | -127.0 +-0.05 / 6.0 +-0.05 dB | -127.02 / 6.02 dB | — | — | met |
 | sar_bench / sar_reset (sar, Icarus) | 0 / 0 | 0 misses / 0 unknown | — | — | met |
 | model_agreement, flow_route, setup/hold slow/fast | as locked | no bench yet | | | open |
@@ -72,8 +75,8 @@ The top run at tt shows the calibration on the transistor-level loop (its "sar d
 read on CLK's falling edges): after its start-up wait at code 16 the SAR keeps 16 (DEC 1), tries
 8 and 12 (DEC 0, two cycles each), 14 and 13 (DEC 1), and loads 13 with DONE 7 cycles after its
 first trial and 472.6 ns after EN. The closed loop's threshold (amplitude less DET - REF through
-the detector's slope) is 497.1 / 489.0 / 503.5 mV at tt / ss_cold / ff_hot, within 0.4 / 0.5 /
-5.0 mV of the threshold bench's (docs/records/thr_agree.txt).
+the detector's slope) is 497.2 / 489.0 / 503.6 mV at tt / ss_cold / ff_hot, within 1.3 / 1.5 /
+4.9 mV of the threshold bench's (docs/records/thr_agree.txt).
 
 ## On a fresh machine
 
@@ -96,9 +99,10 @@ its reset test):
 
 CI (`.ci/run`) installs what these use, builds from source (the kit overlay, the SAR's and the
 threshold search's Icarus images, both layouts, the DAC's extraction), runs `make test`, prints
-the open list, and runs `signoff run` on each configuration in `signoff/`: CI_TIME on 8 cores
-from a clean clone with an empty HOME (2026-12-24), ending SIGNOFF OPEN for sintap and SIGNOFF
-PASS for the core and the tail DAC.
+the open list, and runs `signoff run` on each configuration in `signoff/`, ending SIGNOFF OPEN
+for sintap and SIGNOFF PASS for the core and the tail DAC. From a clean clone with an empty HOME on
+8 cores it took 29 min (1738 s) at the landing before this one (2026-12-24); this landing's time is
+in docs/records/ci.txt.
 
 Longer runs, outside CI, each recorded in `docs/records/` with its command, commit and wall time,
 failures too (`make help` lists them): `make top-ends`, `top-ramp`, `top-mc`, `thr-200`,

@@ -191,7 +191,7 @@ idle; "signoff run" times are read from that run's folders, with up to 8 runs sh
 | leeson, sar | < 1 s each | 6 min | signoff run |
 | whole spec check of signoff run | 23 min 52 s on 8 cores | CI 30 min | signoff run |
 | taildac_x (three corners) | 12-16 s | — | taildac run |
-| whole CI, clean clone, empty HOME | CI_TIME on 8 cores | 30 min | `.ci/run` |
+| whole CI, clean clone, empty HOME | 29 min (1738 s) on 8 cores at the landing before this one | 30 min | `.ci/run` |
 
 ## What is not yet here
 

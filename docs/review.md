@@ -15,19 +15,19 @@ signoff/sintap.toml X` at the corners named; "record NAME" is docs/records/NAME.
 
 | id | what must show it | where here | latest figure (run) | status |
 |---|---|---|---|---|
-| R1 | thr at tt without mismatch near 500 mV; detector trip against vhat at -40, 27, 85 C | thr bench; detector bench | thr 497.5 mV at tt without mismatch (record thr_nominal, schematic); detector trip 491.2 / 502.3 / 511.3 mV at -40 / 27 / 85 C, tt process (sim detector, schematic) | shown |
+| R1 | thr at tt without mismatch near 500 mV; detector trip against vhat at -40, 27, 85 C | thr bench; detector bench | thr 498.5 mV at tt without mismatch (record thr_nominal, schematic); detector trip 491.2 / 502.4 / 511.4 mV at -40 / 27 / 85 C, tt process (sim detector, run det_su1, schematic) | shown |
 | R2 | taildac bench: steps 16->8, 16->24, 24->20, 14->13 settle to 1 % in <= 5 ns, driven by kit cells | taildac_x row (signoff/taildac.toml) | worst 2.85 / 3.49 / 2.57 ns at tt / ss_cold / ff_hot (taildac run, extracted) | met at every corner, extracted |
-| R3 | tank bench: common-mode impedance at the collectors <= 20 ohm at 2f0, every bank; top prints the 2f0 common mode | tank bench; top's vcm_2f0_mv | zcm at 2f0 worst 10.53 / 10.23 / 10.86 ohm (sim tank, schematic); top vcm_2f0 2.93 / 1.91 / 2.87 mV (record top_corners) | shown at every corner; the tank bench loads the tank with estimates of the other blocks' inputs (signoff/pending: tank_loads) |
-| R4 | thr bench as written; top's calibrated amplitude against thr's threshold at tt | thr bench; top | thr drives the detector with the tank's single-ended waveforms, the 2f0 common mode at the level and phase that top measures at each corner, carrier phase against CLK from the sample's seed; top's closed-loop threshold within 0.4 mV of thr's at tt (record thr_agree) | shown |
-| R5 | detector bench: ripple_mv and settling after a 250 mV drop | detector bench | slew 23.53 / 22.83 / 24.72 mV/ns, hold ripple 3.68 / 3.71 / 3.77 mV at tt / ss_cold / ff_hot (sim detector, schematic) | met at every corner |
+| R3 | tank bench: common-mode impedance at the collectors <= 20 ohm at 2f0, every bank; top prints the 2f0 common mode | tank bench; top's vcm_2f0_mv | zcm at 2f0 worst 10.53 / 10.23 / 10.86 ohm (sim tank, schematic); top vcm_2f0 2.82 / 1.91 / 2.98 mV (record top_corners) | shown at every corner; the tank bench loads the tank with estimates of the other blocks' inputs (signoff/pending: tank_loads) |
+| R4 | thr bench as written; top's calibrated amplitude against thr's threshold at tt | thr bench; top | thr drives the detector with the tank's single-ended waveforms, the 2f0 common mode at the level and phase that top measures at each corner, carrier phase against CLK from the sample's seed; top's closed-loop threshold within 1.3 mV of thr's at tt (record thr_agree) | shown |
+| R5 | detector bench: ripple_mv and settling after a 250 mV drop | detector bench | slew 24.09 / 23.14 / 25.68 mV/ns, hold ripple 3.79 / 3.77 / 3.97 mV at tt / ss_cold / ff_hot (sim detector, run det_su1, schematic, with the 100 kohm start-up leak of design notes 29) | met at every corner |
 | R6 | sar bench cases: DEC stuck 0, stuck 1, toggling; a recorded top run with VCC ramping after EN | sar bench; record top_ramp (make top-ramp) | sar bench 0 misses (signoff run); VCC ramping from 0 over 150 / 300 ns after EN: 5 of 6 runs miss (ss_cold FAIL at code 16; tt 300 ns and ff_hot 300 ns DONE at code 8, 0.167 / 0.313 V; tt 150 ns stops in the simulator); ff_hot 150 ns code 12, 0.532 V | cases shown; the ramp is a **miss**: the detector's hold node is pumped high while VCC rises (signoff/pending: top_vcc_ramp) |
 | R7 | sar bench: EN swept +-1 ns around a CLK edge; top: first decision at code 16 right at every corner | sar bench; top's "sar decision" lines | EN sweep cases pass (signoff run); first decision at code 16: DEC 1 at 653 mV tt, DEC 0 at 425 mV ss_cold, DEC 1 at 784 mV ff_hot (record top_corners), each right against that corner's threshold | shown |
 | R8 | each bench's run time in the datasheet's run record; whole CI time | datasheet, run record | top at tt 8 min 03 s alone, 9 min 31 s inside the signoff run (budget 8); pn 8 min 29 s at tt inside the signoff run (to its failure, a full run ~9 min); whole spec check 23 min 52 s; CI see README | top and pn **over** their 8-minute budget (signoff/pending: top_budget; design notes 26, 28) |
-| R9 | detector bench: threshold with 0 and 1 kohm VREF source | detector bench | shift -1.97 / -1.35 / -3.01 mV at tt / ss_cold / ff_hot (sim detector, schematic) | shown |
+| R9 | detector bench: threshold with 0 and 1 kohm VREF source | detector bench | shift -1.97 / -1.35 / -3.02 mV at tt / ss_cold / ff_hot (sim detector, run det_su1, schematic) | shown |
 | R10 | thr row (30 samples x 4 supply points) and its spread in the datasheet | thr row | 478.5-529.5 mV over 120 runs (signoff run, schematic); datasheet plot | met |
-| R11 | detector bench at ss_cold: REF level and sink Vds | detector bench; top | least sink Vds 0.193 V at ss_cold (sim detector, schematic); REF 0.390 V in top at ss_cold after calibration (record top_corners) | shown |
-| R12 | leeson rows; pn bench prints each term; sintap/pnoise.py tests | leeson rows; pn bench; sintap/tests/test_pnoise.py | leeson -127.02 dBc/Hz, 6.02 dB (signoff run); pn -116.41 / not measured / -115.96 dBc/Hz at tt / ss_cold / ff_hot, each with its terms (sim pn, build/me/pn6); at ss_cold the bench's passive step does not converge | estimator shown; pn is an estimate, and says so |
+| R11 | detector bench at ss_cold: REF level and sink Vds | detector bench; top | least sink Vds 0.192 V at ss_cold (sim detector, run det_su1, schematic); REF 0.390 V in top at ss_cold after calibration (record top_corners) | shown |
+| R12 | leeson rows; pn bench prints each term; sintap/pnoise.py tests | leeson rows; pn bench; sintap/tests/test_pnoise.py | leeson -127.02 dBc/Hz, 6.02 dB (signoff run); pn -116.41 / -117.33 / -115.96 dBc/Hz at tt / ss_cold / ff_hot, each with its terms (sim pn, run pn_su1, commit 01487c7) | estimator shown; pn is an estimate, and says so |
 | R13 | sar bench cycle count; top: cal_cycles <= 8 and amp_v at every corner | sar bench; top | cal_cycles 7 at every corner; amp_v 0.520 / 0.517 / 0.547 V at tt / ss_cold / ff_hot (signoff run) | shown |
 | R14 | tune row with f_lo and f_hi margins printed, extracted once drawn | tune row (post: sintap.measure coverage) | 2.202-2.704 GHz tt, 2.061-2.619 ss_cold, 2.282-2.782 ff_hot, 100 % covered at each (signoff run, core and DAC extracted) | shown |
 | R15 | taildac bench: full scale and LSB at each corner; top's code at each corner | taildac bench; top | LSB 0.207 / 0.144 / 0.278 mA at tt / ss_cold / ff_hot (sim taildac, extracted); top's codes 13 / 19 / 10; LSB in amplitude at ff_hot 57.3 mV (codes 9 -> 10, 489.9 -> 547.2 mV, record top_corners); threshold reached by code 19 <= 27 at ss_cold | shown (57.3 mV against 60: little margin) |
-| R16 | thr's stimulus is the closed loop's; thr and the closed loop agree within 10 mV at tt, ss_cold and ff_hot without mismatch | thr bench (kcm and cmph from top at each corner); record thr_agree (make thr-agree) | thr 497.5 / 489.5 / 508.5 mV against the closed loop's 497.1 / 489.0 / 503.5 mV: -0.4 / -0.5 / -5.0 mV (records thr_nominal, top_corners, thr_agree) | shown |
+| R16 | thr's stimulus is the closed loop's; thr and the closed loop agree within 10 mV at tt, ss_cold and ff_hot without mismatch | thr bench (kcm and cmph from top at each corner); record thr_agree (make thr-agree) | thr 498.5 / 490.5 / 508.5 mV against the closed loop's 497.2 / 489.0 / 503.6 mV: -1.3 / -1.5 / -4.9 mV (records thr_nominal, top_corners, thr_agree) | shown |
