@@ -37,15 +37,13 @@ logic is `rtl/sar_cal.sv`.
 
 ## Results
 
-From `signoff run signoff/sintap.toml -j 8` of 2026-12-24 (commit 32e9129; build/signoff/sintap):
-the core and the tail DAC extracted, the other blocks schematic, the SAR's RTL in d_cosim.
-Corners: tt 1.5 V / 1.2 V / 27 C; ss_cold 1.4 V / 1.08 V / -40 C (passives and HBT wcs);
-ff_hot 1.6 V / 1.32 V / 85 C (bcs). It ended SIGNOFF OPEN: 13 of 20 items passed, every other item in
-`signoff/pending`. Phase noise failed there on two faults since mended (the pn bench read the DAC's
-devices by their schematic names; at ss_cold the macro's operating point with the tail off did not
-converge until the detector got a stronger start-up leak, design notes 29); its row comes from
-`signoff sim signoff/sintap.toml pn` on commit 01487c7. The datasheet (`docs/datasheet.md`) has
-the rest, with the phase-noise terms and the run record.
+From the `signoff run signoff/sintap.toml` inside `.ci/run` on a clean clone of commit 444289d
+(2026-12-24, docs/records/ci.txt): the core and the tail DAC extracted, the other blocks
+schematic, the SAR's RTL in d_cosim. Corners: tt 1.5 V / 1.2 V / 27 C; ss_cold 1.4 V / 1.08 V /
+-40 C (passives and HBT wcs); ff_hot 1.6 V / 1.32 V / 85 C (bcs). It ends SIGNOFF OPEN: 14 of 20
+items passed, the six left (the model's agreement and the flow's five rows) not built yet and in
+`signoff/pending`. The datasheet (`docs/datasheet.md`) has the rest, with the phase-noise terms
+and the run record.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -54,11 +52,11 @@ the rest, with the phase-noise terms and the run record.
 | amplitude: amp_v after calibration (top) | 0.40-0.65 V | 0.520 V, code 13 | 0.517 V, code 19 | 0.547 V, code 10 | met |
 | vce: peak Vce after calibration (top) | <= 1.5 V | 1.203 V | 1.257 V | 1.158 V | met |
 | vbc: peak Vbc forward (top) | <= 0.4 V | 0.151 V | 0.161 V | 0.163 V | met |
-| power (top) | <= 12 mW at tt | 8.32 mW | — | — | met |
-| startup: t90 at code 16 (startup) | <= 200 ns | 11.5 ns | 17.1 ns | 8.2 ns | met |
+| power (top) | <= 12 mW at tt | 8.33 mW | — | — | met |
+| startup: t90 at code 16 (startup) | <= 200 ns | 11.5 ns | 15.5 ns | 8.2 ns | met |
 | tuning: 2.36-2.52 GHz covered (tune) | 100 % | 100 % (2.202-2.704 GHz) | 100 % (2.061-2.619 GHz) | 100 % (2.282-2.782 GHz) | met |
-| threshold: 30 mismatch samples x 4 supply ends (thr, schematic) | 455-545 mV | 478.5-529.5 mV over 120 runs | — | — | met |
-| phase_noise at 1 MHz, an estimate (pn) | <= -108 dBc/Hz | -116.41 | -117.33 | -115.96 | met (sim pn, commit 01487c7) |
+| threshold: 30 mismatch samples x 4 supply ends (thr, schematic) | 455-545 mV | 478.5-532.5 mV over 120 runs | — | — | met |
+| phase_noise at 1 MHz, an estimate (pn) | <= -108 dBc/Hz | -116.41 | -117.33 | -115.96 | met |
 | leeson_1m / leeson_2m, estimator known answer (leeson) | -127.0 +-0.05 / 6.0 +-0.05 dB | -127.02 / 6.02 dB | — | — | met |
 | sar_bench / sar_reset (sar, Icarus) | 0 / 0 | 0 misses / 0 unknown | — | — | met |
 | model_agreement, flow_route, setup/hold slow/fast | as locked | no bench yet | | | open |
@@ -102,7 +100,7 @@ threshold search's Icarus images, both layouts, the DAC's extraction), runs `mak
 the open list, and runs `signoff run` on each configuration in `signoff/`, ending SIGNOFF OPEN
 for sintap and SIGNOFF PASS for the core and the tail DAC. From a clean clone with an empty HOME on
 8 cores it took 29 min (1738 s) at the landing before this one (2026-12-24); this landing's time is
-in docs/records/ci.txt.
+in docs/records/ci.txt: 26 min 33 s (1593 s) at this landing.
 
 Longer runs, outside CI, each recorded in `docs/records/` with its command, commit and wall time,
 failures too (`make help` lists them): `make top-ends`, `top-ramp`, `top-mc`, `thr-200`,

@@ -11,7 +11,9 @@ its parallel fingers merged, design notes 26); the inductor, tank, detector, com
 are hand-written netlists simulated as schematics with their junction areas and estimated wire
 loads; the SAR runs as its RTL in ngspice's d_cosim. No figure here comes from a model (the model
 is not written yet). Each figure names its run: "signoff run" is `signoff run
-signoff/sintap.toml -j 8` of 2026-12-24 on commit 32e9129; "sim X" is `signoff sim
+signoff/sintap.toml -j 8` of 2026-12-24 on commit 32e9129; "CI run" is the same command inside
+`.ci/run` on a clean clone of commit 444289d (docs/records/ci.txt), whose figures agree with the
+signoff run's except where the table says; "sim X" is `signoff sim
 signoff/sintap.toml X --corner ...` of the same day; "record NAME" is docs/records/NAME.txt,
 which names its command and commit. After that signoff run the detector's start-up leak went from
 300 to 100 kohm (design notes 29); the figures marked pn_su1, det_su1 and the records
@@ -72,11 +74,11 @@ seed).
 | vce: peak Vce | <= 1.5 V | 1.203 V | 1.257 V | 1.158 V | 0.243 V | top; signoff run |
 | vbc: peak Vbc forward | <= 0.4 V | 0.151 V | 0.161 V | 0.163 V | 0.237 V | top; signoff run |
 | power, VCC and VDDL | <= 12 mW (tt) | 8.32 mW | 7.00 mW | 10.13 mW | 3.68 mW | top; signoff run (ss_cold, ff_hot: record top_corners) |
-| startup: t90 after EN at code 16 | <= 200 ns | 11.5 ns | 17.1 ns | 8.2 ns | 182.9 ns | startup; signoff run |
+| startup: t90 after EN at code 16 | <= 200 ns | 11.5 ns | 15.5 ns | 8.2 ns | 184.5 ns | startup; CI run (17.1 ns at ss_cold in the signoff run, before design notes 29) |
 | tuning: 2.36-2.52 GHz covered | 100 % | 100 % | 100 % | 100 % | f_lo 2.202 GHz, f_hi 2.619 GHz at the tightest | tune; signoff run |
 | tuning range (4 banks, VTUNE 0.2-1.2 V) | — | 2.202-2.704 GHz | 2.061-2.619 GHz | 2.282-2.782 GHz | — | tune; signoff run |
-| threshold, 30 mismatch samples x 4 supply ends at tt | 455-545 mV | 478.5-529.5 mV (120 runs) | — | — | 15.5 mV | thr; signoff run (schematic) |
-| phase noise at 1 MHz, an estimate | <= -108 dBc/Hz | -116.41 | -117.33 | -115.96 | 7.96 dB | pn; sim pn (run pn_su1, commit 01487c7) |
+| threshold, 30 mismatch samples x 4 supply ends at tt | 455-545 mV | 478.5-532.5 mV (120 runs) | — | — | 12.5 mV | thr; CI run (schematic; 478.5-529.5 mV in the signoff run) |
+| phase noise at 1 MHz, an estimate | <= -108 dBc/Hz | -116.41 | -117.33 | -115.96 | 7.96 dB | pn; sim pn (run pn_su1, commit 01487c7) and the CI run, the same to 0.01 dB |
 | leeson_1m / leeson_2m (estimator known answer) | -127.0 / 6.0 +-0.05 | -127.02 / 6.02 | — | — | 0.03 | leeson; signoff run |
 | sar_bench / sar_reset | 0 / 0 | 0 / 0 | — | — | — | sar (Icarus); signoff run |
 | model_agreement, flow_route, setup/hold slow/fast | as locked | not built | | | | signoff/pending |
@@ -191,7 +193,7 @@ idle; "signoff run" times are read from that run's folders, with up to 8 runs sh
 | leeson, sar | < 1 s each | 6 min | signoff run |
 | whole spec check of signoff run | 23 min 52 s on 8 cores | CI 30 min | signoff run |
 | taildac_x (three corners) | 12-16 s | — | taildac run |
-| whole CI, clean clone, empty HOME | 29 min (1738 s) on 8 cores at the landing before this one | 30 min | `.ci/run` |
+| whole CI, clean clone, empty HOME | 26 min 33 s (1593 s) on 8 cores; spec check of sintap 23 min 48 s | 30 min | `.ci/run` on commit 444289d (docs/records/ci.txt) |
 
 ## What is not yet here
 
