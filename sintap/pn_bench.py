@@ -219,7 +219,9 @@ def main():
     rp, f_res, q, kvco = passive_tank(folder, code)
     gm_core, beta, s_v, gm_tail, s_i = active_point(folder, code, temp_k, cal["f0_hz"])
     terms = pnoise.estimate(1e6, cal["f0_hz"], q, rp, cal["amp_v"], cal["n_tap"], RB_CORE, gm_core, beta, kvco, s_v, s_i, temp_k)
-    print("figures: the core and tail DAC extracted, the other blocks schematic; pn_1m_dbc is an ESTIMATE (Leeson with the tapped-tank noise factor, .noise terms)")
+    print("figures: each block as the configuration supplies it (signoff/sintap.toml: the core and tail DAC extracted,"
+          " the other blocks schematic; --schematic: all schematic); pn_1m_dbc is an ESTIMATE (Leeson with the"
+          " tapped-tank noise factor, .noise terms)")
     print(f"code = {code}")
     for name, value in (("f0_ghz", cal["f0_hz"] / 1e9), ("amp_v", cal["amp_v"]), ("rp_ohm", rp), ("q_loaded", q),
                         ("n_tap", cal["n_tap"]), ("rb_ohm", RB_CORE), ("gm_core_ms", gm_core * 1e3), ("beta", beta),

@@ -281,6 +281,10 @@ and each names the run that showed it.
    497.05 against 497.08 mV; taildac_x at ss_cold gave the same seven currents and settling times to
    the printed digit with either netlist (build/me/cmp_taildac, cmp_taildac_m). signoff/sintap.toml
    names the merged netlist as the DAC's `extracted` one; signoff/taildac.toml keeps Magic's own.
+   Under mismatch a bit's fingers now take one draw between them, scaled by 1/sqrt(m): the bit's
+   current spreads as the sum of its fingers' would, but sample by sample it is not the finger-level
+   draw, and no gradient across the array is modelled in either netlist. The bits, the reference
+   diode and the switches stay separate devices.
 
 27. **The kit's own KLayout LVS fails on the drawn tail DAC; the core passes.** `make lvs-kit`
    (layout/lvs_kit.sh taildac, run build/lvs_kit/taildac/run, record docs/records/lvs_kit_taildac.txt):
