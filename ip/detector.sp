@@ -92,7 +92,7 @@ XMPC VBN WB VCC VCC sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=
 * operating point at vdd 1.6 V, thr_full2), nor 300 kohm (the whole macro's operating point with
 * the tail off failed at ss_cold, design notes 29): ~12 uA into QR0's collector. By estimate, not
 * measured: +~20 mV of QR0's Vbe against 300 kohm's, ~3 % of I_D over VCC; the detector bench's
-* slew and ripple moved by +2 to +4 % (det_su1 against det_c1).
+* slew and ripple moved by +1.4 to +5.3 % (det_su1 against det_c1).
 XRSU VCC VBN VSS rhigh w=0.5u l=34u b=0    ; ~100 kohm start-up leak into VBN, ~12 uA
 * dominant pole of the loop on VBN: UGB ~ Vbe*Ic/(n VT^2 C) ~ 25 MHz, under XB's ~200 MHz pole.
 * A 50 mV VCC step settles in ~8 ns with ~7 % overshoot at ss_cold (a one-off check, run det_stab).
