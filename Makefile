@@ -10,7 +10,7 @@ ONKIT := PDK_ROOT=$(KIT) SINTAP_INSTALLED_PDK_ROOT=$(INSTALLED_PDK_ROOT)
 
 include mk/sar.mk
 
-.PHONY: help all kit layout lvs-kit layout-png test top tables signoff clean records top-ends top-ramp top-mc thr-200 thr-agree crossings
+.PHONY: help all kit layout lvs-kit layout-png test top tables signoff clean records top-ends top-ramp top-mc thr-200 thr-agree crossings crossings-top
 
 help:
 	@echo "make kit      build build/kit: the installed kit with the varactor well-diode correction of IHP-Open-PDK pull request 1102"
@@ -28,6 +28,7 @@ help:
 	@echo "make top-mc    the loop under mismatch: top over 10 fixed seeds at each corner"
 	@echo "make thr-200   the threshold over 200 fixed-seed mismatch samples at tt"
 	@echo "make crossings each block's shortest bench at slow-cold high supply, fast-hot low supply, and passives against transistors"
+	@echo "make crossings-top  the whole circuit at those four crossing corners"
 	@echo "make thr-agree R16: thr without mismatch against the closed loop's threshold in top, each corner"
 
 THR_VVP := build/thr/thr_sa.vvp
@@ -97,7 +98,7 @@ J ?= 2
 CORNERS := tt,ss_cold,ff_hot
 TABLE = $(PYTHON) -m sintap.records
 
-records: top-ends top-ramp top-mc thr-agree thr-200 crossings
+records: top-ends top-ramp top-mc thr-agree thr-200 crossings crossings-top
 
 top-ends: all
 	-RECORD_TABLE="top amp_v code cal_cycles vce_max_v vbc_max_v f0_ghz --bound amp_v:0.40:0.65 --bound cal_cycles::8 --bound vce_max_v::1.5 --bound vbc_max_v::0.4" bash benches/record.sh top_ends "calibrated amplitude and Vce/Vbc at the ends of the bank and VTUNE range (core and tail DAC extracted, other blocks schematic)" \
@@ -119,6 +120,11 @@ thr-200: all
 crossings: all
 	-RECORD_CONFIG=benches/crossings.toml bash benches/record.sh crossings "each block's shortest bench at the crossing corners (core and tail DAC extracted, other blocks schematic)" \
 	  tank startup taildac detector thr tune --corner ss_cold_hiv,ff_hot_lov,ss_bcs,ff_wcs -j $(J)
+
+# the whole circuit at the four crossing corners: calibration where a block misses a figure there
+crossings-top: all
+	-RECORD_CONFIG=benches/crossings.toml RECORD_TABLE="top amp_v code cal_cycles fail vce_max_v vbc_max_v power_mw --bound amp_v:0.40:0.65 --bound cal_cycles::8 --bound fail:0:0 --bound vce_max_v::1.5 --bound vbc_max_v::0.4" bash benches/record.sh crossings_top "the whole circuit at the crossing corners (core and tail DAC extracted, other blocks schematic)" \
+	  top --corner ss_cold_hiv,ff_hot_lov,ss_bcs,ff_wcs -j $(J)
 
 # R16: thr's threshold without mismatch against the closed loop's (top's thr_loop_mv), each corner
 thr-agree: all

@@ -1,4 +1,4 @@
-sintap tank bench: ind_q10 + tank + estimated core/buffer/detector/wire loads, small signal (schematic)
+sintap tank bench: ind_q10 + tank, loaded by the blocks that hang on it, small signal
 * Three copies of the same tank, each with the same loads:
 *   A  inductor + tank, differential 1 A AC current between CP and CN: resonance (phase of Z = 0)
 *   B  tank alone, fed its DC level through 1 mH bench chokes (open at RF, 3e-8 S error):
@@ -6,22 +6,25 @@ sintap tank bench: ind_q10 + tank + estimated core/buffer/detector/wire loads, s
 *      currents (through the kit cap_cmim's 55 mohm series resistor, read at its inner node)
 *   C  inductor + tank, 1 A AC into each of CP and CN in phase: common-mode impedance per side
 * per bank code (BANK1:0 = 0..3) and VTUNE point (0.2 0.45 0.7 0.95 1.2 V).
-* Loads per side (estimates of the next stages, written before the blocks were; loading the bench
-* with the blocks' own netlists is still to do): core taps CB = 0.4 pF collector to the
-* opposite base, CA = 0.6 pF base to VSS, RB 10 kohm rppd from VB = 0.88 VCC; npn collector 60 fF,
-* buffer 40 fF, detector 30 fF, wiring 40 fF (cparasitic).
+* Loads on each copy, the next stages as the macro wires them (ip/sintap.sp): the core (extracted
+* where signoff has its layout) with its tail DAC at code 0 and EN low, the detector (VREF 1.20 V
+* through 1 kohm), and the buffer with the next stage's input on each output (as top). The tail
+* is off because small signal cannot hold an oscillating pair: with its tail on, the pair's negative
+* conductance would leave nothing to read a Q or a resonance from. So the pair's junctions sit at
+* zero current here (depletion capacitance only); the diffusion charge that they carry over an
+* oscillation cycle is in the tune bench, which is a transient of the running VCO.
 * Prints per point fres_b<B>_v<K>_ghz, cdiff_/cvar_/cbank_b<B>_v<K>_pf, qc_/qvar_/qbank_b<B>_v<K>
 * (whole capacitance, varactor branch, bank branches; Q at 2.44 GHz), zcm_2f0_b<B>_v<K>_ohm; per
 * bank f_lo/f_hi_b<B>_ghz, zcm_2f0_ohm_b<B> (worst over VTUNE), overlap_b<B>_pct; and cap_ratio,
 * overlap_min_pct, tank_covered_pct, zcm_2f0_ohm, tank_meas_failed. Small signal: the varactor C
-* at the oscillation's swing is the tune bench's (R14). Figures are schematic.
-* At ff_hot (85 C) the kit's sg13_hv_svaricap makes every AC point NaN (its well diode dsubw,
-* vj = 0.1 with TLEVC = 0, crosses zero at 52.5 C): design notes 13.
+* at the oscillation's swing is the tune bench's (R14). The tank is schematic; under `signoff sim`
+* the core and the tail DAC are their extracted netlists (the other loads schematic).
+* On the kit as installed, every AC point at ff_hot (85 C) is NaN (the varactor's well diode dsubw,
+* vj = 0.1 with TLEVC = 0, crosses zero at 52.5 C): design notes 13; the overlay of `make kit` runs it.
 .param vt=0.7 bb0=0 bb1=0
 
 VCC vcc 0 {vdd}
 VDDL vddl 0 {vddl}
-VB vbs 0 {0.88*vdd}
 * VTUNE and BANK from the bench through 1 kohm, as the macro's pins are driven; each copy has
 * its own, so copy C's common-mode drive cannot reach copies A and B through the varactor wells
 VT vts 0 {vt}
@@ -37,34 +40,39 @@ RVTC vts vtc 1k
 RB0C b0s b0c 1k
 RB1C b1s b1c 1k
 
-.subckt tankload CP CN VB VSS
-XCBP CP BN cap_cmim w=16.3u l=16.3u
-XCAN BN VSS cap_cmim w=20u l=20u
-XRBN VB BN VSS rppd w=0.5u l=19.4u
-XCBN CN BP cap_cmim w=16.3u l=16.3u
-XCAP BP VSS cap_cmim w=20u l=20u
-XRBP VB BP VSS rppd w=0.5u l=19.4u
-XCPP CP VSS cparasitic c=170f
-XCPN CN VSS cparasitic c=170f
+.subckt tankload CP CN VCC VDDL VSS
+* the core and its tail DAC, off (code 0, EN low: the macro before calibration)
+XC CP CN TAIL VCC VSS core
+XD TAIL VSS VSS VSS VSS VSS VSS VCC VDDL VSS taildac
+* the detector, its VREF from the bench through 1 kohm
+VVR VREFS VSS 1.2
+RVR VREFS VREF 1k
+XDET CP CN VREF DET REF VCC VSS detector
+* the buffer, and the next stage's input on each output (100 fF cap_cmim and an lv NMOS gate)
+XBUF CP CN OUTP OUTN VCC VSS buffer
+XCLP OUTP VSS cap_cmim w=8.16u l=8.16u
+XCLN OUTN VSS cap_cmim w=8.16u l=8.16u
+XNLP VSS OUTP VSS VSS sg13_lv_nmos w=10u l=0.13u
+XNLN VSS OUTN VSS VSS sg13_lv_nmos w=10u l=0.13u
 .ends tankload
 
 * copy A: differential resonance
 XLA cpa cna vcc ind_q10
 XTA cpa cna vta b0a b1a vcc 0 tank
-XLDA cpa cna vbs 0 tankload
+XLDA cpa cna vcc vddl 0 tankload
 IA cna cpa dc 0 ac 1
 
 * copy B: capacitance and Q without the inductor
 LFP vcc cpb 1m
 LFN vcc cnb 1m
 XTB cpb cnb vtb b0b b1b vcc 0 tank
-XLDB cpb cnb vbs 0 tankload
+XLDB cpb cnb vcc vddl 0 tankload
 IB cnb cpb dc 0 ac 1
 
 * copy C: common mode
 XLC cpc cnc vcc ind_q10
 XTC cpc cnc vtc b0c b1c vcc 0 tank
-XLDC cpc cnc vbs 0 tankload
+XLDC cpc cnc vcc vddl 0 tankload
 ICP 0 cpc dc 0 ac 1
 ICN 0 cnc dc 0 ac 1
 
