@@ -74,7 +74,12 @@ read on CLK's falling edges): after its start-up wait at code 16 the SAR keeps 1
 8 and 12 (DEC 0, two cycles each), 14 and 13 (DEC 1), and loads 13 with DONE 7 cycles after its
 first trial and 472.6 ns after EN. The closed loop's threshold (amplitude less DET - REF through
 the detector's slope) is 497.2 / 489.0 / 503.6 mV at tt / ss_cold / ff_hot, within 1.3 / 1.5 /
-4.9 mV of the threshold bench's (docs/records/thr_agree.txt).
+4.9 mV of the threshold bench's (docs/records/thr_agree.txt). Under mismatch, 10 fixed seeds a
+corner, all 30 samples calibrate in 7 cycles to 0.486-0.554 V (docs/records/top_mc.txt), and at the
+four crossing corners (slow-cold at high supply, fast-hot at low supply, passives against
+transistors) all four do, to 0.496-0.536 V (docs/records/crossings_top.txt). Power-up: EN must rise
+after VCC has been in range for 30 us; a calibration while VCC ramps is wrong (datasheet, design
+notes 31).
 
 ## On a fresh machine
 

@@ -43,8 +43,11 @@ less than 0.1 mV, its codes not at all, its power by +0.02 mW there).
 | ss_cold | ss | 1.4 V | 1.08 V | -40 C | wcs |
 | ff_hot | ff | 1.6 V | 1.32 V | 85 C | bcs |
 
-EN must rise after VCC and VDDL are in range: a calibration started while VCC ramps is not
-guaranteed (R6; record top_ramp: 5 of 6 runs with VCC ramping from 0 after EN miss).
+**Power-up**: EN must rise after VCC has been in range for at least 30 us (and VDDL is in range).
+The varactor gates' DC bias is a 486 kohm resistor (for low FM noise, R12) behind 11.6 pF: a VCC
+step moves the gates by ~0.83 of it and they settle with tau = 5.6 us; a calibration run while
+they settle is wrong (R6; record top_ramp: 5 of 6 runs with VCC ramping from 0 after EN miss;
+design notes 31). Every figure here is with VCC settled (each bench starts from its operating point).
 Bench conditions (all benches): VREF 1.20 V and VTUNE through 1 kohm; CLK 40 MHz and EN through
 50 ohm with 100 ps edges; BANK = 01 and VTUNE 0.7 V unless a bench sweeps them; each output loaded
 with the next stage's input (100 fF cap_cmim and an lv NMOS gate, W 10 um, L 0.13 um); start-up
@@ -140,8 +143,8 @@ The estimator's known answer (leeson bench): -127.02 dBc/Hz at Rp 300 ohm, V 0.6
 | taildac (drawn) | 1 % settling, worst of 16->8, 16->24, 24->20, 14->13 (R2: <= 5 ns) | 2.85 ns | 3.49 ns | 2.57 ns | taildac_x; `signoff run signoff/taildac.toml` (extracted) |
 | taildac (drawn) | area; wiring capacitance | 15380 um^2; 403 fF | | | taildac run |
 | taildac | LSB / code 16 | 0.207 / 3.29 mA | 0.144 / 2.28 mA | 0.278 / 4.46 mA | sim taildac (extracted) |
-| tank | resonance over banks and VTUNE, passive | 2.175-2.654 GHz | 2.105-2.574 GHz | 2.252-2.743 GHz | sim tank (schematic) |
-| tank | common-mode impedance at 2f0, worst (R3: <= 20 ohm) | 10.53 ohm | 10.23 ohm | 10.86 ohm | sim tank (schematic) |
+| tank | resonance over banks and VTUNE, small signal, the blocks as loads (core off) | 2.193-2.687 GHz | 2.124-2.608 GHz | 2.270-2.775 GHz | sim tank, tank_ld1, tank_ld2 (tank schematic, core and DAC extracted) |
+| tank | common-mode impedance at 2f0, worst (R3: <= 20 ohm), loaded by the blocks themselves | 10.30 ohm | 9.99 ohm | 10.62 ohm | sim tank, runs tank_ld1, tank_ld2 (tank schematic, core and DAC extracted) |
 | detector | trip amplitude, VREF 1.2 V | 502.4 mV | 493.0 mV | 510.0 mV | sim detector (schematic), run det_su1 |
 | detector | trip shift with a 1 kohm VREF source (R9) | -1.97 mV | -1.35 mV | -3.02 mV | sim detector, det_su1 |
 | detector | slew after a 250 mV drop (R5: >= 21 mV/ns) | 24.09 mV/ns | 23.14 mV/ns | 25.68 mV/ns | sim detector, det_su1 |
@@ -158,12 +161,12 @@ time, failures too (core and tail DAC extracted, other blocks schematic unless s
 | record | what | result |
 |---|---|---|
 | top_ends (make top-ends) | calibrated amplitude, Vce, Vbc at bank 0 and 3, VTUNE 0.2 and 1.2 V, every corner | 12 of 12 calibrate: 0.492-0.536 V, codes 8-25, 7 cycles, Vce <= 1.270 V, Vbc <= 0.162 V |
-| top_mc (make top-mc) | the loop under mismatch, 10 fixed seeds a corner (before design notes 29) | 28 of 30 calibrate: 0.486-0.554 V, codes 10-21, 7 cycles; ss_cold samples 4 and 10 failed their operating point |
-| top_mc_ss_cold | the same at ss_cold after the detector's start-up fix | 10 of 10: 0.486-0.522 V, codes 18-19, 7 cycles, closed-loop threshold 487.0-497.7 mV |
-| top_ramp (make top-ramp) | R6: VCC ramping from 0 over 150 or 300 ns after EN | **5 of 6 miss** (see the operating conditions) |
+| top_mc (make top-mc) | the loop under mismatch, 10 fixed seeds a corner and each corner without mismatch | 33 of 33 calibrate: 0.486-0.554 V, codes 13 (tt), 18-19 (ss_cold), 10 (ff_hot), 7 cycles, Vce <= 1.262 V, Vbc <= 0.168 V, closed-loop threshold 487.0-515.4 mV |
+| top_ramp (make top-ramp) | R6: VCC ramping from 0 over 150 or 300 ns after EN | **5 of 6 miss**: the ramp pumps the varactor gates and the detector's bases (design notes 31; see power-up) |
 | top_corners, thr_nominal, thr_agree (make thr-agree) | R16: thr against the closed loop without mismatch | within 1.3 / 1.5 / 4.9 mV at tt / ss_cold / ff_hot |
 | thr_200 (make thr-200) | the threshold over 200 fixed-seed samples at tt, nominal supplies (schematic) | 200 of 200 in 478.5-526.5 mV (limit 455-545), mean 501.0 mV, sigma 8.8 mV |
-| crossings (make crossings) | each block's shortest bench at slow-cold high supply, fast-hot low supply, ss MOS with bcs passives, ff MOS with wcs passives | every block works at all four: startup t90 10.4-11.9 ns, tuning 100 %, DAC settling <= 3.12 ns, thr 489.5-508.5 mV; **R5 missed at two**: hold ripple 4.80 mV at ss_bcs, detector slew 19.6 mV/ns at ff_wcs |
+| crossings (make crossings) | each block's shortest bench at slow-cold high supply, fast-hot low supply, ss MOS with bcs passives, ff MOS with wcs passives | every block works at all four: startup t90 10.4-11.9 ns, tuning 100 %, DAC settling <= 3.12 ns, thr 489.5-508.5 mV; **R5 missed at two**: hold ripple 4.80 mV at ss_bcs, detector slew 19.6 mV/ns at ff_wcs (design notes 32) |
+| crossings_top (make crossings-top) | the whole circuit at those four crossing corners | 4 of 4 calibrate: 0.496-0.536 V, codes 12-14, 7 cycles, Vce <= 1.272 V, Vbc <= 0.178 V, 7.99-8.66 mW |
 | lvs_kit_core, lvs_kit_taildac (make lvs-kit) | the kit's own KLayout LVS on the drawn cells | both match |
 
 ## Layout

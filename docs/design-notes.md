@@ -332,3 +332,56 @@ and each names the run that showed it.
    25.68 mV/ns, ripple 3.79 / 3.77 / 3.97 mV, trip 502.4 / 493.0 / 510.0 mV at tt / ss_cold /
    ff_hot (was 23.53 / 22.83 / 24.72, 3.68 / 3.71 / 3.77, 502.3 / 492.95 / 509.95); thr without
    mismatch 498.5 / 490.5 / 509.5 mV (build/runs/thr_su1; was 497.5 / 489.5 / 508.5).
+
+30. **The tank bench was loaded with estimates that weighed more than the blocks do.**
+   Until now the tank bench (R3) hung on each side an estimate of the next stages written before
+   they existed: the core's taps and base bias as ideal-sized caps and an rppd, and 170 fF per side
+   for the npn collector, buffer, detector and wiring. Now each copy carries the blocks themselves
+   as the macro wires them: the core (extracted under signoff) with its tail DAC off (code 0, EN
+   low; small signal cannot hold an oscillating pair, whose negative conductance would leave no Q or
+   resonance to read), the detector on VREF through 1 kohm, and the buffer with the next stage's
+   input on each output. At tt, BANK 01, VTUNE 0.7 V (sim tank, runs build/me/tank_ld0 with the
+   estimates, tank_ld1 with the blocks): resonance 2.467 -> 2.493 GHz, whole-tank Q at 2.44 GHz
+   186 -> 168 (the blocks' bias resistors and follower inputs load it more than the estimate did,
+   and carry less capacitance), capacitance ratio 1.483 -> 1.496, least band overlap 38.6 -> 38.7 %,
+   worst common-mode impedance at 2f0 10.53 -> 10.30 ohm (limit 20). ss_cold / ff_hot with the
+   blocks (tank_ld2): 9.99 / 10.62 ohm, ratio 1.501 / 1.489, overlap 31.4 / 45.8 %. The tuning
+   row is unchanged: it is the tune bench's, a transient of the running VCO with the same blocks.
+
+31. **Calibration while VCC ramps after EN: the varactor gates and the detector's bases are
+   pumped by the ramp (R6, not mended; an operating condition instead).** The record top_ramp
+   (VCC from 0 to its corner value over 150 or 300 ns from EN) misses in 5 of 6 runs also after the
+   detector's start-up fix (record top_ramp, commit 5dfe2d3): tt 150 / 300 ns code 12 at 0.364 V and
+   code 8 at 0.168 V, ss_cold 150 ns code 8 with the tank dead (DONE, no FAIL), ss_cold 300 ns FAIL
+   at code 16, ff_hot 300 ns code 8 at 0.313 V; ff_hot 150 ns code 12 at 0.532 V passes. f0 after
+   DONE is 2.25-2.34 GHz against 2.42-2.58 GHz with VCC settled. The earlier reading (the
+   detector's hold node alone) was incomplete. A copy of the tt 300 ns deck cut at 400 ns and
+   saving the varactor gate (build/me/diag_ramp, schematic tank, extracted core and DAC) shows
+   both causes: (1) the tank's DC level is VCC, and the 11.6 pF coupling caps carry the ramp onto
+   the varactor gates, whose only DC path is the 486 kohm rhigh (R12): the gate's mean follows
+   VCC at 0.83 of it, +1.24 V at 330 ns and still +1.23 V at 395 ns (tau 5.6 us), so the tank runs
+   at the wrong end of its C-V curve with the wrong Q while the SAR searches; (2) the detector's
+   bases (1 pF coupling, 20 kohm to V_DB) and, through them, V_DB's 1.35 pF hold the ramp's
+   charge for ~100 ns: DET - REF reads +188 mV at 0.21 V amplitude 30 ns after the ramp's end,
+   +90 mV at 0.18 V at 65 ns, where the same deck with VCC steady reads -97.7 mV at 0.28 V (the deck's first cut, which lost the ramp's parameters), so low codes pass. Not
+   mended: the gate bias must stay a high resistance for the FM noise (R12), and a clamp that held
+   the gates at VSS until VCC is good would need a supply monitor that the architecture does not
+   have; a wait for the gates to settle (~5 tau = 28 us) cannot go into the SAR, whose search is
+   the 8 cycles of the specification. The datasheet's condition: VCC in range for at least 30 us
+   before EN rises (the top bench starts from the operating point, i.e. with VCC settled).
+
+32. **R5 at the passives-against-transistors crossings: the sink current and the hold cap move
+   together (not mended; the loop is unaffected).** The record crossings (commit 6618f89) misses
+   R5 at two crossings: hold ripple 4.80 mV at ss_bcs (limit 4.5) with slew 30.2 mV/ns, and slew
+   19.6 mV/ns at ff_wcs (limit 21) with ripple 3.05 mV (detector bench, schematic). Cause: slew =
+   I_D / C_H with I_D = Vbe / R_rppd; at those crossings the rppd sheet (234 / 286 ohm at bcs / wcs,
+   -10 / +10 %) and the cmim (0.9 / 1.1 x) push slew the same way, ~+-21 % about 24.9 mV/ns, while
+   ripple / slew stays at ~0.157 ns (the followers' conduction, at every corner run), so R5's two
+   bounds leave I_D / C_H a window of 21 to 28.7 mV/ns, +-15 %. At the locked corners the two move
+   opposite ways and Vbe's temperature drift sits between them, hence 23.1-25.7 mV/ns there. A
+   hold cap of MOS gate instead of cmim would follow the MOS corner (tox x1.04 at ss, x0.96 at ff)
+   instead of the passives: by the same scaling, 28.3 mV/ns at ss_bcs and 20.7 at ff_wcs (a window
+   of 1.365 against R5's 1.36), still a miss, so it was not built. What the miss costs: the whole
+   circuit at the four crossings (record crossings_top, make crossings-top) calibrates in 7
+   cycles to 0.496-0.536 V, codes 12-14, Vce <= 1.272 V, Vbc <= 0.178 V, with no miss; thr there
+   reads 489.5-508.5 mV without mismatch. Listed in signoff/pending (crossings).
