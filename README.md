@@ -37,7 +37,7 @@ logic is `rtl/sar_cal.sv`.
 
 ## Results
 
-From the `signoff run signoff/sintap.toml` inside `.ci/run` on a clean clone of commit 444289d
+From the `signoff run signoff/sintap.toml` inside `.ci/run` on a clean clone of commit a86de07
 (2026-12-24, docs/records/ci.txt): the core and the tail DAC extracted, the other blocks
 schematic, the SAR's RTL in d_cosim. Corners: tt 1.5 V / 1.2 V / 27 C; ss_cold 1.4 V / 1.08 V /
 -40 C (passives and HBT wcs); ff_hot 1.6 V / 1.32 V / 85 C (bcs). It ends SIGNOFF OPEN: 14 of 20
@@ -105,7 +105,7 @@ threshold search's Icarus images, both layouts, the DAC's extraction), runs `mak
 the open list, and runs `signoff run` on each configuration in `signoff/`, ending SIGNOFF OPEN
 for sintap and SIGNOFF PASS for the core and the tail DAC. From a clean clone with an empty HOME on
 8 cores it took 29 min (1738 s) at the landing before this one (2026-12-24); this landing's time is
-in docs/records/ci.txt: 26 min 33 s (1593 s) at this landing.
+in docs/records/ci.txt: 25 min 05 s (1505 s) at this landing.
 
 Longer runs, outside CI, each recorded in `docs/records/` with its command, commit and wall time,
 failures too (`make help` lists them): `make top-ends`, `top-ramp`, `top-mc`, `thr-200`,

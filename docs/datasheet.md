@@ -12,7 +12,7 @@ are hand-written netlists simulated as schematics with their junction areas and 
 loads; the SAR runs as its RTL in ngspice's d_cosim. No figure here comes from a model (the model
 is not written yet). Each figure names its run: "signoff run" is `signoff run
 signoff/sintap.toml -j 8` of 2026-12-24 on commit 32e9129; "CI run" is the same command inside
-`.ci/run` on a clean clone of commit 444289d (docs/records/ci.txt), whose figures agree with the
+`.ci/run` on a clean clone of commit a86de07 (docs/records/ci.txt), whose figures agree with the
 signoff run's except where the table says; "sim X" is `signoff sim
 signoff/sintap.toml X --corner ...` of the same day; "record NAME" is docs/records/NAME.txt,
 which names its command and commit. After that signoff run the detector's start-up leak went from
@@ -196,7 +196,7 @@ idle; "signoff run" times are read from that run's folders, with up to 8 runs sh
 | leeson, sar | < 1 s each | 6 min | signoff run |
 | whole spec check of signoff run | 23 min 52 s on 8 cores | CI 30 min | signoff run |
 | taildac_x (three corners) | 12-16 s | — | taildac run |
-| whole CI, clean clone, empty HOME | 26 min 33 s (1593 s) on 8 cores; spec check of sintap 23 min 48 s | 30 min | `.ci/run` on commit 444289d (docs/records/ci.txt) |
+| whole CI, clean clone, empty HOME | 25 min 05 s (1505 s) on 8 cores; spec check of sintap 22 min 25 s | 30 min | `.ci/run` on commit a86de07 (docs/records/ci.txt) |
 
 ## What is not yet here
 

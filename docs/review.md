@@ -22,9 +22,9 @@ signoff/sintap.toml X` at the corners named; "record NAME" is docs/records/NAME.
 | R5 | detector bench: ripple_mv and settling after a 250 mV drop | detector bench | slew 24.09 / 23.14 / 25.68 mV/ns, hold ripple 3.79 / 3.77 / 3.97 mV at tt / ss_cold / ff_hot (sim detector, run det_su1, schematic, with the 100 kohm start-up leak of design notes 29); at the crossings ripple 4.80 mV at ss_bcs, slew 19.6 mV/ns at ff_wcs (record crossings); the whole circuit still calibrates at all four crossings (record crossings_top) | met at every corner; **missed at two crossings** (design notes 32; signoff/pending: crossings) |
 | R6 | sar bench cases: DEC stuck 0, stuck 1, toggling; a recorded top run with VCC ramping after EN | sar bench; record top_ramp (make top-ramp) | sar bench 0 misses (signoff run); VCC ramping from 0 over 150 / 300 ns after EN: 5 of 6 runs miss (record top_ramp, commit 5dfe2d3: tt code 12 at 0.364 V and code 8 at 0.168 V; ss_cold 150 ns code 8 with the tank dead and no FAIL, 300 ns FAIL at code 16; ff_hot 300 ns code 8 at 0.313 V); ff_hot 150 ns code 12, 0.532 V | cases shown; the ramp is a **miss**: it pumps the varactor gates (+1.24 V, tau 5.6 us) and the detector's bases (design notes 31, run build/me/diag_ramp); datasheet condition: VCC in range >= 30 us before EN (signoff/pending: top_vcc_ramp) |
 | R7 | sar bench: EN swept +-1 ns around a CLK edge; top: first decision at code 16 right at every corner | sar bench; top's "sar decision" lines | EN sweep cases pass (signoff run); first decision at code 16: DEC 1 at 653 mV tt, DEC 0 at 425 mV ss_cold, DEC 1 at 784 mV ff_hot (record top_corners), each right against that corner's threshold | shown |
-| R8 | each bench's run time in the datasheet's run record; whole CI time | datasheet, run record | top at tt 8 min 03 s alone, 9 min 31 s inside the signoff run (budget 8); pn 8 min 29 s at tt inside the signoff run (to its failure, a full run ~9 min); whole spec check 23 min 52 s; CI 26 min 33 s on a clean clone (docs/records/ci.txt) | top and pn **over** their 8-minute budget (signoff/pending: top_budget; design notes 26, 28) |
+| R8 | each bench's run time in the datasheet's run record; whole CI time | datasheet, run record | top at tt 8 min 03 s alone, 9 min 31 s inside the signoff run (budget 8); pn 8 min 29 s at tt inside the signoff run (to its failure, a full run ~9 min); whole spec check 23 min 52 s; CI 25 min 05 s on a clean clone (commit a86de07) (docs/records/ci.txt) | top and pn **over** their 8-minute budget (signoff/pending: top_budget; design notes 26, 28) |
 | R9 | detector bench: threshold with 0 and 1 kohm VREF source | detector bench | shift -1.97 / -1.35 / -3.02 mV at tt / ss_cold / ff_hot (sim detector, run det_su1, schematic) | shown |
-| R10 | thr row (30 samples x 4 supply points) and its spread in the datasheet | thr row | 478.5-532.5 mV over 120 runs (CI run of 444289d, docs/records/ci.txt, schematic); 200 samples at nominal supplies 478.5-526.5 mV, sigma 8.8 mV (record thr_200); datasheet plot | met |
+| R10 | thr row (30 samples x 4 supply points) and its spread in the datasheet | thr row | 478.5-532.5 mV over 120 runs (CI run of a86de07, docs/records/ci.txt, schematic); 200 samples at nominal supplies 478.5-526.5 mV, sigma 8.8 mV (record thr_200); datasheet plot | met |
 | R11 | detector bench at ss_cold: REF level and sink Vds | detector bench; top | least sink Vds 0.192 V at ss_cold (sim detector, run det_su1, schematic); REF 0.390 V in top at ss_cold after calibration (record top_corners) | shown |
 | R12 | leeson rows; pn bench prints each term; sintap/pnoise.py tests | leeson rows; pn bench; sintap/tests/test_pnoise.py | leeson -127.02 dBc/Hz, 6.02 dB (signoff run); pn -116.41 / -117.33 / -115.96 dBc/Hz at tt / ss_cold / ff_hot, each with its terms (sim pn, run pn_su1, commit 01487c7) | estimator shown; pn is an estimate, and says so |
 | R13 | sar bench cycle count; top: cal_cycles <= 8 and amp_v at every corner | sar bench; top | cal_cycles 7 at every corner; amp_v 0.520 / 0.517 / 0.547 V at tt / ss_cold / ff_hot (signoff run) | shown |
