@@ -104,8 +104,7 @@ CI (`.ci/run`) installs what these use, builds from source (the kit overlay, the
 threshold search's Icarus images, both layouts, the DAC's extraction), runs `make test`, prints
 the open list, and runs `signoff run` on each configuration in `signoff/`, ending SIGNOFF OPEN
 for sintap and SIGNOFF PASS for the core and the tail DAC. From a clean clone with an empty HOME on
-8 cores it took 29 min (1738 s) at the landing before this one (2026-12-24); this landing's time is
-in docs/records/ci.txt: 25 min 05 s (1505 s) at this landing.
+8 cores it took 25 min 05 s (1505 s) on commit a86de07 (2026-12-24, docs/records/ci.txt).
 
 Longer runs, outside CI, each recorded in `docs/records/` with its command, commit and wall time,
 failures too (`make help` lists them): `make top-ends`, `top-ramp`, `top-mc`, `thr-200`,
