@@ -45,7 +45,8 @@ less than 0.1 mV, its codes not at all, its power by +0.02 mW there).
 
 **Power-up**: EN must rise after VCC has been in range for at least 30 us (and VDDL is in range).
 The varactor gates' DC bias is a 486 kohm resistor (for low FM noise, R12) behind 11.6 pF: a VCC
-step moves the gates by ~0.83 of it and they settle with tau = 5.6 us; a calibration run while
+step moves the gates by ~0.83 of it (run diag_ramp, design notes 31) and they settle with tau =
+486 kohm x 11.6 pF = 5.6 us (calculated, not simulated: 30 us is ~5 tau); a calibration run while
 they settle is wrong (R6; record top_ramp: 5 of 6 runs with VCC ramping from 0 after EN miss;
 design notes 31). Every figure here is with VCC settled (each bench starts from its operating point).
 Bench conditions (all benches): VREF 1.20 V and VTUNE through 1 kohm; CLK 40 MHz and EN through

@@ -359,7 +359,8 @@ and each names the run that showed it.
    saving the varactor gate (build/me/diag_ramp, schematic tank, extracted core and DAC) shows
    both causes: (1) the tank's DC level is VCC, and the 11.6 pF coupling caps carry the ramp onto
    the varactor gates, whose only DC path is the 486 kohm rhigh (R12): the gate's mean follows
-   VCC at 0.83 of it, +1.24 V at 330 ns and still +1.23 V at 395 ns (tau 5.6 us), so the tank runs
+   VCC at 0.83 of it, +1.24 V at 330 ns and still +1.23 V at 395 ns (tau 486 kohm x 11.6 pF =
+   5.6 us, calculated; the 400 ns run cannot show the settling), so the tank runs
    at the wrong end of its C-V curve with the wrong Q while the SAR searches; (2) the detector's
    bases (1 pF coupling, 20 kohm to V_DB) and, through them, V_DB's 1.35 pF hold the ramp's
    charge for ~100 ns: DET - REF reads +188 mV at 0.21 V amplitude 30 ns after the ramp's end,
