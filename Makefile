@@ -10,7 +10,7 @@ ONKIT := PDK_ROOT=$(KIT) SINTAP_INSTALLED_PDK_ROOT=$(INSTALLED_PDK_ROOT)
 
 include mk/sar.mk
 
-.PHONY: help all kit layout lvs-kit layout-png test top tables signoff clean records top-ends top-ramp top-mc thr-200 thr-agree crossings crossings-top
+.PHONY: help all kit layout lvs-kit layout-png test top tables signoff clean records top-ends top-ramp top-mc thr-200 thr-agree crossings crossings-top powerup
 
 help:
 	@echo "make kit      build build/kit: the installed kit with the varactor well-diode correction of IHP-Open-PDK pull request 1102"
@@ -30,6 +30,7 @@ help:
 	@echo "make crossings each block's shortest bench at slow-cold high supply, fast-hot low supply, and passives against transistors"
 	@echo "make crossings-top  the whole circuit at those four crossing corners"
 	@echo "make thr-agree R16: thr without mismatch against the closed loop's threshold in top, each corner"
+	@echo "make powerup   R19: the varactor gates after VCC ramps from 0 (tank and inductor alone), every corner, four ramp times"
 
 THR_VVP := build/thr/thr_sa.vvp
 DAC_MERGED := build/extracted/taildac_merged.spice
@@ -98,7 +99,7 @@ J ?= 2
 CORNERS := tt,ss_cold,ff_hot
 TABLE = $(PYTHON) -m sintap.records
 
-records: top-ends top-ramp top-mc thr-agree thr-200 crossings crossings-top
+records: top-ends top-ramp top-mc thr-agree thr-200 crossings crossings-top powerup
 
 top-ends: all
 	-RECORD_TABLE="top amp_v code cal_cycles vce_max_v vbc_max_v f0_ghz --bound amp_v:0.40:0.65 --bound cal_cycles::8 --bound vce_max_v::1.5 --bound vbc_max_v::0.4" bash benches/record.sh top_ends "calibrated amplitude and Vce/Vbc at the ends of the bank and VTUNE range (core and tail DAC extracted, other blocks schematic)" \
@@ -125,6 +126,12 @@ crossings: all
 crossings-top: all
 	-RECORD_CONFIG=benches/crossings.toml RECORD_TABLE="top amp_v code cal_cycles fail vce_max_v vbc_max_v power_mw --bound amp_v:0.40:0.65 --bound cal_cycles::8 --bound fail:0:0 --bound vce_max_v::1.5 --bound vbc_max_v::0.4" bash benches/record.sh crossings_top "the whole circuit at the crossing corners (core and tail DAC extracted, other blocks schematic)" \
 	  top --corner ss_cold_hiv,ff_hot_lov,ss_bcs,ff_wcs -j $(J)
+
+# R19: the power-up condition (VCC in range for 80 us before EN): the varactor gates within 5 mV of
+# their final value at that time, every corner, for VCC ramps of 0.1 to 100 us
+powerup: all
+	-RECORD_TABLE="powerup gate_step_mv gate_err_mv t_settle_us --bound gate_err_mv::5" bash benches/record.sh powerup "R19: the varactor gates after VCC ramps from 0, tank and inductor alone, core off (schematic)" \
+	  powerup --corner $(CORNERS) --at tramp=100n,1u,10u,100u -j $(J)
 
 # R16: thr's threshold without mismatch against the closed loop's (top's thr_loop_mv), each corner
 thr-agree: all
