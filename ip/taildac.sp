@@ -1,40 +1,8 @@
-* taildac: 5-bit binary, gate-switched sg13_lv NMOS tail-current DAC of sintap.
-* Architecture "taildac" and design review R2, R15. Each bit is a separately instanced NMOS
-* (m would share one mismatch draw between bits), gate-switched: a bit's gates go to the bias line NBIAS
-* through a transmission gate, or to VSS through a pull-down; no series switch in the tail, which
-* has only ~0.25 V of headroom cold. EN low (or a bit low) pulls that bit's gates to VSS.
-* Each bit is one device of 2^k units' width (w = 2^k x 20 um, 2 fingers of 10 um a unit), a separate
-* instance per bit so that the bits draw their mismatch independently. The kit draws a device's
-* threshold and mobility mismatch with sigma proportional to 1/sqrt(w l m), so one device of 2^k
-* units has the statistics of 2^k separate units; the layout draws the units in a common-centroid
-* array, and LVS merges a bit's parallel units into this device.
-* Reference: an rppd off VCC (not VDDL, R15) into a diode of five units, ~1 mA in all (R2: a stiff
-* line, gm ~ 14 mS), with a 5 pF reservoir on the line: switching the 8 units of 16->24 (~0.4 pF of
-* gate) onto it dips it by ~0.4/5.4 x 0.45 V = 33 mV, recovering with C/gm ~ 0.4 ns.
-* Output conductance, cascode-free (R2): the units' gds/Id is 0.55-0.75 /V at the tail's 0.33-0.6 V
-* whatever L (0.59 at l 0.3 um, 0.42 at l 1 um, tt), so the core's slow base-bias drift of TAIL
-* (RB x base current, tau ~10 ns, ~9 mV after 16->24) moved the current by 0.5 % long after a step.
-* A small PMOS from VCC, its gate on TAIL, feeds the diode: as TAIL falls it adds current, and NBIAS
-* rises by gm_c/gm_d of the fall, which lifts every on unit by gm_c/I_d = 0.50 /V (gm_c 0.50 mS, I_d
-* 0.99 mA at tt) against their gds/Id of 0.59 /V: ~85 % of the drift cancels at any code (the ratio
-* holds for every unit that is on). Its loop gain through the core's emitters (~5 ohm) is ~0.01.
-* Spread of the unit current with the reference (rppd and Vgs over corners) is x0.7..x1.35; the
-* amplitude calibration absorbs it (R15: one LSB <= 60 mV at ff_hot, threshold by code <= 27 at
-* ss_cold).
-*
-* Measured (taildac bench, schematic with the old wire-load estimates, run build/runs/r2_final): the
-* steps 16->8, 16->24, 24->20, 14->13 settle to 1 % within 2.98 ns at tt, 3.88 ns at ss_cold and
-* 2.68 ns at ff_hot (R2: 5 ns); 2.86 / 3.44 / 2.59 ns with none (build/runs/r2_drawnsch); with the
-* drawn block's extracted netlist in its place (C only, 415 fF of wiring) 3.05 / 3.93 / 2.72 ns
-* (copies of those decks, build/scratch/w_X_*), and on the block alone (signoff/taildac.toml, row
-* settling, extracted) 2.89 / 3.73 / 2.60 ns. Redrawn with 2 fingers a unit and 12 dummies (design
-* note on finger count): 162 extracted devices instead of 334; the taildac bench, extracted, settles in
-* 3.01 / 3.69 / 2.68 ns at tt / ss_cold / ff_hot (build/runs/nf_x_tt, build/runs/nf_x_corners), the
-* block-alone row 2.85 / 3.49 / 2.57 ns (signoff run signoff/taildac.toml, 10:32 UTC); first figures' LSB
-* 0.141 / 0.203 / 0.274 mA, code 16 2.23 / 3.22 / 4.39 mA at ss_cold / tt / ff_hot. Reference
-* power from VCC 1.49 mW at tt (code 16, TAIL at 0.46 V). History in design notes 11 and 15.
-* Ports: TAIL (to the core's emitters), D0..D4 code bits and EN (VDDL logic, from kit buffers),
-* VCC (reference), VDDL (switch logic), VSS.
+* taildac: 5-bit binary, gate-switched sg13_lv NMOS tail-current DAC (architecture "taildac"; R2, R15)
+* Each bit is one separately instanced device of 2^k units (the kit's mismatch scales as 1/sqrt(w l m),
+* so it draws as 2^k units would; m would share one draw between bits). Gate-switched: no series switch
+* in the tail (~0.25 V headroom cold). Settling and LSB figures: taildac bench and the block's own row
+* (signoff/taildac.toml, settling, extracted); design notes 11, 15, 19, 25.
 .subckt taildac TAIL D0 D1 D2 D3 D4 EN VCC VDDL VSS
 * -- unit: sg13_lv_nmos w 20 um (2 fingers of 10 um), l 0.3 um: at gm/Id ~ 11.4 /V (Vgs 0.45 V,
 *    lv nmos table, l = 0.3 um) Id/W = 10.1 uA/um, so 0.2 mA a unit (I_LSB), code 16 = 3.2 mA;
@@ -45,15 +13,20 @@
 *    The gate of a 10 um finger (contacted at one end) is ~33 sq of gate poly, R_g/3 ~ 0.1 kohm
 *    against ~30 fF: a few ps, nothing beside the switches' ~0.6 ns. The layout keeps dummies
 *    (one finger of 10 um, all on VSS, not in this netlist) only at the row ends, across the gates.
-* -- reference: rppd 1.4 kohm (w 2 um, 10.5 um = 5.25 sq + heads): (1.5 V - 0.44 V)/1.4 kohm = 0.76 mA;
+* -- reference off VCC, not VDDL (R15: the spread x0.7..x1.35 that calibration absorbs):
+*    rppd 1.4 kohm (w 2 um, 10.5 um = 5.25 sq + heads): (1.5 V - 0.44 V)/1.4 kohm = 0.76 mA;
 *    with the compensation branch's 0.23 mA the diode takes 0.99 mA and VCC gives 1.49 mW at tt.
 XRREF VCC NBIAS VSS rppd w=2u l=10.5u
-* -- gds compensation: rppd 1 kohm (w 2 um, 7.4 um) from VCC into a PMOS w 4 um (l 0.13 um), gate on
-*    TAIL, drain on NBIAS. Degenerated, gm_c = 0.50 mS at 0.23 mA (tt); its bulk is its own n-well at
+* -- gds compensation (R2): the units' gds/Id is ~0.59 /V (no cascode), so the core's slow base-bias
+*    drift of TAIL moves the tail after a step. rppd 1 kohm (w 2 um, 7.4 um) from VCC into a PMOS w 4 um
+*    (l 0.13 um), gate on TAIL, drain on NBIAS: as TAIL falls it feeds the diode, lifting every on unit
+*    by gm_c/I_d = 0.50 /V (gm_c 0.50 mS at 0.23 mA, I_d 0.99 mA, tt): ~85 % of the drift cancels at any
+*    code; its loop gain through the core's emitters (~5 ohm) is ~0.01. Its bulk is its own n-well at
 *    its source NCS (~1.27 V), so no oxide sees more than ~0.95 V (NCS - TAIL at ss_cold).
 XRCS VCC NCS VSS rppd w=2u l=7.4u
 XMCS NBIAS TAIL NCS NCS sg13_lv_pmos w=4u l=0.13u ng=2
-* -- reservoir: 5 pF cap_cmim (57.7 um square) on the bias line.
+* -- reservoir: 5 pF cap_cmim (57.7 um square) on the bias line (R2: a stiff line): switching the 8 units
+*    of 16->24 (~0.4 pF of gate) onto it dips it by ~0.4/5.4 x 0.45 V = 33 mV, back with C/gm ~0.4 ns.
 XCRES NBIAS VSS cap_cmim w=57.7u l=57.7u
 * -- diode: five units as one device, w 100 um in 10 fingers: 0.99 mA at tt (0.76 mA from the
 *    reference rppd, 0.23 mA from the compensation branch), the units' density.
