@@ -1,8 +1,10 @@
 # sintap — design notes
 
 Each design failure met while building sintap, with its cause and its fix. Figures are schematic
-(every block simulated from its SPICE netlist; nothing is drawn yet) unless a note says otherwise,
-and each names the run that showed it.
+unless a note says extracted, and each names the bench that showed it. Most runs of the history
+below were scratch runs that no clone has: a note says "a run not kept" for those, and its figures
+are history, not sources; the figures that the datasheet and the review table quote come from
+committed records (docs/records/) and CI's sign-off run.
 
 ## Whole circuit
 
@@ -131,9 +133,9 @@ and each names the run that showed it.
 
 15. **npn13G2 Nx=8: the PCell's own texts are part of the device.** The kit's sg13g2_pr.gds holds
    only the Nx = 1 npn13G2, so the pair (Nx = 8) comes from the SG13_dev PCell, which is the Nx = 1
-   cell's shapes repeated at 1.85 um. With its texts stripped, the first trial (scratch run
-   build/exp/out, signoff drc) failed nSDB.e (8) and CntB.h1 (24) inside the device, and so did
-   sg13g2_pr.gds's own Nx = 1 cell stripped alike (build/exp/outexp2). Cause: the deck excludes a
+   cell's shapes repeated at 1.85 um. With its texts stripped, the first trial (a scratch run not
+   kept, signoff drc) failed nSDB.e (8) and CntB.h1 (24) inside the device, and so did
+   sg13g2_pr.gds's own Nx = 1 cell stripped alike (a run not kept). Cause: the deck excludes a
    bipolar from those rules only where TRANS carries the text 'npn13G2' and the emitter's Metal2
    pin the text 'E' (sg13g2_maximal.drc: transG2, emi2Pin). Fix: layout/core.py keeps those two
    texts in the device cell and drops only C, B and the area text (which would name two nets
@@ -148,34 +150,34 @@ and each names the run that showed it.
    layout's 0.07 x 0.9 um. Fix: layout/lvs_kit.sh feeds it the same lines with CDL letters (Q, C,
    R) and the npn13G2's fixed emitter; match (docs/records/lvs_kit_core.txt).
 18. **core_x bench: 'indexing a scalar'.** A single-point .ac makes a scalar vector, so y[0]
-   failed (build/runs/core_x_tt, first try), and a .param is not seen inside .control ('RHS
+   failed (a run not kept, first try), and a .param is not seen inside .control ('RHS
    "-real(y) * rp" invalid'). Fix: no index, the 300 ohm written in the control block.
 ## Tail DAC: R2 mended
 
 19. **R2: three attempts on the causes of note 11; the steps now settle in 2.7-3.9 ns.** Taildac
    bench, schematic, all three corners (`signoff sim signoff/sintap.toml taildac`), worst of the four
    steps (16->8, 16->24, 24->20, 14->13); the first cut gave 7.8 / 24.0 / 2.8 ns at tt / ss_cold /
-   ff_hot (build/runs/base).
+   ff_hot (a run not kept).
    (a) Cause at ss_cold: the transmission gates' NMOS, 1.08 V on its gate against NBIAS 0.50 V,
    is near threshold: 61 kohm um at Vds = 0 (3.9 kohm um at tt; the PMOS, 0.50 V of Vsg, adds
-   nothing cold). Attempt 1 (build/runs/r2_a1): pass NMOS 12x wider, 6 um per unit (96 um for bit
+   nothing cold). Attempt 1 (a run not kept): pass NMOS 12x wider, 6 um per unit (96 um for bit
    4), tau ~0.6 ns: 8.1 / 7.2 / 4.4 ns. The bit gates now reach NBIAS in ~4 ns cold; what is left
    is the base-bias drift, at every corner.
    (b) Cause at tt (and now ss_cold): after a step the core's bases settle through RB (tau ~10
    ns), TAIL drifts ~9 mV over 20 ns, and the units' gds/Id of 0.55-0.75 /V turns that into 0.4-0.5
    % of the current, against the 1 % of a step (which for 16->24 is 0.3 % of the current). A longer
    unit does not help: gds/Id is 0.59 at l 0.3 um and 0.42 at l 1 um (tt, at equal W/L), for 11x
-   the gate area. Attempt 2 (build/runs/r2_a2): gds compensation, a PMOS from VCC through a 1 kohm
+   the gate area. Attempt 2 (a run not kept): gds compensation, a PMOS from VCC through a 1 kohm
    rppd, gate on TAIL, drain on NBIAS (w 8 um): as TAIL falls NBIAS rises, by gm_c/I_d per volt in
    every on unit's current: 2.7 / 3.9 / 2.4 ns, but 1.74 mW of reference at tt, over the 1.5 mW
-   budget. Attempt 3 (build/runs/r2_a3, kept; build/runs/r2_final is the committed netlist): PMOS
+   budget. Attempt 3 (its run not kept; the committed netlist is this attempt's): PMOS
    w 4 um (0.23 mA, gm_c 0.50 mS against gds/Id 0.59 /V, ~85 % of the drift), reference rppd 1.4
    kohm (0.76 mA): 2.98 / 3.88 / 2.68 ns, 1.49 mW at tt (code 16, TAIL held at 0.46 V).
    Side effects, same runs: the DAC is more linear (err_13_16_lsb -0.04 / -0.06 / -0.01 LSB,
    from -0.23 / +0.12 / -0.19), LSB 0.141 / 0.203 / 0.274 mA (from 0.142 / 0.228 / 0.309: the ff_hot
    LSB falls 11 %, ss_cold holds), code 16 2.23 / 3.22 / 4.39 mA, full scale 4.28 / 6.20 / 8.48 mA.
    At ss_cold the current of top's old code 19 (2.80 mA) is now reached at code ~20 (<= 27).
-   Startup still runs: t90 11.49 ns tt, 15.93 ns ss_cold (build/runs/startup_r2, schematic; 11.1
+   Startup still runs: t90 11.49 ns tt, 15.93 ns ss_cold (a run not kept, schematic; 11.1
    and 17.6 ns before).
 20. **taildac drawn: the gate tracks first cost 10x their estimate.** `layout/taildac.py` (gdstk,
    the kit's PCells and standard cells) draws the 8 x 8 array (28 dummies round 31 bit units and
@@ -190,57 +192,56 @@ and each names the run that showed it.
    only as far as their last unit, a gate trunk only up to its highest track: G0 18.8 fF, G4 104
    fF, wiring 682 -> 415 fF; the row reads 2.89 / 3.73 / 2.60 ns at tt / ss_cold / ff_hot
    (extracted, signoff run of 2026-12-24), and the core-loaded taildac bench with the extracted
-   DAC 3.05 / 3.93 / 2.72 ns (scratch copies of its run decks, build/scratch/w_X_*). Magic leaves
+   DAC 3.05 / 3.93 / 2.72 ns (scratch copies of its run decks, not kept). Magic leaves
    two floating nets of 2-3 fF at the two rppd bodies (net_34_50, net_38_53_1); LVS passes.
    Whole circuit with the committed netlist (schematic, kit overlay): top lands on code 21 at
-   ss_cold (<= 27, R15) with amp_v 0.555 V, code 11 at ff_hot with amp_v 0.584 V (build/runs/
-   top_final), code 14 and 0.547 V at tt (build/runs/top_r2, the netlist of a8c37de); startup t90
-   11.48 / 15.52 ns tt / ss_cold (build/runs/startup_final). The LSB in mV at ff_hot is still not
+   ss_cold (<= 27, R15) with amp_v 0.555 V, code 11 at ff_hot with amp_v 0.584 V (a run not kept), code 14 and 0.547 V at tt (a run not kept, the netlist of a8c37de); startup t90
+   11.48 / 15.52 ns tt / ss_cold (a run not kept). The LSB in mV at ff_hot is still not
    measured by a code sweep; 0.584 V over 11 codes is ~53 mV a code on average.
 ## Detector
 
 21. **R5 missed at ss_cold and ff_hot: the sink current spread x1.8.** Detector bench, schematic,
-   runs build/runs/det_base_{tt,ss_cold,ff_hot}: slew 21.8 / 12.9 / 35.1 mV/ns, ripple 4.0 / 2.9 /
+   runs not kept: slew 21.8 / 12.9 / 35.1 mV/ns, ripple 4.0 / 2.9 /
    6.7 mV at tt / ss_cold / ff_hot. Cause: I_D came from an rhigh off VCC (rhigh -2300 ppm/K and
    +-25 % at the corners, times VCC - Vgs), and ripple/slew is fixed near t_off (0.18-0.23 ns, the
    longest cold), so a +-15 % window for I_D was all there was. Fix: I_D = Vbe/R_rppd from a loop
    (QR0's Vbe across an rppd, QR0's collector drives the sinks' gate), whose Vbe tempco cancels the
    rppd's and whose spread tracks the cmim's; C_H 0.6 -> 1.0 pF so C_F/C_H falls 0.2 -> 0.12.
-   First try (run det_a1): a weak long PMOS as start-up leak; the operating point failed at ss_cold
+   First try (a run not kept): a weak long PMOS as start-up leak; the operating point failed at ss_cold
    ('timestep too small' after gmin and source stepping, the HBT's self-heating NaN), and in two
-   trip runs at tt and ff_hot. A ~1 Mohm rhigh leak instead converged everywhere (det_a2, R 25.5
-   kohm: slew 18.4 / 18.8 mV/ns ss_cold / tt, ripple 3.1 mV). With R = 21 kohm (det_a3): slew
+   trip runs at tt and ff_hot. A ~1 Mohm rhigh leak instead converged everywhere (R 25.5
+   kohm: slew 18.4 / 18.8 mV/ns ss_cold / tt, ripple 3.1 mV). With R = 21 kohm: slew
    22.96 / 22.42 / 23.85 mV/ns, ripple 3.78 / 3.82 / 3.83 mV, sink Vds >= 0.175 V, VCC current
-   132.6 uA (0.20 mW) at tt. A one-off 50 mV VCC step (det_stab, not a bench) showed the loop
+   132.6 uA (0.20 mW) at tt. A one-off 50 mV VCC step (a run not kept, not a bench) showed the loop
    settling in ~8 ns with ~7 % overshoot at ss_cold.
    With the closed loop's 2f0 common mode in the detector bench (note 22) the slew fell to 22.13 /
-   21.68 / 22.91 mV/ns (det_b1: only 3 % over 21 at ss_cold); R 21 -> 20 kohm (I_D +5 %) gave
+   21.68 / 22.91 mV/ns (only 3 % over 21 at ss_cold); R 21 -> 20 kohm (I_D +5 %) gave
    slew 23.15 / 22.65 / 24.01 mV/ns, ripple 3.61 / 3.67 / 3.64 mV, sink Vds >= 0.193 V, VCC
-   current 140.3 uA (0.21 mW) at tt (det_b2).
+   current 140.3 uA (0.21 mW) at tt.
 
 22. **R16: thr read 537.5 mV at tt on the real common mode; its 2f0 stimulus was a placeholder.**
    Cause: kcm 0.1 at phase 0 behind 150 ohm a side, where the closed loop makes kcm 0.0077 at
-   -33 deg (tt), 0.0057 at -53.2 deg (ss_cold), 0.0091 at -28.3 deg (ff_hot) (lead's top run
-   build/me/top1, schematic) behind the tank's ~10 ohm common-mode impedance; the ladder had been
+   -33 deg (tt), 0.0057 at -53.2 deg (ss_cold), 0.0091 at -28.3 deg (ff_hot) (a top run
+   not kept, schematic) behind the tank's ~10 ohm common-mode impedance; the ladder had been
    centred on the placeholder. Fix: thr and the detector bench take those figures per corner
    (read from the temperature, the one thing the deck knows that is the corner's alone) and drive
    through Z11 = 80 ohm plus a CCVS of Z12 = -70 ohm times the other side's current (10 ohm common
-   mode, 150 ohm differential; signs checked in a one-off DC test, run thr_signtest). Under it the
-   old ladder (0.191) read 542.5 mV at tt without mismatch (thr_n0); 0.176 read 504.5 (thr_n1),
-   0.174 read 497.5 (thr_n2), 0.175 (57.5 / 271.5 um) 499.5 mV (thr_n3, and thr_n4 with the final
-   I_D), 490.5 ss_cold, 509.5 ff_hot (thr_n4, thr_n4f).
+   mode, 150 ohm differential; signs checked in a one-off DC test, a run not kept). Under it the
+   old ladder (0.191) read 542.5 mV at tt without mismatch; 0.176 read 504.5,
+   0.174 read 497.5, 0.175 (57.5 / 271.5 um) 499.5 mV (and with the final
+   I_D), 490.5 ss_cold, 509.5 ff_hot.
 
-23. **thr: 3 of 120 runs failed their operating point.** Run thr_full2 (tt, 30 samples x 4
+23. **thr: 3 of 120 runs failed their operating point.** A thr run (tt, 30 samples x 4
    supply ends, schematic): samples 29 (vdd 1.6, vddl 1.08), 14 and 21 (vdd 1.6, vddl 1.32) stopped
    in gmin and source stepping ('timestep too small'; the rppd of the Vbe/R loop past vmax), where
-   the same bench with R = 21 kohm had run all 120 (thr_full, 478.5-530.5 mV). Cause: the
+   the same bench with R = 21 kohm had run all 120 (478.5-530.5 mV). Cause: the
    self-biased Vbe/R loop also rests with everything off, and its 1 Mohm start-up leak (~1 uA) was
    weak against the loop's ~2 uA in QR0, so the continuation met a fold between the two states.
-   Fix: a 300 kohm leak (~4 uA); sample 14 at vdd 1.6, vddl 1.32 converged (thr_s14, 14 samples:
-   478.5-530.5 mV); thr at tt without mismatch 501.5 mV (thr_n5); detector bench: slew 23.53 /
+   Fix: a 300 kohm leak (~4 uA); sample 14 at vdd 1.6, vddl 1.32 converged (a run not kept, 14 samples:
+   478.5-530.5 mV); thr at tt without mismatch 501.5 mV; detector bench: slew 23.53 /
    22.83 / 24.72 mV/ns, ripple 3.68 / 3.71 / 3.77 mV, VCC current 145.6 uA (0.22 mW) at tt
-   (det_c1, det_c1f). Threshold row at tt, 30 samples x 4 supply ends: all 120 ran, 478.5-531.5 mV
-   (thr_full3, schematic).
+   (runs not kept). Threshold row at tt, 30 samples x 4 supply ends: all 120 ran, 478.5-531.5 mV
+   (schematic, a run not kept).
 
 ## Whole circuit, drawn
 
@@ -263,23 +264,23 @@ and each names the run that showed it.
    common-centroid order with the diode inside; dummies only at the row ends across the gates (12,
    one finger of 10 um each), the top and bottom dummy rows dropped (array 8 x 6). Extracted devices
    334 -> 162 (159 MOS). Gate R of a 10 um finger ~0.1 kohm against ~30 fF: a few ps. taildac bench,
-   extracted: 73 s at tt (build/runs/nf_x_tt, wall time under load 5.8), settling 3.01 / 3.69 / 2.68 ns
-   tt / ss_cold / ff_hot (build/runs/nf_x_tt, nf_x_corners); signoff run signoff/taildac.toml PASS
+   extracted: 73 s at tt (a run not kept, wall time under load 5.8), settling 3.01 / 3.69 / 2.68 ns
+   tt / ss_cold / ff_hot (a run not kept); signoff run signoff/taildac.toml PASS
    (row 2.85 / 3.49 / 2.57 ns, planted fault caught by LVS).
 
 26. **Top still took twice its budget with the drawn DAC.** After note 25, top at tt with the
-   extracted core and DAC took 16 min 17 s on a quiet machine (build/me/top5, signoff sim
+   extracted core and DAC took 16 min 17 s on a quiet machine (a run not kept, signoff sim
    signoff/sintap.toml top --corner tt), against 7 min 47 s for the schematic, and top at ss_cold
-   stopped at the bench's 20-minute limit (build/me/top6). A 150 ns cut of the same deck: 239 s with
+   stopped at the bench's 20-minute limit (a run not kept). A 150 ns cut of the same deck: 239 s with
    Magic's netlist, 26806 accepted and 8840 rejected time points. Cause: 159 MOS instances in the
    extracted DAC, 84 of them unit fingers between the same three nets, each evaluated on every step.
    Fix: `make all` writes the DAC's extraction for the whole-circuit rows through layout/merge.py:
    parallel fingers of one model, W and L on the same four nets become one device with m (the kit's
    MOS passes m to the model as mult and scales its mismatch by 1/sqrt(m)), the 12 shorted dummies
    go, and every extracted capacitance stays (159 MOS -> 52). The 150 ns cut took 142 s; top at tt
-   8 min 03 s (build/me/top7) with the same figures: amplitude 0.5204 V at code 13 both, thr_loop_mv
+   8 min 03 s (a run not kept) with the same figures: amplitude 0.5204 V at code 13 both, thr_loop_mv
    497.05 against 497.08 mV; taildac_x at ss_cold gave the same seven currents and settling times to
-   the printed digit with either netlist (build/me/cmp_taildac, cmp_taildac_m). signoff/sintap.toml
+   the printed digit with either netlist (a run not kept). signoff/sintap.toml
    names the merged netlist as the DAC's `extracted` one; signoff/taildac.toml keeps Magic's own.
    Under mismatch a bit's fingers now take one draw between them, scaled by 1/sqrt(m): the bit's
    current spreads as the sum of its fingers' would, but sample by sample it is not the finger-level
@@ -307,12 +308,12 @@ and each names the run that showed it.
 
 28. **Top over its 8-minute budget: a looser time step is not accurate enough (attempt rejected).**
    ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices (the d_cosim SAR): on a 150 ns
-   cut of top (build/me/speed) it took 35798 time points with 8238 rejected; with `set xtrtol=7`
+   cut of top (a run not kept) it took 35798 time points with 8238 rejected; with `set xtrtol=7`
    in the deck's control, 17326 with 998 rejected, 99 s against 160 s. The whole top at tt
    (extracted core and merged DAC): trtol 1: 8 min 03 s, amp_v 0.5204 V, f0 2.4991 GHz, 2f0
-   common mode kcm 0.0112 at -18.7 deg (build/me/top7); trtol 2: 6 min 35 s under load, 0.5182 V,
-   2.4945 GHz, -6.7 deg (top9); trtol 7: 3 min 49 s, 0.5128 V, 2.4871 GHz, kcm 0.0082 at -84.6 deg
-   (top8). Cause: Gear's numerical damping and phase error grow with the step; the amplitude that
+   common mode kcm 0.0112 at -18.7 deg (a run not kept); trtol 2: 6 min 35 s under load, 0.5182 V,
+   2.4945 GHz, -6.7 deg; trtol 7: 3 min 49 s, 0.5128 V, 2.4871 GHz, kcm 0.0082 at -84.6 deg.
+   Cause: Gear's numerical damping and phase error grow with the step; the amplitude that
    the SAR compares and the 2f0 phase that thr takes (R16) move by more than the loop's own
    tolerances. Not adopted: top and pn keep ngspice's trtol of 1, and R8 stays missed at 8 min
    03 s (signoff/pending: top_budget). The trend (f0 2.4871 -> 2.4945 -> 2.4991 GHz as trtol
@@ -321,17 +322,17 @@ and each names the run that showed it.
 29. **The pn bench's passive step found no operating point at ss_cold: the detector's start-up.**
    pn at ss_cold stopped in its passive step (the macro with the tail off, for the tank's Rp, Q and
    Kvco): every node NaN after gmin stepping, source stepping and the transient fallback (sim pn,
-   build/me/pn6, ss_cold; tt and ff_hot ran). The same deck converged with the detector and
+   a run not kept; ss_cold; tt and ff_hot ran). The same deck converged with the detector and
    comparator taken out, or with only the comparator in on fixed inputs, and failed with only the
    comparator taken out; it failed too with the schematic core, a 10 Mohm bleed on TAIL, gmin 1e-10,
-   EN high at code 0, and a nodeset on the sink loop's VBN (build/me/pnpas, decks p2-p7, q1-q10).
+   EN high at code 0, and a nodeset on the sink loop's VBN (runs not kept).
    Cause: the detector's Vbe/R sink loop, which also rests with everything off; at -40 C with no
    carrier the 300 kohm start-up leak (~4 uA) did not lift the whole macro's operating point out of
    it. Fix: a 100 kohm leak (~12 uA; rhigh w 0.5 um, l 34 um): the passive deck converged (q8,
-   Rp 287.8 ohm at ss_cold). Detector bench (build/runs/det_su1, schematic): slew 24.09 / 23.14 /
+   Rp 287.8 ohm at ss_cold). Detector bench (a run not kept, schematic): slew 24.09 / 23.14 /
    25.68 mV/ns, ripple 3.79 / 3.77 / 3.97 mV, trip 502.4 / 493.0 / 510.0 mV at tt / ss_cold /
    ff_hot (was 23.53 / 22.83 / 24.72, 3.68 / 3.71 / 3.77, 502.3 / 492.95 / 509.95); thr without
-   mismatch 498.5 / 490.5 / 509.5 mV (build/runs/thr_su1; was 497.5 / 489.5 / 508.5).
+   mismatch 498.5 / 490.5 / 509.5 mV (a run not kept; was 497.5 / 489.5 / 508.5).
 
 30. **The tank bench was loaded with estimates that weighed more than the blocks do.**
    Until now the tank bench (R3) hung on each side an estimate of the next stages written before
@@ -340,12 +341,12 @@ and each names the run that showed it.
    as the macro wires them: the core (extracted under signoff) with its tail DAC off (code 0, EN
    low; small signal cannot hold an oscillating pair, whose negative conductance would leave no Q or
    resonance to read), the detector on VREF through 1 kohm, and the buffer with the next stage's
-   input on each output. At tt, BANK 01, VTUNE 0.7 V (sim tank, runs build/me/tank_ld0 with the
-   estimates, tank_ld1 with the blocks): resonance 2.467 -> 2.493 GHz, whole-tank Q at 2.44 GHz
+   input on each output. At tt, BANK 01, VTUNE 0.7 V (sim tank, runs not kept, with the
+   estimates and with the blocks): resonance 2.467 -> 2.493 GHz, whole-tank Q at 2.44 GHz
    186 -> 168 (the blocks' bias resistors and follower inputs load it more than the estimate did,
    and carry less capacitance), capacitance ratio 1.483 -> 1.496, least band overlap 38.6 -> 38.7 %,
    worst common-mode impedance at 2f0 10.53 -> 10.30 ohm (limit 20). ss_cold / ff_hot with the
-   blocks (tank_ld2): 9.99 / 10.62 ohm, ratio 1.501 / 1.489, overlap 31.4 / 45.8 %. The tuning
+   blocks: 9.99 / 10.62 ohm, ratio 1.501 / 1.489, overlap 31.4 / 45.8 %. The tuning
    row is unchanged: it is the tune bench's, a transient of the running VCO with the same blocks.
 
 31. **Calibration while VCC ramps after EN: the varactor gates and the detector's bases are
@@ -356,7 +357,7 @@ and each names the run that showed it.
    at code 16, ff_hot 300 ns code 8 at 0.313 V; ff_hot 150 ns code 12 at 0.532 V passes. f0 after
    DONE is 2.25-2.34 GHz against 2.42-2.58 GHz with VCC settled. The earlier reading (the
    detector's hold node alone) was incomplete. A copy of the tt 300 ns deck cut at 400 ns and
-   saving the varactor gate (build/me/diag_ramp, schematic tank, extracted core and DAC) shows
+   saving the varactor gate (a run not kept, schematic tank, extracted core and DAC) shows
    both causes: (1) the tank's DC level is VCC, and the 11.6 pF coupling caps carry the ramp onto
    the varactor gates, whose only DC path is the 486 kohm rhigh (R12): the gate's mean follows
    VCC at 0.83 of it, +1.24 V at 330 ns and still +1.23 V at 395 ns (tau 486 kohm x 11.6 pF =
