@@ -7,8 +7,6 @@
 * negative (Qian, Wang, Lee and Kim, "Analysis and Optimization of Differential LC VCO with
 * Filtering Technique", sec. 3, eq. 4): ~ -45 kohm here, negligible against the tank's ~300 ohm
 * (design review); the buffer bench looks for parasitic oscillation.
-*
-* Ports: CP, CN (tank), OUTP, OUTN (to the next stage's input), VCC, VSS.
 .subckt buffer CP CN OUTP OUTN VCC VSS
 * -- followers: npn13G2 Nx = 2 at 0.7 mA each (ikf = 4.5 mA; gm/Ic ~ 30 /V from the npn table):
 *    output resistance ~ 1/gm = 37 ohm against the 100 fF + ~15 fF load's 570 ohm at 2.44 GHz.

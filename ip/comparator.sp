@@ -1,11 +1,8 @@
 * comparator: PMOS-input StrongARM latch, NOR SR latch and a kit inverter (sintap, architecture
 * "comparator"). The kit inverter sg13g2_inv_1 that drives DEC is inside this cell.
-*
-* DET, REF  detector outputs after their RC filters, 0.3-0.65 V over the corners (R11): a PMOS
-*           input pair keeps ~0.6 V of source-gate drive at VDDL = 1.08 V
-* CLK       40 MHz: high = reset (outputs low), falling edge = evaluate
-* DEC       1 when DET > REF (amplitude above threshold), held by the SR latch for a whole cycle
-* VDDL/VSS  1.08-1.32 V / ground
+* PMOS input (R11): DET and REF sit at 0.3-0.65 V over the corners, which leaves a PMOS pair ~0.6 V
+* of source-gate drive at VDDL = 1.08 V. CLK high resets; the falling edge evaluates; DEC = 1 when
+* DET > REF, held by the SR latch for a whole cycle.
 *
 * Evaluation: the tail turns on when CLK falls; the input device with the lower gate carries more
 * current, so its chain (P -> O) rises first, the cross-coupled NMOS pull the other output down

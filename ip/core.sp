@@ -10,8 +10,6 @@
 * (Vce <= 1.5 V needs dB <= 0.53 V at ff_hot; Vbc <= 0.4 V needs dB >= 0.06 V + Vcm(2f0); tail
 * headroom >= 0.2 V needs dB <= 0.24 V at ss_cold). Loop gain at code 16 (3.2 mA):
 * k = gm Rp / (2 n) = (1.6 mA / 26 mV)(300 ohm)/5 = 3.7 at 27 C, ~3 at 85 C.
-*
-* Ports: CP, CN collectors (tank nodes), TAIL common emitters (tail DAC), VCC, VSS.
 .subckt core CP CN TAIL VCC VSS
 * -- the pair: Nx = 8 keeps the peak current (whole tail, up to ~8 mA at code 31 ff_hot) under
 *    ikf = 2.25 mA x Nx = 18 mA and halves rb (~15 ohm) against Nx = 4, which halves the rb term

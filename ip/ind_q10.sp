@@ -10,7 +10,6 @@
 *   parallel      Rp   = q*2*pi*f0*Ld        ~ 307 ohm differential at f0
 *   common mode   Lcm  = lh*(1-k)            = 0.25 nH per side, CM resonance far above 2f0 (R3)
 * Q scales with f (fixed rs), as a real spiral's does near f0 before its self-resonance.
-* Ports: P, N the two ends (collectors), CT the centre tap (to VCC).
 * Parameters stay on the .subckt line so a later (e.g. EM-fitted) model can reuse them.
 .subckt ind_q10 P N CT lh=0.625n k=0.6 q=10 f0=2.44g
 .param rs = {2*3.14159265359*f0*2*lh*(1+k)/(2*q)}

@@ -6,12 +6,6 @@
 * macro: it drives the code lines S4..S0 and reads DEC. In simulation its RTL runs in ngspice's
 * d_cosim (benches/sar_cosim.inc); here the kit's standard cells take its outputs, as the
 * synthesised SAR's own output cells will.
-*
-* Ports: VCC (1.4-1.6 V: core, detector, buffer, DAC reference), VDDL (1.08-1.32 V: comparator,
-* logic, DAC switch drivers), VSS; EN (high: tail on; VDDL logic); CLK (40 MHz calibration clock);
-* VREF (1.20 V threshold reference); VTUNE (0.2-1.2 V varactor control); BANK1, BANK0 (cap bank,
-* 00 = least C); OUTP, OUTN (carrier to the next stage); S4..S0 (the SAR's code, VDDL logic);
-* DEC (comparator decision to the SAR, 1 = amplitude above threshold).
 .subckt sintap VCC VDDL VSS EN CLK VREF VTUNE BANK1 BANK0 OUTP OUTN S4 S3 S2 S1 S0 DEC
 * -- resonator: inductor centre tap at VCC; tank between CP and CN
 XL CP CN VCC ind_q10
