@@ -2,6 +2,8 @@
 # sar -- command bench of the calibration SAR (rows sar_bench and sar_reset; no corners).
 # Builds the two Icarus benches from source (iverilog -g2012) into build/sar/ and runs them:
 #   tests/sar/tb_sar_cal.sv  self-checking bench      -> "failures = N", "cases = N"
+#                            (includes tests/sar/amp_law.svh, the model's amplitude law, and
+#                            tests/sar/model_params.svh, its parameters per corner: make sar-params)
 #   tests/sar/tb_reset.sv    reset test               -> "unknown_outputs = N", "checks = N"
 # Figures go to stdout; each bench's diagnostics (MISS / UNKNOWN lines) go to stderr.
 # Exits non-zero when a tool fails or a figure line is missing.
@@ -22,7 +24,7 @@ run_tb() {
     shift 2
     local vvp="$out/$top.vvp" log="$out/$top.log"
     rm -f "$vvp" "$log"
-    if ! iverilog -g2012 -Wall -o "$vvp.tmp" -s "$top" rtl/sar_cal.sv "$src" >"$out/$top.build.log" 2>&1; then
+    if ! iverilog -g2012 -Wall -I tests/sar -o "$vvp.tmp" -s "$top" rtl/sar_cal.sv "$src" >"$out/$top.build.log" 2>&1; then
         cat "$out/$top.build.log" >&2
         echo "sar.sh: iverilog failed on $src" >&2
         status=1
