@@ -70,7 +70,7 @@ module tb_sar_cal;
 
   localparam real TAU_ENV = 3.0;    // ns, settling envelope (see the head)
   localparam real SLEW_ENV = 19.6;  // mV/ns, slowest fall of the envelope
-  localparam real DT_ENV = 0.1;     // ns, envelope step
+  localparam real DT_ENV = 0.25;    // ns, envelope step (exact first-order factor a step)
   localparam real THR_END = 0.010;  // V, thresholds below code 0's and above code 31's amplitude
 
   real amp_tab [0:31];   // A_out of each code at the corner under test, V
