@@ -3,7 +3,7 @@
 // PLACEHOLDERS, not a model run: tests/cases/sar_params/good is no signoff run folder (hand-written logs).
 // Regenerate from a model run (make sar-params) before quoting the bench.
 //   logs tests/cases/sar_params/good/spec/model/<corner>/command.log, dated 2026-12-25 01:27 UTC
-//   commit 9642b88 (the worktree's HEAD when generated; -dirty: uncommitted changes)
+//   commit c92e14f (the worktree's HEAD when generated; -dirty: uncommitted changes)
 // Figures: model (the model bench's fitted parameters of tests/sar/amp_law.svh's law).
 
 localparam int MODEL_CORNERS = 3;
