@@ -12,7 +12,7 @@ detector: trip, ripple, settling, VREF source and headroom of the replica-refere
 * corner's temperature (and REF), VREF with a 0 ohm source, -40 C, 85 C.
 * Figures (schematic):
 *   trip_mv            differential peak at DET = REF, this corner's temperature, VREF through 1 kohm
-*                      (the ramp's 1.1 mV/ns and the ~1 ns filter put it ~1 mV high)
+*                      (the ramp's 1.1 mV/ns and the ~1 ns filter put it ~1 mV high, calculated)
 *   trip_m40_mv, trip_85_mv   the same at -40 C and 85 C (R1)
 *   trip_r0_mv         VREF with no source resistance; dtrip_rvref_mv = trip_mv - trip_r0_mv (R9)
 *   ripple_mv          2f0 ripple on the hold cap before the RC filter at 0.50 V (R5); ripple_det_mv after it
@@ -23,16 +23,16 @@ detector: trip, ripple, settling, VREF source and headroom of the replica-refere
 
 .param f0 = 2.44g
 .param phi = 30
-* 2f0 common mode: the closed loop's, as in thr (top bench, schematic, lead's run build/me/top1):
-* kcm x single-ended amplitude at cmph degrees, the corner read from the temperature as in thr
-* (below -10 C ss_cold's, above 50 C ff_hot's, else tt's; so the -40 C and 85 C trip runs take the
-* cold and hot corners' common mode).
-.param kcm_tt = 0.0077
-.param cmph_tt = -33.0
-.param kcm_ss = 0.0057
-.param cmph_ss = -53.2
-.param kcm_ff = 0.0091
-.param cmph_ff = -28.3
+* 2f0 common mode: kcm x single-ended amplitude at cmph degrees, the closed loop's, the same
+* figures as thr's (top bench, record top_corners: cm2f0_kcm, cm2f0_phase_deg at each corner).
+* The corner is read from the temperature as in thr (below -10 C ss_cold's, above 50 C ff_hot's,
+* else tt's), so the -40 C and 85 C trip runs take the cold and hot corners' common mode.
+.param kcm_tt = 0.0109
+.param cmph_tt = -19.4
+.param kcm_ss = 0.0074
+.param cmph_ss = -50.5
+.param kcm_ff = 0.0109
+.param cmph_ff = -21.6
 BKCM kcmn 0 V = temper < -10 ? {kcm_ss} : (temper > 50 ? {kcm_ff} : {kcm_tt})
 BCMPH cmphn 0 V = temper < -10 ? {cmph_ss} : (temper > 50 ? {cmph_ff} : {cmph_tt})
 .param ckon = 1
@@ -63,13 +63,13 @@ XDET cp cn vref det ref vcc 0 detector
 XCMP det ref clk dec vddl 0 comparator
 XWDEC dec 0 cparasitic c=5f
 
-.save v(ampf) v(det) v(ref) v(xdet.deth) v(xdet.refh) v(xdet.vbn)
+.save v(ampf) v(det) v(ref) v(xdet.xhold.deth) v(xdet.xhold.refh) v(xdet.vbn)
 .control
 * ---- no carrier: least sink Vds (the hold nodes sit at V_DB - Vbe and VREF - Vbe)
 op
-let sink_vds_min_v = v(xdet.deth)
-if v(xdet.refh) < sink_vds_min_v
-  let sink_vds_min_v = v(xdet.refh)
+let sink_vds_min_v = v(xdet.xhold.deth)
+if v(xdet.xhold.refh) < sink_vds_min_v
+  let sink_vds_min_v = v(xdet.xhold.refh)
 end
 print sink_vds_min_v
 
@@ -77,7 +77,7 @@ print sink_vds_min_v
 alterparam ckon = 0
 reset
 tran 10p 105n
-meas tran ripple_h pp v(xdet.deth) from=95n to=105n
+meas tran ripple_h pp v(xdet.xhold.deth) from=95n to=105n
 meas tran ripple_f pp v(det) from=95n to=105n
 let ripple_mv = 1000*ripple_h
 let ripple_det_mv = 1000*ripple_f
