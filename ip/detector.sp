@@ -61,7 +61,7 @@ XCFR REF VSS cap_cmim w=9u l=9u            ; ~0.12 pF, matched to DET's
 
 * ---- sink bias (R5, R17): I_D = Vbe(QR0)/R_rppd; Vbe's -1.9 mV/K against rppd's +170 ppm/K
 * VBG -> MNR -> MPW -> MPA -> XRR and QR0's base -> QR0's collector on VBN: negative feedback.
-* VBN drives the sinks; detector joins VBG to VBN.
+* VBN drives the sinks; detector joins VBG to VBN. 0.235 mW from VCC at tt with the followers (pwr_mw, detbias).
 .subckt detector_bias VBN VBG VCC VSS
 XMNR WB VBG VSS VSS sg13_lv_nmos w=16u l=2u ng=2 ad=2.72p as=4.0p pd=17.36u ps=25.0u ; the sinks' twin: carries I_D
 XMPW WB WB VCC VCC sg13_lv_pmos w=8u l=2u ng=2 ad=1.36p as=2.0p pd=10.7u ps=16.5u ; PMOS diode of MNR's current; L = 2 um against CLM
@@ -69,6 +69,6 @@ XMPA XB WB VCC VCC sg13_lv_pmos w=8u l=2u ng=2 ad=1.36p as=2.0p pd=10.7u ps=16.5
 XRR XB VSS VSS rppd w=1u l=76u b=0         ; ~20 kohm: I_D 33.2 uA at tt, 33.0 / 33.6 at ss_cold / ff_hot (isink_ua, detbias bench)
 XQR0 VBN XB VSS VSS npn13G2 Nx=1           ; sets Vbe; collector on VBN, Vbc 0.37-0.39 V at the three corners (vbe_v - vbn_v, detbias): short of saturation
 XMPC VBN WB VCC VCC sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 1/16 copy: ~2 uA into QR0's collector beside the leak's ~11 uA (calculated)
-XRSU VCC VBN VSS rhigh w=0.5u l=34u b=0    ; ~100 kohm start-up leak: lifts VBN out of the zero-current state (bias_startup, detbias)
+XRSU VCC VBN VSS rhigh w=0.5u l=34u b=0    ; ~100 kohm start-up leak out of the zero-current state: 100.0 % of I_D 1 us after the ramp, three corners (start_pct, detbias)
 XCBI VBN VSS cap_cmim w=110u l=110u        ; ~18 pF, the loop's dominant pole: phase margin 60.2-66.8 deg, ugf 28-31 MHz at the three corners (detbias)
 .ends detector_bias
