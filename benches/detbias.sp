@@ -23,6 +23,7 @@ detbias: stability and start-up of the detector's sink-bias loop (R17)
 *                     of isink_ua
 *   vbn_v, vbe_v      the sinks' gate (QR0's Vce) and QR0's Vbe at the operating point
 *   pwr_mw            the detector's power from VCC at the operating point
+*   dvbn_mv           XDET's VBN minus the broken copy's at the operating point (the probe joins them at DC)
 
 .param v0 = 1
 .param inj = 0
