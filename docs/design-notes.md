@@ -213,7 +213,8 @@ committed records (docs/records/) and CI's sign-off run.
    kohm: slew 18.4 / 18.8 mV/ns ss_cold / tt, ripple 3.1 mV). With R = 21 kohm: slew
    22.96 / 22.42 / 23.85 mV/ns, ripple 3.78 / 3.82 / 3.83 mV, sink Vds >= 0.175 V, VCC current
    132.6 uA (0.20 mW) at tt. A one-off 50 mV VCC step (a run not kept, not a bench) showed the loop
-   settling in ~8 ns with ~7 % overshoot at ss_cold.
+   settling in ~8 ns with ~7 % overshoot at ss_cold, with the ~1 Mohm leak of that time; the
+   100 kohm leak of note 29 later cut the margin to 6.5-15 deg (note 33).
    With the closed loop's 2f0 common mode in the detector bench (note 22) the slew fell to 22.13 /
    21.68 / 22.91 mV/ns (only 3 % over 21 at ss_cold); R 21 -> 20 kohm (I_D +5 %) gave
    slew 23.15 / 22.65 / 24.01 mV/ns, ripple 3.61 / 3.67 / 3.64 mV, sink Vds >= 0.193 V, VCC
@@ -387,3 +388,49 @@ committed records (docs/records/) and CI's sign-off run.
    circuit at the four crossings (record crossings_top, make crossings-top) calibrates in 7
    cycles to 0.496-0.536 V, codes 12-14, Vce <= 1.272 V, Vbc <= 0.178 V, with no miss; thr there
    reads 489.5-508.5 mV without mismatch. Listed in signoff/pending (crossings).
+
+## Detector: the bias loop shown (R17)
+
+33. **R17: the sink-bias loop had 13.7 / 14.6 / 6.5 deg of phase margin at tt / ss_cold / ff_hot.**
+   The new detbias bench (loop broken between QR0's collector and MNR's gate, Tian's two
+   injections; schematic) with XCBI at 3 pF: unity gain at ~102-110 MHz, gain margin 1.4-3.2 dB; a
+   scratch step test (0.5 uA into VBN at tt, a run not kept) overshot by 118 %. Cause: the 100 kohm
+   start-up leak of note 29 sends ~11 uA into QR0's collector beside MPC's ~2 uA, so QR0's gm is ~6x
+   what the "~2 uA, low loop gm" sizing assumed, and the unity-gain frequency reached the poles at
+   WB and XB (~100 MHz). Fix: XCBI 3 -> 18 pF (cmim 110 um square; 45 / 78 / 90 / 110 um gave a worst
+   margin of 6.5 / 40.9 / 49.5 / 60.2 deg, at ff_hot): 65.5 / 66.8 / 60.2 deg at 28-31 MHz, gain
+   margin 15.2-17.3 dB, start_pct 100 % at every corner (bias_stability, bias_startup). The cost is
+   area: ~12,100 um^2 of cmim against 2,025. Not tried: a denser MOS capacitor, or a start-up path
+   that does not raise QR0's current. The detector bench afterwards (schematic): slew 24.15 / 23.17
+   / 25.72 mV/ns, ripple 3.80 / 3.79 / 3.95 mV, sink Vds >= 0.192 V, trip 500.8 / 492.4 / 509.1 mV;
+   the sinks' gate ripple 0.055 mV peak-to-peak (0.24 before) at tt. To break the loop in a bench the
+   detector is now two subcircuits in ip/detector.sp, detector_hold and detector_bias, joined at
+   VBN; the circuit is the same.
+34. **The planted start-up fault voids its run at ss_cold.** With the 100 kohm leak left out
+   (tests/faults/det_leak_dropped.patch) detbias reads start_pct 0.021 % at tt and 0.598 % at
+   ff_hot (a miss of bias_startup), but at ss_cold its first operating point does not converge
+   (the HBT self-heating NaN at -40 C with no current path, 'timestep too small'): that corner's
+   run fails instead of giving a figure. Neither the bench nor the design was changed for it.
+
+## Power-up (R19)
+
+35. **The power-up wait of 30 us was calculated, and short.** The powerup deck (tank and inductor
+   alone, core off, VCC ramping from 0; record powerup, schematic): after a 0.1-1 us ramp the
+   varactor gates are pumped by 1.23-1.42 V and come within 5 mV of their final value 35.8 us (tt),
+   56.0 us (ss_cold) and 21.6 us (ff_hot) after VCC reaches 1.4 V; at 30 us they are still 12.6 mV
+   (tt) and 68 mV (ss_cold) off. Cause: tau is not 486 kohm x 11.6 pF = 5.6 us; the varactors' own
+   capacitance adds to the coupling caps' and rhigh is higher cold (wcs), ~10 us at ss_cold. Fix
+   (a condition, not a circuit: the R12 noise needs the high resistance): the datasheet's power-up
+   condition is VCC in range for >= 80 us before EN; at 80 us the gates are within 0.45 mV at every
+   corner and every ramp from 0.1 to 100 us.
+
+## Calibration logic
+
+36. **How much settling the SAR's schedule tolerates.** The SAR bench's model cases with a
+   first-order settling envelope (tests/sar/tb_sar_cal.sv; runs with other time constants on a
+   scratch copy, not kept): 0 failures up to tau = 6.5 ns, 1 at 7 ns (tt, lowest passing code 6:
+   the 2-LSB rise from code 4, which does not oscillate, read below), 20 of 99 settling cases one
+   code off at 10 ns. Cause: the 1- and 2-LSB steps get 12.5 ns, and at a midpoint threshold the
+   2-LSB step must settle to 25 %: tau < 12.5 ns / ln 4 = 9 ns, less near the first oscillating code.
+   Not a failure at the estimated ~3 ns (the DAC's 1 % settling <= 3.49 ns, row taildac_x; ~1 ns each
+   for the tank envelope and the detector's filter), which leaves ~2x margin; the bench keeps 3 ns.
