@@ -10,7 +10,7 @@ ONKIT := PDK_ROOT=$(KIT) SINTAP_INSTALLED_PDK_ROOT=$(INSTALLED_PDK_ROOT)
 
 include mk/sar.mk
 
-.PHONY: help all kit layout lvs-kit layout-png test top tables signoff clean records top-ends top-ramp top-mc thr-200 thr-agree crossings crossings-top powerup
+.PHONY: help all kit layout lvs-kit layout-png test top tables signoff clean records top-ends top-ramp top-mc thr-200 thr-agree crossings crossings-top powerup blocks pn-terms
 
 help:
 	@echo "make kit      build build/kit: the installed kit with the varactor well-diode correction of IHP-Open-PDK pull request 1102"
@@ -30,6 +30,8 @@ help:
 	@echo "make crossings each block's shortest bench at slow-cold high supply, fast-hot low supply, and passives against transistors"
 	@echo "make crossings-top  the whole circuit at those four crossing corners"
 	@echo "make thr-agree R16: thr without mismatch against the closed loop's threshold in top, each corner"
+	@echo "make blocks    the block benches (tank, detector, detbias, taildac) at every corner, for the datasheet's block table"
+	@echo "make pn-terms  the phase-noise estimate with its terms at every corner (the pn bench)"
 	@echo "make powerup   R19: the varactor gates after VCC ramps from 0 (tank and inductor alone), every corner, four ramp times"
 
 THR_VVP := build/thr/thr_sa.vvp
@@ -99,7 +101,7 @@ J ?= 2
 CORNERS := tt,ss_cold,ff_hot
 TABLE = $(PYTHON) -m sintap.records
 
-records: top-ends top-ramp top-mc thr-agree thr-200 crossings crossings-top powerup
+records: top-ends top-ramp top-mc thr-agree thr-200 crossings crossings-top powerup blocks pn-terms
 
 top-ends: all
 	-RECORD_TABLE="top amp_v code cal_cycles vce_max_v vbc_max_v f0_ghz --bound amp_v:0.40:0.65 --bound cal_cycles::8 --bound vce_max_v::1.5 --bound vbc_max_v::0.4" bash benches/record.sh top_ends "calibrated amplitude and Vce/Vbc at the ends of the bank and VTUNE range (core and tail DAC extracted, other blocks schematic)" \
@@ -126,6 +128,16 @@ crossings: all
 crossings-top: all
 	-RECORD_CONFIG=benches/crossings.toml RECORD_TABLE="top amp_v code cal_cycles fail vce_max_v vbc_max_v power_mw --bound amp_v:0.40:0.65 --bound cal_cycles::8 --bound fail:0:0 --bound vce_max_v::1.5 --bound vbc_max_v::0.4" bash benches/record.sh crossings_top "the whole circuit at the crossing corners (core and tail DAC extracted, other blocks schematic)" \
 	  top --corner ss_cold_hiv,ff_hot_lov,ss_bcs,ff_wcs -j $(J)
+
+# the block benches at the three corners: the datasheet's block table quotes this record
+blocks: all
+	-bash benches/record.sh blocks "the block benches at every corner (tank schematic with the blocks as loads, core and tail DAC extracted; detector and its bias loop schematic)" \
+	  tank detector detbias taildac --corner $(CORNERS) -j $(J)
+
+# the phase-noise estimate with every term printed, at the three corners
+pn-terms: all
+	-bash benches/record.sh pn_terms "the phase-noise estimate and its terms at the calibrated code (core and tail DAC extracted, other blocks schematic)" \
+	  pn --corner $(CORNERS) -j $(J)
 
 # R19: the power-up condition (VCC in range for 80 us before EN): the varactor gates within 5 mV of
 # their final value at that time, every corner, for VCC ramps of 0.1 to 100 us
