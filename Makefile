@@ -131,7 +131,7 @@ crossings-top: all
 
 # the block benches at the three corners: the datasheet's block table quotes this record
 blocks: all
-	-bash benches/record.sh blocks "the block benches at every corner (tank schematic with the blocks as loads, core and tail DAC extracted; detector and its bias loop schematic)" \
+	-RECORD_TABLE="tank fres_b0_v4_ghz fres_b3_v0_ghz cap_ratio overlap_min_pct zcm_2f0_ohm --bound zcm_2f0_ohm::20 ; detector trip_mv dtrip_rvref_mv slew_mv_ns ripple_mv sink_vds_min_v trip_m40_mv trip_85_mv --bound slew_mv_ns:21: --bound ripple_mv::4.5 ; detbias pm_deg ugf_mhz gm_db start_pct isink_ua pwr_mw --bound pm_deg:45: --bound start_pct:95:105 ; taildac ts_worst_ns i_lsb_ma i16_ma i_fs_ma --bound ts_worst_ns::5" bash benches/record.sh blocks "the block benches at every corner (tank schematic with the blocks as loads, core and tail DAC extracted; detector and its bias loop schematic)" \
 	  tank detector detbias taildac --corner $(CORNERS) -j $(J)
 
 # the phase-noise estimate with every term printed, at the three corners

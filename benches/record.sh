@@ -10,6 +10,7 @@
 # RECORD_CONFIG names another configuration than signoff/sintap.toml (benches/crossings.toml).
 # With RECORD_TABLE="BENCH FIG... [--bound FIG:MIN:MAX]..." it appends the table of the runs
 # (python3 -m sintap.records table build/records/NAME ...) with its misses; a miss exits non-zero too.
+# Several benches' tables: separate their lists with ';'.
 set -uo pipefail
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 cd "$root"
@@ -39,15 +40,19 @@ took=$(( $(date +%s) - start ))
     grep -v '^\s*$' "$log"
 } >"docs/records/$name.txt"
 if [ -n "${RECORD_TABLE:-}" ]; then
-    {
-        echo
-        echo "# table: python3 -m sintap.records table $out $RECORD_TABLE"
-        # shellcheck disable=SC2086  # RECORD_TABLE is a word list
-        python3 -m sintap.records table "$out" $RECORD_TABLE 2>&1
-    } >>"docs/records/$name.txt"
-    table_status=${PIPESTATUS[0]}
-    tail -n +1 "docs/records/$name.txt" | grep -E '^(misses|  MISS)' || true
-    [ "$status" -ne 0 ] || status=$table_status
+    # one table a bench: RECORD_TABLE holds one "BENCH FIG..." list, or several separated by ';'
+    IFS=';' read -ra tables <<<"$RECORD_TABLE"
+    for spec in "${tables[@]}"; do
+        {
+            echo
+            echo "# table: python3 -m sintap.records table $out $spec"
+            # shellcheck disable=SC2086  # spec is a word list
+            python3 -m sintap.records table "$out" $spec 2>&1
+        } >>"docs/records/$name.txt"
+        table_status=$?
+        [ "$status" -ne 0 ] || status=$table_status
+    done
+    grep -E '^(misses|  MISS)' "docs/records/$name.txt" || true
 fi
 echo "record: docs/records/$name.txt (exit status $status, ${took} s)"
 exit $status
