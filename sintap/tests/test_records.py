@@ -13,6 +13,11 @@ def test_figures_take_the_last_number_and_skip_text():
     assert records.figures("a = 1\nb = x\na = 2.5e-3\n") == {"a": 2.5e-3}
 
 
+def test_figures_drop_a_plot_prefix_but_not_a_garbled_name():
+    assert records.figures("op1.isink_ua = 33.2\ntran2.b = 4\n") == {"isink_ua": 33.2, "b": 4.0}
+    assert records.figures("op1.x.y = 1\n.z = 2\n") == {}
+
+
 def test_table_lists_a_missing_figure_and_a_bound_missed():
     rows, misses = records.table(CASES / "top", "top", ["amp_v", "thr_loop_mv"], [records.parse_bound("amp_v:0.40:0.65")])
     assert len(rows) == 3
