@@ -33,5 +33,5 @@ signoff/sintap.toml X` at the corners named; "record NAME" is docs/records/NAME.
 | R15 | taildac bench: full scale and LSB at each corner; top's code at each corner | taildac bench; top | LSB 0.207 / 0.144 / 0.278 mA at tt / ss_cold / ff_hot (sim taildac, extracted); top's codes 13 / 19 / 10; LSB in amplitude at ff_hot 57.3 mV (codes 9 -> 10, 489.9 -> 547.2 mV, record top_corners); threshold reached by code 19 <= 27 at ss_cold | shown (57.3 mV against 60: little margin) |
 | R16 | thr's stimulus is the closed loop's; thr and the closed loop agree within 10 mV at tt, ss_cold and ff_hot without mismatch | thr bench (kcm and cmph from top at each corner); record thr_agree (make thr-agree) | thr 498.5 / 490.5 / 508.5 mV against the closed loop's 497.2 / 489.0 / 503.6 mV: -1.3 / -1.5 / -4.9 mV (records thr_nominal, top_corners, thr_agree) | shown |
 | R17 | rows bias_stability and bias_startup on a short bench detbias (the detector alone, its real VREF source and tank-node bias); a planted fault (the start-up leak left out) caught by bias_startup | detbias bench (benches/detbias.sp, Tian's two injections at a break between the bias loop's two ends); fault tests/faults/det_leak_dropped.patch | phase margin 65.5 / 66.8 / 60.2 deg at 28.0 / 29.4 / 31.5 MHz, gain margin 17.0 / 17.3 / 15.2 dB, start_pct 100 / 100 / 100 % at tt / ss_cold / ff_hot (record blocks, schematic); before the mend 13.7 / 14.6 / 6.5 deg (design notes 33); the fault reads start_pct 0.021 % at tt and 0.598 % at ff_hot, and voids its ss_cold run (design notes 34) | met at every corner after the mend (XCBI 3 -> 18 pF) |
-| R18 | no scratch-run path in ip/, benches/ or docs/ | a grep of ip/, benches/ and docs/ for build/runs/, build/me/ and build/scratch/ (as the project's before-stop reminder runs it) | finds nothing; the design notes say "a run not kept" where their history came from a scratch run, and every figure the datasheet and this table quote names a bench at a corner, a committed record or CI's run | shown |
+| R18 | no scratch-run path in ip/, benches/ or docs/ | a grep of ip/, benches/ and docs/ for the scratch folders under build (runs, me, scratch), as the project's before-stop reminder runs it | finds nothing; the design notes say "a run not kept" where their history came from a scratch run, and every figure the datasheet and this table quote names a bench at a corner, a committed record or CI's run | shown |
 | R19 | a short deck of the tank's gate network alone (tank and inductor, the core off) with VCC ramping: gates within 5 mV of their final value at the stated time, every corner | powerup bench (benches/powerup.sp), make powerup | after a 0.1-100 us ramp from 0 the gates settle within 5 mV 35.8 / 56.0 / 21.6 us (worst ramp) after VCC reaches 1.4 V at tt / ss_cold / ff_hot, and are within 0.45 mV at 80 us (record powerup, schematic); the calculated 30 us was short (design notes 35) | shown; the datasheet's power-up condition is now VCC in range >= 80 us before EN |
