@@ -43,12 +43,14 @@ less than 0.1 mV, its codes not at all, its power by +0.02 mW there).
 | ss_cold | ss | 1.4 V | 1.08 V | -40 C | wcs |
 | ff_hot | ff | 1.6 V | 1.32 V | 85 C | bcs |
 
-**Power-up**: EN must rise after VCC has been in range for at least 30 us (and VDDL is in range).
-The varactor gates' DC bias is a 486 kohm resistor (for low FM noise, R12) behind 11.6 pF: a VCC
-step moves the gates by ~0.83 of it (run diag_ramp, design notes 31) and they settle with tau =
-486 kohm x 11.6 pF = 5.6 us (calculated, not simulated: 30 us is ~5 tau); a calibration run while
-they settle is wrong (R6; record top_ramp: 5 of 6 runs with VCC ramping from 0 after EN miss;
-design notes 31). Every figure here is with VCC settled (each bench starts from its operating point).
+**Power-up**: EN must rise after VCC has been in range (>= 1.4 V) for at least 80 us (and VDDL
+is in range). The varactor gates' DC bias is a 486 kohm resistor (for low FM noise, R12) behind
+11.6 pF: a VCC ramp from 0 pumps the gates by up to 1.42 V, and they come within 5 mV of their final
+value 35.8 / 56.0 / 21.6 us after VCC reaches 1.4 V at tt / ss_cold / ff_hot (the worst of 0.1, 1,
+10 and 100 us ramps), and within 0.45 mV at 80 us at every corner (record powerup: the tank and the
+inductor alone, core off, schematic; design notes 35). A calibration run while they settle is wrong
+(R6; record top_ramp: 5 of 6 runs with VCC ramping from 0 after EN miss; design notes 31).
+Every figure here is with VCC settled (each bench starts from its operating point).
 Bench conditions (all benches): VREF 1.20 V and VTUNE through 1 kohm; CLK 40 MHz and EN through
 50 ohm with 100 ps edges; BANK = 01 and VTUNE 0.7 V unless a bench sweeps them; each output loaded
 with the next stage's input (100 fF cap_cmim and an lv NMOS gate, W 10 um, L 0.13 um); start-up
@@ -117,8 +119,8 @@ an **estimate**: Leeson's expression as the specification gives it, with F = 1 +
 tapped-tank expression (Tasic and Serdijn, eq. 15), a tail term from the tail DAC's current noise
 at 2 f0 (.noise on a copy of the DAC at the calibrated code, its TAIL held at the core's
 operating point) and the FM term from .noise at the varactor control and the tank's Kvco
-(`sintap/pnoise.py`, `sintap/pn_bench.py`). Terms at the calibrated code (sim pn on commit
-01487c7, the detector with its 100 kohm start-up leak, run pn_su1; core and DAC extracted):
+(`sintap/pnoise.py`, `sintap/pn_bench.py`). Terms at the calibrated code (record pn_terms, `make
+pn-terms`; core and DAC extracted, other blocks schematic):
 
 | term | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -143,15 +145,18 @@ The estimator's known answer (leeson bench): -127.02 dBc/Hz at Rp 300 ohm, V 0.6
 | core (drawn) | area; wiring capacitance | 5417 um^2; 100.7 fF | | | core run |
 | taildac (drawn) | 1 % settling, worst of 16->8, 16->24, 24->20, 14->13 (R2: <= 5 ns) | 2.85 ns | 3.49 ns | 2.57 ns | taildac_x; `signoff run signoff/taildac.toml` (extracted) |
 | taildac (drawn) | area; wiring capacitance | 15380 um^2; 403 fF | | | taildac run |
-| taildac | LSB / code 16 | 0.207 / 3.29 mA | 0.144 / 2.28 mA | 0.278 / 4.46 mA | sim taildac (extracted) |
-| tank | resonance over banks and VTUNE, small signal, the blocks as loads (core off) | 2.193-2.687 GHz | 2.124-2.608 GHz | 2.270-2.775 GHz | sim tank, tank_ld1, tank_ld2 (tank schematic, core and DAC extracted) |
-| tank | common-mode impedance at 2f0, worst (R3: <= 20 ohm), loaded by the blocks themselves | 10.30 ohm | 9.99 ohm | 10.62 ohm | sim tank, runs tank_ld1, tank_ld2 (tank schematic, core and DAC extracted) |
-| detector | trip amplitude, VREF 1.2 V | 502.4 mV | 493.0 mV | 510.0 mV | sim detector (schematic), run det_su1 |
-| detector | trip shift with a 1 kohm VREF source (R9) | -1.97 mV | -1.35 mV | -3.02 mV | sim detector, det_su1 |
-| detector | slew after a 250 mV drop (R5: >= 21 mV/ns) | 24.09 mV/ns | 23.14 mV/ns | 25.68 mV/ns | sim detector, det_su1 |
-| detector | 2f0 ripple on the hold cap (R5: <= 4.5 mV) | 3.79 mV | 3.77 mV | 3.97 mV | sim detector, det_su1 |
-| detector | least sink Vds (R11) | 0.281 V | 0.192 V | 0.363 V | sim detector, det_su1 |
-| detector | trip at -40 / 85 C, tt process | 491.2 / 511.4 mV | | | sim detector (tt), det_su1 |
+| taildac | LSB / code 16 / full scale | 0.207 / 3.29 / 6.33 mA | 0.144 / 2.28 / 4.40 mA | 0.278 / 4.46 / 8.62 mA | record blocks (taildac bench, extracted) |
+| tank | resonance over banks and VTUNE, small signal, the blocks as loads (core off) | 2.193-2.687 GHz | 2.124-2.608 GHz | 2.270-2.775 GHz | record blocks (tank schematic, core and DAC extracted) |
+| tank | capacitance ratio; least band overlap | 1.496; 38.7 % | 1.501; 31.4 % | 1.489; 45.8 % | record blocks |
+| tank | common-mode impedance at 2f0, worst (R3: <= 20 ohm), loaded by the blocks themselves | 10.30 ohm | 9.99 ohm | 10.62 ohm | record blocks |
+| detector | trip amplitude, VREF 1.2 V | 500.8 mV | 492.4 mV | 509.1 mV | record blocks (detector bench, schematic) |
+| detector | trip shift with a 1 kohm VREF source (R9) | -1.97 mV | -1.35 mV | -3.01 mV | record blocks |
+| detector | slew after a 250 mV drop (R5: >= 21 mV/ns) | 24.15 mV/ns | 23.17 mV/ns | 25.72 mV/ns | record blocks |
+| detector | 2f0 ripple on the hold cap (R5: <= 4.5 mV) | 3.80 mV | 3.79 mV | 3.95 mV | record blocks |
+| detector | least sink Vds (R11) | 0.281 V | 0.192 V | 0.363 V | record blocks |
+| detector | trip at -40 / 85 C, tt process | 490.6 / 510.6 mV | | | record blocks |
+| detector bias loop | phase margin (row bias_stability: >= 45 deg); unity gain; gain margin | 65.5 deg; 28.0 MHz; 17.0 dB | 66.8 deg; 29.4 MHz; 17.3 dB | 60.2 deg; 31.5 MHz; 15.2 dB | record blocks (detbias bench, schematic) |
+| detector bias loop | sink current 1 us after a 1 us ramp of VCC and VREF from 0 (row bias_startup: 95-105 %); sink current; detector power | 100 %; 33.2 uA; 0.235 mW | 100 %; 33.0 uA; 0.216 mW | 100 %; 33.6 uA; 0.264 mW | record blocks |
 | SAR | self-checking bench misses; unknown outputs after reset | 0; 0 | | | sar; signoff run |
 
 ## Records outside CI
