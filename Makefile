@@ -14,7 +14,7 @@ include mk/sar.mk
 
 help:
 	@echo "make kit      build build/kit: the installed kit with the varactor well-diode correction of IHP-Open-PDK pull request 1102"
-	@echo "make all      build everything that the benches need from source (the kit overlay, the Icarus images of the SAR and of thr's search, the layouts, the DAC's merged extraction)"
+	@echo "make all      build everything that the benches need from source (the kit overlay, the Icarus images of the SAR and of thr's search, the layouts, the DAC's merged extraction, the model's .osdi)"
 	@echo "make layout   draw the layouts into build/gds (layout/draw.py: gdstk and the kit's KLayout PCells)"
 	@echo "make lvs-kit  the kit's own KLayout LVS on the drawn core and tail DAC (bash layout/lvs_kit.sh CELL); records in docs/records/lvs_kit_core.txt and lvs_kit_taildac.txt, failures too"
 	@echo "make layout-png  docs/plots/core_layout.png from build/gds/core.gds (KLayout)"
@@ -34,7 +34,9 @@ help:
 THR_VVP := build/thr/thr_sa.vvp
 DAC_MERGED := build/extracted/taildac_merged.spice
 
-all: kit sar $(THR_VVP) layout $(DAC_MERGED)
+MODEL_OSDI := build/model/sintap.osdi
+
+all: kit sar $(THR_VVP) layout $(DAC_MERGED) $(MODEL_OSDI)
 
 kit: $(KIT)/.built
 
@@ -47,6 +49,11 @@ $(THR_VVP): benches/thr_sa.v
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@.tmp benches/thr_sa.v
 	mv $@.tmp $@
+
+# the Verilog-A model of the VCO's amplitude and frequency (the model bench fits and runs it)
+$(MODEL_OSDI): model/sintap.va
+	@mkdir -p $(dir $@)
+	openvaf model/sintap.va -o $@
 
 # layouts: build/gds/ (never committed). The kit's PCells are drawn by KLayout, one at a time.
 KLAYOUT_KIT := KLAYOUT_PATH=$(INSTALLED_PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
