@@ -352,7 +352,8 @@ def fit_all(dac, tank, core, drive):
     # the law's A_lim is where the pair or the tank limits
     rise = dict((a, g - drive[0][1]) for a, g in drive)
     pts = [(a, sum(bb * i for bb, i in zip(bits(code), i_b)), gc + rise[a]) for code, a, gc, _, _ in core]
-    gcore, nvt, alim, core_worst = fit.fit_core(pts)
+    g01 = g["0"] + g["b0"]
+    gcore, nvt, alim, core_worst, core_used = fit.fit_law(pts, g01)
     # n from the base swing at the drives the SAR's amplitudes sit at (0.3 .. 0.9 V)
     ntaps = [n for _, a, _, _, n in core if 0.3 <= a <= 0.9]
     n_tap = float(np.mean(ntaps))
@@ -362,13 +363,12 @@ def fit_all(dac, tank, core, drive):
                  c0=c["0"], cb0=c["b0"], cb1=c["b1"], cv1=c["v1"], cv2=c["v2"], cv3=c["v3"],
                  g0=g["0"], gb0=g["b0"], gb1=g["b1"], gv1=g["v1"], gv2=g["v2"], gv3=g["v3"],
                  gcore=gcore, n_tap=n_tap, vt_eff=nvt / n_tap, alim=alim)
-    g01 = g["0"] + g["b0"]
     rp = 1 / (g01 + model["gcore"])
     c01 = model["c0"] + model["cb0"]
     f0 = 1 / (2 * math.pi * math.sqrt(L_TANK * c01))
     return {"model": model, "i_b": i_b, "rp": rp, "n_tap": n_tap, "vt_eff": nvt / n_tap, "alim": alim,
             "c_res": c01, "f0": f0, "vtail": vtail, "c_core": c_core, "gcore_raw": gcore,
-            "fit_worst": {"c": c_worst, "g": g_worst, "core": core_worst}}
+            "fit_worst": {"c": c_worst, "g": g_worst, "law": core_worst}, "law_points": core_used}
 
 
 def main():
@@ -428,6 +428,7 @@ def main():
     for name in ("g0", "gb0", "gb1", "gv1", "gv2", "gv3"):
         print(f"fit_{name}_ms = {m[name] * 1e3:.6f}")
     print(f"fit_vtail_v = {p['vtail']:.4f}")
+    print(f"fit_law_points = {p['law_points']}")
     for name, worst_rel in p["fit_worst"].items():
         print(f"fit_resid_{name}_pct = {worst_rel * 100:.3f}")
     for (b, k), f in sorted(freqs.items()):

@@ -7,7 +7,7 @@ ValueError rather than returning a number that means nothing.
     fundamental(t, v, f)                    complex fundamental of v over whole periods
     resonance(f, y, c_extra)                resonance and conductance of a tank from its .ac admittance
     fit_cubic_bank(points)                  C or G of the tank: constant, a step per bank bit, cubic in VTUNE
-    fit_core(points, ...)                   the core's loss, n VT and A_lim from its driven simulation
+    fit_law(points, g_tank)                 the core's loss, n VT and A_lim from driven block simulations
     sar_codes(judge)                        the SAR's binary search (rtl/sar_cal.sv), replayed
     worst_error(pairs)                      the largest |model - tran| / tran in %, and where
 """
@@ -119,46 +119,75 @@ def fit_cubic_bank(points, vt0=0.7):
     return dict(zip(("0", "b0", "b1", "v1", "v2", "v3"), map(float, coef))), worst
 
 
-def active_conductance(a, itail, nvt, alim):
-    """The pair's negative conductance (S, as a positive number) that holds amplitude a in the law
-    (0 at a >= A_lim, which the law never reaches)."""
-    a0 = unlimit(a, alim)
-    u = math.pi * a0 / (8 * nvt)
-    with np.errstate(invalid="ignore"):
-        return np.where(np.isfinite(a0), (2 / math.pi) * itail * np.tanh(u) / a0, 0.0)
+def amplitudes(rp, itail, nvt, alim, iterations=60):
+    """amplitude() over numpy arrays (broadcast), with n VT as one product: the law needs no more."""
+    rp, itail, nvt, alim = np.broadcast_arrays(*(np.asarray(v, dtype=float) for v in (rp, itail, nvt, alim)))
+    x = rp * itail / (4 * nvt)
+    lo, hi = np.zeros_like(x), np.maximum(x, 0)
+    for _ in range(iterations):
+        u = 0.5 * (lo + hi)
+        up = x * np.tanh(u) > u
+        lo, hi = np.where(up, u, lo), np.where(up, hi, u)
+    a0 = np.where(x > 1, 8 * nvt * 0.5 * (lo + hi) / math.pi, 0.0)
+    return limit(a0, alim)
 
 
-def fit_core(points, nvt_grid=None, alim_grid=None):
-    """The core's loss g_core (S), n VT (V) and A_lim (V) from its driven simulation.
+def fit_law(points, g_tank, window=(0.5, 2.0), a_min=0.15):
+    """The core's loss g_core (S), n VT (V) and A_lim (V) of the law, from driven block simulations.
 
-    points: [(A, I, G)]: drive amplitude (V, differential peak), tail current (A) and the in-phase
-    differential conductance G = Re(I1 / V1) of the core (negative where the pair gives energy),
-    plus the tank's rise of conductance with amplitude over its small-signal value. The law:
-    G = g_core - (2/pi) I tanh(pi A0 / (8 n VT)) / A0 with A0 the unlimited amplitude of A.
-    The residual is taken relative to the active term. Returns (g_core, nvt, alim, worst relative residual).
+    points: [(A, I, G)]: drive amplitude (V, differential peak), tail current (A), and the in-phase
+    differential conductance G = Re(I1 / V1) of the core (negative where the pair gives energy)
+    plus the tank's rise of conductance with amplitude over its small-signal value. A tank whose
+    small-signal conductance is -G holds amplitude A; the law holds A with Rp = 1 / G_act(A), so
+    it matches where -G + g_core = G_act(A). The fit takes the points whose -G lies within
+    `window` x g_tank (the tank's small-signal conductance at the compare point) and whose A is
+    a_min or more (the SAR's codes swing 0.25 V or more; near the start the amplitude hangs on
+    the last percent of conductance), and minimises the largest amplitude error, the conductance
+    error times the law's dln A / dln Rp, over a grid, then over finer grids about the best. Returns (g_core, n VT, A_lim, the largest relative amplitude error of the law at the
+    points, solved, and the number of points used).
     """
-    if len(points) < 4:
-        raise ValueError("the core fit needs four driven points or more")
     for point in points:
         _finite(*point)
-    a, i, g = (np.array(col, dtype=float) for col in zip(*points))
+    _finite(g_tank)
+    if g_tank <= 0:
+        raise ValueError("the tank's conductance must be positive")
+    a, i, g = (np.array(col, dtype=float) for col in zip(*points)) if points else (np.zeros(0),) * 3
     if np.any(a <= 0) or np.any(i <= 0):
         raise ValueError("drive amplitudes and tail currents must be positive")
-    nvt_grid = np.linspace(0.02, 0.3, 281) if nvt_grid is None else nvt_grid
-    alim_grid = np.geomspace(0.5, 20, 200) if alim_grid is None else alim_grid
-    best = (math.inf, None)
-    scale = (2 / math.pi) * i / a
-    for alim in alim_grid:
-        for nvt in nvt_grid:
-            act = active_conductance(a, i, nvt, alim)
-            # g_core: the weighted least-squares constant for this (nvt, alim)
-            w = 1 / scale ** 2
-            gcore = float(np.sum(w * (g + act)) / np.sum(w))
-            err = float(np.max(np.abs(gcore - act - g) / scale))
-            if err < best[0]:
-                best = (err, (gcore, float(nvt), float(alim)))
+    use = (-g >= window[0] * g_tank) & (-g <= window[1] * g_tank) & (a >= a_min)
+    if np.count_nonzero(use) < 4:
+        raise ValueError(f"only {np.count_nonzero(use)} driven points lie near the tank's conductance: four or more needed")
+    a, i, g = a[use], i[use], g[use]
+    def search(nvt_grid, alim_grid, gcore_grid, best):
+        for alim in alim_grid:
+            if np.max(a) >= alim:
+                continue
+            a0 = unlimit(a, alim)
+            r = (a0 / alim) ** 4
+            u = math.pi * a0[None, :] / (8 * nvt_grid[:, None])               # [nvt, point]
+            gact = (2 / math.pi) * i * np.tanh(u) / a0
+            # dln A / dln Rp: 1 / (1 - 2u / sinh 2u) for the tanh law, times 1 / (1 + r) of the limit
+            with np.errstate(over="ignore"):
+                sens = 1 / (1 - 2 * u / np.sinh(np.minimum(2 * u, 700))) / (1 + r)
+            err = np.max(np.abs(gcore_grid[None, :, None] - g - gact[:, None, :]) / gact[:, None, :] * sens[:, None, :], axis=-1)
+            k = np.unravel_index(np.argmin(err), err.shape)
+            if err[k] < best[0]:
+                best = (float(err[k]), (float(gcore_grid[k[1]]), float(nvt_grid[k[0]]), float(alim)))
+        return best
+
+    steps = [0.002, 1.033, 0.005 * g_tank]
+    best = search(np.linspace(0.02, 0.3, 141), np.geomspace(0.4, 20, 120), np.linspace(-0.5, 0.5, 201) * g_tank, (math.inf, None))
+    if best[1] is None:
+        raise ValueError("no A_lim on the grid lies above the largest drive")
+    for _ in range(2):
+        gc, nvt, alim = best[1]
+        best = search(np.linspace(max(nvt - 2 * steps[0], 1e-3), nvt + 2 * steps[0], 21),
+                      alim * np.geomspace(1 / steps[1] ** 2, steps[1] ** 2, 21),
+                      np.linspace(gc - 2 * steps[2], gc + 2 * steps[2], 21), best)
+        steps = [steps[0] / 5, steps[1] ** 0.2, steps[2] / 5]
     gcore, nvt, alim = best[1]
-    return gcore, nvt, alim, best[0]
+    solved = amplitudes(1 / (-g + gcore), i, nvt, alim)
+    return gcore, nvt, alim, float(np.max(np.abs(solved - a) / a)), int(a.size)
 
 
 def sar_codes(judge):

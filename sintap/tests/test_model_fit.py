@@ -83,19 +83,26 @@ def test_cubic_bank_fit_recovers_its_coefficients():
         fit.fit_cubic_bank([p for p in points if p[0] != 2])   # a bank missing
 
 
-def test_core_fit_recovers_the_law():
-    nvt, alim, gcore = 0.097, 2.2, -0.15e-3
+def test_law_fit_recovers_its_parameters():
+    nvt, alim, gcore, g_tank = 0.097, 1.2, -0.15e-3, 3.1e-3
     points = []
     for itail in (1.6e-3, 3.2e-3, 4.8e-3):
-        for a in (0.05, 0.3, 0.6, 0.9, 1.2):
-            points.append((a, itail, gcore - float(fit.active_conductance(a, itail, nvt, alim))))
-    got_g, got_nvt, got_alim, worst = fit.fit_core(points)
+        for a in (0.05, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9):
+            # the conductance a driven pair shows where the law holds amplitude a
+            a0 = fit.unlimit(a, alim)
+            g_act = 2 / math.pi * itail * math.tanh(math.pi * a0 / (8 * nvt)) / a0
+            points.append((a, itail, gcore - g_act))
+    got_g, got_nvt, got_alim, worst, used = fit.fit_law(points, g_tank)
     assert got_nvt == pytest.approx(nvt, abs=0.001)
     assert got_alim == pytest.approx(alim, rel=0.02)
-    assert got_g == pytest.approx(gcore, abs=0.02e-3)
-    assert worst < 0.01
+    assert got_g == pytest.approx(gcore, abs=0.01e-3)
+    assert worst < 0.005 and 4 <= used < len(points)
+    # an A_lim of half the true one is far worse
+    assert fit.amplitude(1 / (g_tank + gcore), 3.2e-3, 2.5, nvt / 2.5, alim / 2) < 0.9 * fit.amplitude(1 / (g_tank + gcore), 3.2e-3, 2.5, nvt / 2.5, alim)
     with pytest.raises(ValueError):
-        fit.fit_core(points[:3])
+        fit.fit_law(points[:3], g_tank)
+    with pytest.raises(ValueError):
+        fit.fit_law(points, -g_tank)
 
 
 # ---- the SAR's search and the worst code ----------------------------------------------------
