@@ -1,14 +1,16 @@
-// sintap: behavioural model of the VCO's amplitude and frequency against code, bank, supply and VTUNE.
-// Static (no time dependence): each output follows its inputs at once. Continuous time only.
-// Inputs, voltages against VSS: D4..D0 (code bits), BANK1, BANK0 (logic, high above vth), VCC,
-// VTUNE. Outputs, voltages against VSS: AMP (differential tank amplitude, peak, V) and FGHZ
-// (oscillation frequency in GHz). The parameters come from block simulations at one corner
-// (python3 -m sintap.model_bench); the defaults are round figures of the typical corner.
+// sintap: amplitude and frequency of the VCO against code, bank, supply and VTUNE, from block
+// simulations at one corner (python3 -m sintap.model_bench fits the parameters; the defaults are
+// round figures of the typical corner). Static: continuous time, no events.
 `include "constants.vams"
 `include "disciplines.vams"
 
 module sintap_model(D4, D3, D2, D1, D0, BANK1, BANK0, VCC, VTUNE, AMP, FGHZ, VSS);
-  inout D4, D3, D2, D1, D0, BANK1, BANK0, VCC, VTUNE, AMP, FGHZ, VSS;
+  inout D4, D3, D2, D1, D0;       // code bits, high above vth
+  inout BANK1, BANK0;             // bank bits, 00 = least C
+  inout VCC, VTUNE;               // supply and tuning voltage (V)
+  inout AMP;                      // differential tank amplitude, peak (V)
+  inout FGHZ;                     // oscillation frequency (GHz, as a voltage)
+  inout VSS;                      // reference of every voltage here
   electrical D4, D3, D2, D1, D0, BANK1, BANK0, VCC, VTUNE, AMP, FGHZ, VSS;
 
   // tail DAC: each bit's current at vcc0 (A), and its relative slope against VCC (1/V)
@@ -19,8 +21,9 @@ module sintap_model(D4, D3, D2, D1, D0, BANK1, BANK0, VCC, VTUNE, AMP, FGHZ, VSS
   parameter real i_b4 = 3.2e-3 from [0:inf);
   parameter real vcc0 = 1.5 from (0:inf);
   parameter real kvcc = 0.0;
-  // tank: differential inductance (H); capacitance (F) and conductance of tank and loads (S),
-  // each a constant, a step per bank bit and a cubic in VTUNE about vt0 (V)
+  // tank: differential inductance (H); capacitance of tank, loads and core (F) and small-signal
+  // conductance of tank and loads (S), each a constant, a step per bank bit and a cubic in
+  // VTUNE about vt0 (V)
   parameter real lt = 2.0e-9 from (0:inf);
   parameter real vt0 = 0.7;
   parameter real c0 = 1.5e-12 from (0:inf);

@@ -54,7 +54,9 @@ VT0 = 0.7                # the VTUNE of the amplitude compare (top's) and the fi
 VTUNES = (0.2, 0.45, 0.7, 0.95, 1.2)   # the tune bench's points
 THRESHOLD = 0.5          # the SAR's nominal threshold: 500 mV differential peak
 DRIVE_CODES = (8, 16, 24)
-DRIVE_AMPS = (0.05, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9)   # V: the SAR's codes swing 0.25 .. 0.8 V
+# V: the SAR's codes swing 0.27 .. 0.8 V; 75 mV steps there, for the parabola of balance()
+DRIVE_AMPS = (0.05, 0.15, 0.225, 0.3, 0.375, 0.45, 0.525, 0.6, 0.675, 0.75, 0.825, 0.9)
+LAW_SCALES = (0.8, 0.9, 1.0, 1.1, 1.25)
 T_DRIVE = 8e-9           # driven core: its fundamental is steady within 0.1 % after 4 ns (tt)
 T_TRAN_MIN, T_TRAN_MAX, TRIES = 40e-9, 400e-9, 3
 # trapezoidal at 5 ps: within 0.05 % of gear at 2 ps in amplitude and frequency (code 13, tt);
@@ -351,8 +353,21 @@ def fit_all(dac, tank, core, drive):
     # plus the tank's rise of conductance with amplitude (its small-signal part is in g0..gv3):
     # the law's A_lim is where the pair or the tank limits
     rise = dict((a, g - drive[0][1]) for a, g in drive)
-    pts = [(a, sum(bb * i for bb, i in zip(bits(code), i_b)), gc + rise[a]) for code, a, gc, _, _ in core]
     g01 = g["0"] + g["b0"]
+    # the targets: the amplitude where each driven code feeds a tank of 0.8 .. 1.25 x the small-signal
+    # conductance at BANK 01, VTUNE 0.7 V (the other banks and VTUNE points lie inside that)
+    pts, balanced = [], {}
+    for code in DRIVE_CODES:
+        rows = [(a, gc + rise[a]) for c, a, gc, _, _ in core if c == code]
+        itail = sum(bb * i for bb, i in zip(bits(code), i_b))
+        for scale in LAW_SCALES:
+            try:
+                a_bal = fit.balance(*zip(*rows), scale * g01)
+            except ValueError:
+                continue
+            pts.append((a_bal, itail, -scale * g01))
+            if scale == 1.0:
+                balanced[code] = a_bal
     gcore, nvt, alim, core_worst, core_used = fit.fit_law(pts, g01)
     # n from the base swing at the drives the SAR's amplitudes sit at (0.3 .. 0.9 V)
     ntaps = [n for _, a, _, _, n in core if 0.3 <= a <= 0.9]
@@ -368,7 +383,8 @@ def fit_all(dac, tank, core, drive):
     f0 = 1 / (2 * math.pi * math.sqrt(L_TANK * c01))
     return {"model": model, "i_b": i_b, "rp": rp, "n_tap": n_tap, "vt_eff": nvt / n_tap, "alim": alim,
             "c_res": c01, "f0": f0, "vtail": vtail, "c_core": c_core, "gcore_raw": gcore,
-            "fit_worst": {"c": c_worst, "g": g_worst, "law": core_worst}, "law_points": core_used}
+            "fit_worst": {"c": c_worst, "g": g_worst, "law": core_worst}, "law_points": core_used,
+            "balanced": balanced}
 
 
 def main():
@@ -429,6 +445,8 @@ def main():
         print(f"fit_{name}_ms = {m[name] * 1e3:.6f}")
     print(f"fit_vtail_v = {p['vtail']:.4f}")
     print(f"fit_law_points = {p['law_points']}")
+    for code, a in p["balanced"].items():
+        print(f"blocks_amp_c{code}_v = {a:.5f}")
     for name, worst_rel in p["fit_worst"].items():
         print(f"fit_resid_{name}_pct = {worst_rel * 100:.3f}")
     for (b, k), f in sorted(freqs.items()):

@@ -6,6 +6,7 @@ ValueError rather than returning a number that means nothing.
     amplitude(rp, itail, n_tap, vt, alim)   the model's law, in Python (the .va solves the same)
     fundamental(t, v, f)                    complex fundamental of v over whole periods
     resonance(f, y, c_extra)                resonance and conductance of a tank from its .ac admittance
+    balance(amps, g, g_tank)                the amplitude where a driven pair feeds a tank's loss
     fit_cubic_bank(points)                  C or G of the tank: constant, a step per bank bit, cubic in VTUNE
     fit_law(points, g_tank)                 the core's loss, n VT and A_lim from driven block simulations
     sar_codes(judge)                        the SAR's binary search (rtl/sar_cal.sv), replayed
@@ -132,7 +133,30 @@ def amplitudes(rp, itail, nvt, alim, iterations=60):
     return limit(a0, alim)
 
 
-def fit_law(points, g_tank, window=(0.5, 2.0), a_min=0.15):
+def balance(amps, g, g_tank):
+    """The amplitude at which a tank of small-signal conductance g_tank holds a pair of conductance
+    g(A) (its in-phase fundamental, with the tank's rise over small signal): where the pair's
+    fundamental current -A g(A), a parabola through the three driven points about the crossing,
+    equals A g_tank."""
+    a, g = np.asarray(amps, dtype=float), np.asarray(g, dtype=float)
+    if a.ndim != 1 or a.shape != g.shape or a.size < 3 or np.any(np.diff(a) <= 0) or not np.all(np.isfinite(g)):
+        raise ValueError("three or more amplitudes, rising, with a finite conductance at each")
+    _finite(g_tank)
+    net = -a * g - a * g_tank          # current the pair gives beyond the tank's need
+    down = np.nonzero((net[:-1] > 0) & (net[1:] <= 0))[0]
+    if down.size == 0:
+        raise ValueError("the pair gives the tank's need at no driven amplitude")
+    k = down[0]
+    j = min(max(k - 1, 0), a.size - 3)
+    poly = np.polyfit(a[j:j + 3], net[j:j + 3], 2)
+    lo, hi = a[k], a[k + 1]
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if np.polyval(poly, mid) > 0 else (lo, mid)
+    return float(0.5 * (lo + hi))
+
+
+def fit_law(points, g_tank, window=(0.5, 2.0), a_min=0.2):
     """The core's loss g_core (S), n VT (V) and A_lim (V) of the law, from driven block simulations.
 
     points: [(A, I, G)]: drive amplitude (V, differential peak), tail current (A), and the in-phase
@@ -141,7 +165,7 @@ def fit_law(points, g_tank, window=(0.5, 2.0), a_min=0.15):
     small-signal conductance is -G holds amplitude A; the law holds A with Rp = 1 / G_act(A), so
     it matches where -G + g_core = G_act(A). The fit takes the points whose -G lies within
     `window` x g_tank (the tank's small-signal conductance at the compare point) and whose A is
-    a_min or more (the SAR's codes swing 0.25 V or more; near the start the amplitude hangs on
+    a_min or more (the SAR's codes swing 0.27 V or more; near the start the amplitude hangs on
     the last percent of conductance), and minimises the largest amplitude error, the conductance
     error times the law's dln A / dln Rp, over a grid, then over finer grids about the best. Returns (g_core, n VT, A_lim, the largest relative amplitude error of the law at the
     points, solved, and the number of points used).

@@ -67,6 +67,18 @@ def test_fundamental_of_a_known_sine():
     assert np.angle(c) == pytest.approx(-0.4, abs=1e-3)
 
 
+def test_balance_of_a_switched_pair_by_hand():
+    # a fully switched pair gives (2/pi) I of fundamental at any swing: with 3 mA on 300 ohm it
+    # holds (2/pi) x 0.9 V = 0.573 V; a tank of half the loss holds twice that (beyond the drive)
+    amps = np.array([0.1, 0.3, 0.5, 0.7, 0.9])
+    g = -(2 / math.pi) * 3e-3 / amps
+    assert fit.balance(amps, g, 1 / 300) == pytest.approx(2 / math.pi * 0.9, rel=1e-9)
+    with pytest.raises(ValueError):
+        fit.balance(amps, g, 1 / 600)
+    with pytest.raises(ValueError):
+        fit.balance(amps[::-1], g[::-1], 1 / 300)
+
+
 def test_cubic_bank_fit_recovers_its_coefficients():
     truth = {"0": 1.8e-12, "b0": 0.19e-12, "b1": 0.38e-12, "v1": -0.27e-12, "v2": 0.24e-12, "v3": -0.15e-12}
     points = []
