@@ -39,8 +39,9 @@ module sintap_model(D4, D3, D2, D1, D0, BANK1, BANK0, VCC, VTUNE, AMP, FGHZ, VSS
   parameter real gv2 = 0.0;
   parameter real gv3 = 0.0;
   // core: its conductance across the tank beside the law (its loss, less any rise of the
-  // tail current with the swing; S), tap ratio n = 1 + CA/CB, effective thermal voltage
-  // (V), and the amplitude where the pair (or the tank) limits (V, differential peak)
+  // tail current with the swing; S); tap ratio n, collector over base swing (1 + CA/CB = 2.5
+  // drawn, ~2.74 with the pair's own base capacitance, model bench); effective thermal
+  // voltage (V); the amplitude where the pair or the tank limits (V, differential peak)
   parameter real gcore = 0.0;
   parameter real n_tap = 2.5 from (1:inf);
   parameter real vt_eff = 0.0259 from (0:inf);

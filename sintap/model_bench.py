@@ -21,10 +21,12 @@ a. Block simulations at the corner:
    tankdrive  the tank alone (BANK 01, VTUNE 0.7 V) driven the same way: the rise of its
           conductance with amplitude (varactors and bank switches at large swing), which the
           small-signal .ac can't see.
-b. Fits (sintap.model_fit): C and G cubic in VTUNE with a step per bank bit; the core's loss, n VT
-   and A_lim from the driven points, the tank's rise of conductance added (the law of
-   model/sintap.va, whose limit is the pair's or the tank's); each bit's current and the supply
-   slope. The parameters go into the model's instance, which ngspice runs (pre_osdi).
+b. Fits (sintap.model_fit): C and G cubic in VTUNE with a step per bank bit; each bit's current
+   and the supply slope; the law's core loss, n VT and A_lim (model/sintap.va; its limit is the
+   pair's or the tank's) fitted to the blocks' balance: at each driven code, the amplitude where
+   the core's fundamental current (with the tank's rise of conductance) feeds a tank of 0.8 to
+   1.25 x the small-signal conductance at BANK 01, VTUNE 0.7 V (printed as blocks_amp_c<CODE>_v
+   at 1 x). The parameters go into the model's instance, which ngspice runs (pre_osdi).
 c. The transistors: the oscillator with its loads (ind_q10, tank, core, tail DAC at a static code,
    EN high, detector, buffer with the next stage's input; BANK 01, VTUNE 0.7 V through 1 kohm, as
    top), kicked by a seeded noise current (agauss from the run's seed, as top), at each code of the
@@ -32,8 +34,9 @@ c. The transistors: the oscillator with its loads (ind_q10, tank, core, tail DAC
    start-up growth rate asks, and is lengthened (twice at most) until its envelope has settled.
    Trapezoidal integration at 5 ps: gear at top's 10 ps damps the tank numerically (amplitude
    1.9 % and frequency 0.75 % low at code 13, tt, against gear at 2 ps and trap at 5 ps).
-d. Figures: amp_err_pct and where, every visited code's pair, every fitted parameter, and the
-   model's frequency at the tune bench's 4 banks x 5 VTUNE points.
+d. Figures: amp_err_pct and where, every visited code's pair, every fitted parameter, the
+   model's frequency at the tune bench's 4 banks x 5 VTUNE points and its amplitude at all 32
+   codes (amodel_c<CODE>_v; printed, no row).
 """
 
 import math
@@ -415,7 +418,7 @@ def main():
         return amp >= THRESHOLD
 
     visited, final, failed = fit.sar_codes(judge)
-    amps, freqs = model_run(folder, p, visited, vdd)
+    amps, freqs = model_run(folder, p, range(32), vdd)
     err, worst = fit.worst_error({code: (amps[code], tran[code]) for code in visited})
 
     print("figures: model against transistors (core and tail DAC extracted in signoff runs, other blocks schematic)")
@@ -451,6 +454,9 @@ def main():
         print(f"fit_resid_{name}_pct = {worst_rel * 100:.3f}")
     for (b, k), f in sorted(freqs.items()):
         print(f"fmodel_b{b}_v{k} = {f:.5f}")
+    # the model at every code (BANK 01, VTUNE 0.7 V, the corner's VCC), for the datasheet
+    for code in range(32):
+        print(f"amodel_c{code}_v = {amps[code]:.5f}")
     for a, g in p["drive"]:
         print(f"tank_drive_a{int(round(a * 1000))}mv: g {g * 1e3:.4f} mS")
     for code, a, g, c, n in core:
