@@ -57,8 +57,9 @@ VT0 = 0.7                # the VTUNE of the amplitude compare (top's) and the fi
 VTUNES = (0.2, 0.45, 0.7, 0.95, 1.2)   # the tune bench's points
 THRESHOLD = 0.5          # the SAR's nominal threshold: 500 mV differential peak
 DRIVE_CODES = (8, 16, 24)
-# V: the SAR's codes swing 0.27 .. 0.8 V; 75 mV steps there, for the parabola of balance()
-DRIVE_AMPS = (0.05, 0.15, 0.225, 0.3, 0.375, 0.45, 0.525, 0.6, 0.675, 0.75, 0.825, 0.9)
+# V: the SAR's codes swing 0.27 .. 0.8 V, code 24 up to ~1 V; 75 mV steps there, for the
+# parabola of balance()
+DRIVE_AMPS = (0.05, 0.15, 0.225, 0.3, 0.375, 0.45, 0.525, 0.6, 0.675, 0.75, 0.825, 0.9, 0.975, 1.05, 1.125, 1.2)
 LAW_SCALES = (0.8, 0.9, 1.0, 1.1, 1.25)
 T_DRIVE = 8e-9           # driven core: its fundamental is steady within 0.1 % after 4 ns (tt)
 T_TRAN_MIN, T_TRAN_MAX, TRIES = 40e-9, 400e-9, 3
