@@ -434,3 +434,34 @@ committed records (docs/records/) and CI's sign-off run.
    2-LSB step must settle to 25 %: tau < 12.5 ns / ln 4 = 9 ns, less near the first oscillating code.
    Not a failure at the estimated ~3 ns (the DAC's 1 % settling <= 3.49 ns, row taildac_x; ~1 ns each
    for the tank envelope and the detector's filter), which leaves ~2x margin; the bench keeps 3 ns.
+
+## Model (model/sintap.va, model bench)
+
+37. **Model against transistors: eight attempts to a worst error of 1.3 / 2.2 / 2.6 %.** The model
+   bench (python3 -m sintap.model_bench; core and DAC extracted, other blocks schematic) compares
+   the model's amplitude with static-code transistor transients at every code the SAR visits
+   (amp_err_pct, row model_agreement, <= 10 %). Worst error at tt / ss_cold / ff_hot after each
+   attempt (runs not kept): (1) the tank's conductance read at the bare tank's resonance, 2.59 GHz
+   against 2.49 GHz oscillating, with Gear 10 ps transients: 6.24 % at tt; cause: the inductor's
+   series loss goes as 1/f^2; fix: resonance and conductance taken with the core's capacitance
+   across. (2) 4.57 % at tt. (3) transients on trap at 5 ps (note 38): 3.03 / 1.60 / 21.16 %; cause
+   at ff_hot: the tank loses much more at large swing than small signal shows (in-phase
+   conductance 0.17 mS at 50 mV, 0.64 mS at 0.75 V, 1.14 mS at 0.9 V: the varactors and the bank's
+   switch junctions), which limits code 16 to 0.785 V there; fix: the tank driven alone at large
+   swing, its rise in conductance added. (4) the law fitted to the driven core's conductance: 1.75 /
+   1.72 / 4.91 %. (5) weighted by amplitude over a wide window: 3.51 / 4.31 / 2.26 %. (6) fitted to
+   the amplitudes at which the driven core and DAC balance the driven tank (0.8-1.25 x the tank's
+   small-signal conductance): 3.99 / 1.13 / 2.20 %, with linear interpolation reading code 8 at tt
+   3.7 % low. (7) parabolic interpolation, 75 mV drive steps: 1.17 / 2.19 / 1.51 %. (8) drive
+   extended to 1.2 V so that the 32-code table is fitted, not extrapolated, up to ~1 V: 1.31 / 2.19
+   / 2.63 % (kept). No parameter is fitted to the transients that it is compared with. The tap
+   ratio comes out at 2.74, not the drawn 1 + CA/CB = 2.5: it is read as collector over base swing,
+   and the pair's own base capacitance adds to CA.
+38. **Top's Gear integration reads the amplitude 1.9 % low and the frequency 0.75 % low.** Found by
+   the model bench's transistor transients: at code 13, tt, Gear at 10 ps (top's integration, set
+   for every run in signoff/sintap.toml) gives 0.5125 V and 2.4868 GHz, against 0.5223 V and 2.5051
+   GHz from Gear at 2 ps and trap at 5 ps, which agree within 0.05 % (runs not kept). Cause: Gear's
+   numerical damping of the tank at a step of 1/40 of a period. The model bench's transients run
+   trap at 5 ps. Not changed in top: a finer step would double top's time, already over its budget
+   (R8, note 28); the rows on top's amplitude keep a -1.9 % bias, inside their margins (amplitude
+   0.40-0.65 V against 0.517-0.547 V), and the tune bench already runs trap (note 8).
