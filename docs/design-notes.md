@@ -446,8 +446,8 @@ committed records (docs/records/) and CI's sign-off run.
    series loss goes as 1/f^2; fix: resonance and conductance taken with the core's capacitance
    across. (2) 4.57 % at tt. (3) transients on trap at 5 ps (note 38): 3.03 / 1.60 / 21.16 %; cause
    at ff_hot: the tank loses much more at large swing than small signal shows (in-phase
-   conductance 0.17 mS at 50 mV, 0.64 mS at 0.75 V, 1.14 mS at 0.9 V: the varactors and the bank's
-   switch junctions), which limits code 16 to 0.785 V there; fix: the tank driven alone at large
+   conductance 0.17 mS at 50 mV, 0.64 mS at 0.75 V, 1.14 mS at 0.9 V; which of its devices loses
+   was not looked into), which limits code 16 to 0.785 V there; fix: the tank driven alone at large
    swing, its rise in conductance added. (4) the law fitted to the driven core's conductance: 1.75 /
    1.72 / 4.91 %. (5) weighted by amplitude over a wide window: 3.51 / 4.31 / 2.26 %. (6) fitted to
    the amplitudes at which the driven core and DAC balance the driven tank (0.8-1.25 x the tank's
