@@ -10,7 +10,7 @@ ONKIT := PDK_ROOT=$(KIT) SINTAP_INSTALLED_PDK_ROOT=$(INSTALLED_PDK_ROOT)
 
 include mk/sar.mk
 
-.PHONY: help all kit layout lvs-kit layout-png test top tables signoff clean records top-ends top-ramp top-mc thr-200 thr-agree crossings crossings-top powerup blocks pn-terms
+.PHONY: help all kit layout lvs-kit layout-png test top tables signoff clean records top-ends top-ramp top-mc thr-200 thr-agree crossings crossings-top powerup blocks pn-terms model-record
 
 help:
 	@echo "make kit      build build/kit: the installed kit with the varactor well-diode correction of IHP-Open-PDK pull request 1102"
@@ -31,6 +31,7 @@ help:
 	@echo "make crossings-top  the whole circuit at those four crossing corners"
 	@echo "make thr-agree R16: thr without mismatch against the closed loop's threshold in top, each corner"
 	@echo "make blocks    the block benches (tank, detector, detbias, taildac) at every corner, for the datasheet's block table"
+	@echo "make model-record  the model bench at every corner: agreement, fitted parameters, amplitude at all 32 codes, frequency table"
 	@echo "make pn-terms  the phase-noise estimate with its terms at every corner (the pn bench)"
 	@echo "make powerup   R19: the varactor gates after VCC ramps from 0 (tank and inductor alone), every corner, four ramp times"
 
@@ -108,7 +109,7 @@ J ?= 2
 CORNERS := tt,ss_cold,ff_hot
 TABLE = $(PYTHON) -m sintap.records
 
-records: top-ends top-ramp top-mc thr-agree thr-200 crossings crossings-top powerup blocks pn-terms
+records: top-ends top-ramp top-mc thr-agree thr-200 crossings crossings-top powerup blocks pn-terms model-record
 
 top-ends: all
 	-RECORD_TABLE="top amp_v code cal_cycles vce_max_v vbc_max_v f0_ghz --bound amp_v:0.40:0.65 --bound cal_cycles::8 --bound vce_max_v::1.5 --bound vbc_max_v::0.4" bash benches/record.sh top_ends "calibrated amplitude and Vce/Vbc at the ends of the bank and VTUNE range (core and tail DAC extracted, other blocks schematic)" \
@@ -140,6 +141,14 @@ crossings-top: all
 blocks: all
 	-RECORD_TABLE="tank fres_b0_v4_ghz fres_b3_v0_ghz cap_ratio overlap_min_pct zcm_2f0_ohm --bound zcm_2f0_ohm::20 ; detector trip_mv dtrip_rvref_mv slew_mv_ns ripple_mv sink_vds_min_v trip_m40_mv trip_85_mv --bound slew_mv_ns:21: --bound ripple_mv::4.5 ; detbias pm_deg ugf_mhz gm_db start_pct isink_ua pwr_mw --bound pm_deg:45: --bound start_pct:95:105 ; taildac ts_worst_ns i_lsb_ma i16_ma i_fs_ma --bound ts_worst_ns::5" bash benches/record.sh blocks "the block benches at every corner (tank schematic with the blocks as loads, core and tail DAC extracted; detector and its bias loop schematic)" \
 	  tank detector detbias taildac --corner $(CORNERS) -j $(J)
+
+# the model bench at the three corners: the agreement row's figures, the fitted parameters, the
+# model's amplitude at all 32 codes (BANK 01, VTUNE 0.7 V) and its frequency at the tune bench's points
+MODEL_CODES := amodel_c0_v amodel_c1_v amodel_c2_v amodel_c3_v amodel_c4_v amodel_c5_v amodel_c6_v amodel_c7_v amodel_c8_v amodel_c9_v amodel_c10_v amodel_c11_v amodel_c12_v amodel_c13_v amodel_c14_v amodel_c15_v amodel_c16_v amodel_c17_v amodel_c18_v amodel_c19_v amodel_c20_v amodel_c21_v amodel_c22_v amodel_c23_v amodel_c24_v amodel_c25_v amodel_c26_v amodel_c27_v amodel_c28_v amodel_c29_v amodel_c30_v amodel_c31_v
+MODEL_FREQS := fmodel_b0_v0 fmodel_b0_v1 fmodel_b0_v2 fmodel_b0_v3 fmodel_b0_v4 fmodel_b1_v0 fmodel_b1_v1 fmodel_b1_v2 fmodel_b1_v3 fmodel_b1_v4 fmodel_b2_v0 fmodel_b2_v1 fmodel_b2_v2 fmodel_b2_v3 fmodel_b2_v4 fmodel_b3_v0 fmodel_b3_v1 fmodel_b3_v2 fmodel_b3_v3 fmodel_b3_v4
+model-record: all
+	-RECORD_TABLE="model amp_err_pct amp_err_code amp_model_v amp_tran_v sar_final_code --bound amp_err_pct::10 ; model fit_i_b0_ma fit_i_b4_ma fit_kvcc_per_v fit_rp_ohm fit_gcore_ms fit_n_tap fit_vt_mv fit_alim_v ; model $(MODEL_CODES) ; model $(MODEL_FREQS)" bash benches/record.sh model "the model bench at every corner: the model against the transistors at the SAR's codes, its fitted parameters, amplitude at 32 codes and frequency over 4 banks x 5 VTUNE (model; transistor runs with the core and tail DAC extracted, other blocks schematic)" \
+	  model --corner $(CORNERS) -j $(J)
 
 # the phase-noise estimate with every term printed, at the three corners
 pn-terms: all

@@ -1,6 +1,6 @@
 """Tables of the long sweeps kept in docs/records/, from the run folders that `signoff sim` wrote.
 
-Every run of a bench leaves OUT/spec/BENCH/RUN/run.log; a figure is a line 'name = number' in it
+Every run of a bench leaves OUT/spec/BENCH/RUN/run.log (command.log for a command bench); a figure is a line 'name = number' in it
 (the last one printed under that name). These tables are the project's records of sweeps run outside
 CI (make top-ends, top-ramp, top-mc, thr-agree, thr-200); they judge nothing that signoff judges.
 
@@ -45,9 +45,11 @@ def runs(out, bench):
         raise RecordError(f"no run folders of bench {bench} under {base}")
     result = []
     for folder in folders:
-        log = folder / "run.log"
-        if not log.is_file():
-            raise RecordError(f"{log} is missing")
+        # a deck's run leaves run.log, a command bench's command.log
+        logs = [folder / name for name in ("run.log", "command.log") if (folder / name).is_file()]
+        if len(logs) != 1:
+            raise RecordError(f"{folder} has {'no' if not logs else 'two'} run logs (run.log or command.log)")
+        log = logs[0]
         result.append((folder.name, figures(log.read_text(errors="replace"))))
     return result
 

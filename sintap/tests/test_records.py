@@ -47,3 +47,9 @@ def test_no_runs_and_bad_bound_fail():
 def test_a_run_folder_of_no_corner_fails():
     with pytest.raises(records.RecordError):
         records.corner_of("nokit_corner")
+
+
+def test_a_command_benchs_log_is_read():
+    rows, misses = records.table(CASES / "cmd", "model", ["amp_err_pct", "fit_rp_ohm"], [records.parse_bound("amp_err_pct::10")])
+    assert misses == []
+    assert rows[1].split() == ["tt", "2.5", "318.6"]
