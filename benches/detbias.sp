@@ -18,7 +18,7 @@ detbias: stability and start-up of the detector's sink-bias loop (R17)
 *   pm_deg, ugf_mhz   phase margin at the first fall of |T| through 1, and that frequency
 *   gm_db             -|T| in dB where T's phase first reaches -180 deg (sweep to 100 GHz)
 *   t0_db             |T| at 10 Hz
-*   isink_ua          sink current at the operating point (VBN found from a .nodeset at 0.35 V)
+*   isink_ua          sink current at the operating point (found from .nodesets near the working point)
 *   start_pct         sink current at 2 us, VCC and VREF's source ramped from 0 over 0-1 us, in %
 *                     of isink_ua
 *   vbn_v, vbe_v      the sinks' gate (QR0's Vce) and QR0's Vbe at the operating point
@@ -64,6 +64,10 @@ XWDB decb 0 cparasitic c=5f
 
 * the working state, not the zero-current one
 .nodeset v(xdet.vbn)=0.35 v(vbo)=0.35 v(vbi)=0.35
+* and near the working point on the loop's other nodes and the hold nodes, both copies: without the
+* start-up leak (the planted fault) the operating point at -40 C failed from VBN alone (design notes 34)
+.nodeset v(xdet.xbias.wb)=0.55 v(xdet.xbias.xb)=0.75 v(xdet.xhold.deth)=0.25 v(xdet.xhold.refh)=0.45
+.nodeset v(xb.wb)=0.55 v(xb.xb)=0.75 v(xh.deth)=0.25 v(xh.refh)=0.45
 
 .save v(vcc) v(vbo) v(vbi) i(vpb) i(vpa) i(via) v(xdet.vbn) v(xdet.xbias.xb) v(xdet.xhold.deth)
 .control

@@ -406,11 +406,16 @@ committed records (docs/records/) and CI's sign-off run.
    the sinks' gate ripple 0.055 mV peak-to-peak (0.24 before) at tt. To break the loop in a bench the
    detector is now two subcircuits in ip/detector.sp, detector_hold and detector_bias, joined at
    VBN; the circuit is the same.
-34. **The planted start-up fault voids its run at ss_cold.** With the 100 kohm leak left out
-   (tests/faults/det_leak_dropped.patch) detbias reads start_pct 0.021 % at tt and 0.598 % at
-   ff_hot (a miss of bias_startup), but at ss_cold its first operating point does not converge
-   (the HBT self-heating NaN at -40 C with no current path, 'timestep too small'): that corner's
-   run fails instead of giving a figure. Neither the bench nor the design was changed for it.
+34. **The planted start-up fault voided its run at ss_cold, so signoff did not count it caught.**
+   With the 100 kohm leak left out (tests/faults/det_leak_dropped.patch) detbias read start_pct
+   0.021 % at tt and 0.598 % at ff_hot (a miss of bias_startup), but at ss_cold its operating point
+   did not converge from the one .nodeset on VBN (the followers' HBT self-heating NaN at -40 C,
+   'timestep too small'), and the whole run voided. CI's signoff run (faults check, commit 8c88e63)
+   then failed: "no item of spec:bias_startup went from pass to fail". Fix, in the bench only:
+   .nodesets near the working point on the loop's other nodes (WB, XB) and the hold nodes, in both
+   copies. The healthy figures are the same to every printed digit (detbias at the three corners);
+   the fault now reads start_pct 0.021 / 0.0009 / 0.598 % at tt / ss_cold / ff_hot (runs on a
+   scratch copy with the patch applied, not kept). The design is unchanged.
 
 ## Power-up (R19)
 
