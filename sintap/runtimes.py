@@ -24,17 +24,28 @@ class RuntimeRecordError(RuntimeError):
     pass
 
 
-def run_seconds(folder):
-    """Wall seconds of one run folder: its log's last change less its command file's."""
-    folder = Path(folder)
-    cmds = sorted(folder.glob("*.cmd"))
-    logs = [folder / name for name in ("run.log", "command.log") if (folder / name).is_file()]
-    if len(cmds) != 1 or len(logs) != 1:
-        raise RuntimeRecordError(f"{folder}: expected one command file and one log, found {len(cmds)} and {len(logs)}")
-    seconds = logs[0].stat().st_mtime - cmds[0].stat().st_mtime
+def _span(folder, kind):
+    """Seconds from KIND.log.cmd to KIND.log's last change, or None when neither is there."""
+    cmd, log = folder / f"{kind}.log.cmd", folder / f"{kind}.log"
+    if not cmd.is_file() and not log.is_file():
+        return None
+    if not (cmd.is_file() and log.is_file()):
+        raise RuntimeRecordError(f"{folder}: {kind}.log.cmd and {kind}.log must both be there")
+    seconds = log.stat().st_mtime - cmd.stat().st_mtime
     if seconds < 0:
-        raise RuntimeRecordError(f"{folder}: the log is older than its command file")
+        raise RuntimeRecordError(f"{folder}: {kind}.log is older than its command file")
     return seconds
+
+
+def run_seconds(folder):
+    """Wall seconds of one run folder: a deck's run (run.log) or a command bench's run
+    (command.log), plus its post script's (post.log) where the bench has one."""
+    folder = Path(folder)
+    spans = {kind: _span(folder, kind) for kind in ("run", "command", "post")}
+    main = [spans[k] for k in ("run", "command") if spans[k] is not None]
+    if len(main) != 1:
+        raise RuntimeRecordError(f"{folder}: expected one run (run.log or command.log), found {len(main)}")
+    return main[0] + (spans["post"] or 0.0)
 
 
 def bench_times(out):
