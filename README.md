@@ -9,7 +9,10 @@ take their own DC bias. At start-up the VCO calibrates its own amplitude: a peak
 StrongARM comparator judge the swing against a VREF-ratiometric threshold, and a SAR sets the
 5-bit tail DAC to the lowest code that passes.
 
-Every block is hand-written SPICE on the kit's devices, one file a block under `ip/`. The core
+Every block is hand-written SPICE on the kit's devices, one file a block under `ip/`. A
+Verilog-A model (`model/sintap.va`, OpenVAF) gives the amplitude and the frequency against code,
+bank, VCC and VTUNE, with its parameters fitted from block simulations at each corner; it agrees
+with the transistors within 2.6 % at every code the SAR visits. The core
 and the tail DAC are drawn (`layout/`, DRC and LVS clean in `signoff/core.toml` and
 `signoff/taildac.toml`) and every row simulates their extracted netlists; the tank, inductor,
 detector, comparator and buffer are simulated as schematics. The kit is ihp-sg13g2 as installed,
@@ -33,17 +36,18 @@ overlay in `build/kit`, and only while the installed kit lacks the correction).
 
 Blocks, one file each: `ip/ind_q10.sp`, `ip/tank.sp`, `ip/core.sp`, `ip/taildac.sp`,
 `ip/detector.sp`, `ip/comparator.sp`, `ip/buffer.sp`, wired in `ip/sintap.sp`; the calibration
-logic is `rtl/sar_cal.sv`.
+logic is `rtl/sar_cal.sv`; the model is `model/sintap.va`.
 
 ## Results
 
-From the `signoff run signoff/sintap.toml` inside `.ci/run` on a clean clone of commit a86de07
-(2026-12-24, docs/records/ci.txt): the core and the tail DAC extracted, the other blocks
+From the `signoff run signoff/sintap.toml` inside `.ci/run` on a clean clone of commit 36b3d15
+(2026-12-25, docs/records/ci.txt): the core and the tail DAC extracted, the other blocks
 schematic, the SAR's RTL in d_cosim. Corners: tt 1.5 V / 1.2 V / 27 C; ss_cold 1.4 V / 1.08 V /
--40 C (passives and HBT wcs); ff_hot 1.6 V / 1.32 V / 85 C (bcs). It ends SIGNOFF OPEN: 14 of 20
-items passed, the six left (the model's agreement and the flow's five rows) not built yet and in
-`signoff/pending`. The datasheet (`docs/datasheet.md`) has the rest, with the phase-noise terms
-and the run record.
+-40 C (passives and HBT wcs); ff_hot 1.6 V / 1.32 V / 85 C (bcs). It ends SIGNOFF OPEN: 17 of 22
+items passed, the five left (the flow's rows) not built yet and in `signoff/pending`; the three
+planted faults (a bank slip, the detector's start-up leak left out, a SAR bit on the wrong
+polarity) are each caught. The datasheet (`docs/datasheet.md`) has the rest, with the model, the
+phase-noise terms and the run record.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -57,9 +61,12 @@ and the run record.
 | tuning: 2.36-2.52 GHz covered (tune) | 100 % | 100 % (2.202-2.704 GHz) | 100 % (2.061-2.619 GHz) | 100 % (2.282-2.782 GHz) | met |
 | threshold: 30 mismatch samples x 4 supply ends (thr, schematic) | 455-545 mV | 478.5-532.5 mV over 120 runs | — | — | met |
 | phase_noise at 1 MHz, an estimate (pn) | <= -108 dBc/Hz | -116.41 | -117.33 | -115.96 | met |
+| bias_stability: the detector's sink-bias loop (detbias, schematic) | >= 45 deg | 65.5 | 66.8 | 60.2 | met |
+| bias_startup: sink current 1 us after a ramp from 0 (detbias, schematic) | 95-105 % | 100.0 | 100.0 | 100.0 | met |
+| model_agreement: the model against the transistors at the SAR's codes (model) | <= 10 % | 1.31 | 2.19 | 2.63 | met |
 | leeson_1m / leeson_2m, estimator known answer (leeson) | -127.0 +-0.05 / 6.0 +-0.05 dB | -127.02 / 6.02 dB | — | — | met |
-| sar_bench / sar_reset (sar, Icarus) | 0 / 0 | 0 misses / 0 unknown | — | — | met |
-| model_agreement, flow_route, setup/hold slow/fast | as locked | no bench yet | | | open |
+| sar_bench / sar_reset (sar, Icarus, with the model's law at every corner) | 0 / 0 | 0 misses of 328 cases / 0 unknown | — | — | met |
+| flow_route, setup/hold slow/fast | as locked | no bench yet | | | open |
 
 The drawn blocks alone: `signoff run signoff/core.toml` and `signoff run signoff/taildac.toml`
 end SIGNOFF PASS (DRC zero in the kit's deck, LVS match, extraction; the core's loop gain 2.53 /
@@ -78,13 +85,13 @@ the detector's slope) is 497.2 / 489.0 / 503.6 mV at tt / ss_cold / ff_hot, with
 corner, all 30 samples calibrate in 7 cycles to 0.486-0.554 V (docs/records/top_mc.txt), and at the
 four crossing corners (slow-cold at high supply, fast-hot at low supply, passives against
 transistors) all four do, to 0.496-0.536 V (docs/records/crossings_top.txt). Power-up: EN must rise
-after VCC has been in range for 30 us; a calibration while VCC ramps is wrong (datasheet, design
-notes 31).
+after VCC has been in range for 80 us (record powerup: the varactor gates settle within 5 mV by
+56 us at ss_cold); a calibration while VCC ramps is wrong (datasheet, design notes 31, 35).
 
 ## On a fresh machine
 
 The tools the project needs: ngspice 45 with its d_cosim bridge to Icarus Verilog, Icarus
-Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module, Magic and Netgen
+Verilog, OpenVAF (the model), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module, Magic and Netgen
 (the layouts' DRC, LVS and extraction), Python 3 with pytest, NumPy and gdstk, GNU make, and
 `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off; SIGNOFF OPEN means that everything that failed is on the open list
@@ -95,8 +102,8 @@ Run the whole circuit calibrating itself at the typical corner, and print its fi
 
     make top
 
-Pass the tests (pytest of the measurement and estimator code, the SAR's self-checking bench and
-its reset test):
+Pass the tests (pytest of the measurement, fit and estimator code, the SAR's self-checking bench
+with the model's amplitude law at every corner, and its reset test):
 
     make test
 
@@ -108,13 +115,14 @@ for sintap and SIGNOFF PASS for the core and the tail DAC. From a clean clone wi
 
 Longer runs, outside CI, each recorded in `docs/records/` with its command, commit and wall time,
 failures too (`make help` lists them): `make top-ends`, `top-ramp`, `top-mc`, `thr-200`,
-`thr-agree`, `crossings`, `lvs-kit`.
+`thr-agree`, `crossings`, `crossings-top`, `powerup`, `blocks`, `pn-terms`, `model-record`,
+`lvs-kit`; `make sar-params` regenerates the SAR bench's model parameters from a model run.
 
 ## Layout of the repository
 
 `ip/` blocks · `rtl/` calibration SAR · `benches/` ngspice decks, command benches, record script ·
 `layout/` the core's and the DAC's layout (gdstk and the kit's PCells), the DAC extraction's merge,
 the kit's LVS · `sintap/` Python: the kit overlay, gm/I tables, measurements, records, the
-phase-noise estimator, with `tests/` · `tests/` the SAR's Icarus benches, planted faults, own cases ·
+phase-noise estimator, the model bench and its fits, with `tests/` · `model/` the Verilog-A model · `tests/` the SAR's Icarus benches, planted faults, own cases ·
 `signoff/` configurations, locked limits, open list · `docs/` datasheet, design notes, design review
 table, records, plots, gm/I tables.

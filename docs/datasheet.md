@@ -9,16 +9,15 @@ Kit: ihp-sg13g2 as installed, with the varactor well-diode correction of IHP-Ope
 every figure of the whole circuit simulates their extracted netlists (Magic's, the DAC's with
 its parallel fingers merged, design notes 26); the inductor, tank, detector, comparator and buffer
 are hand-written netlists simulated as schematics with their junction areas and estimated wire
-loads; the SAR runs as its RTL in ngspice's d_cosim. No figure here comes from a model (the model
-is not written yet). Each figure names its run: "signoff run" is `signoff run
-signoff/sintap.toml -j 8` of 2026-12-24 on commit 32e9129; "CI run" is the same command inside
-`.ci/run` on a clean clone of commit a86de07 (docs/records/ci.txt), whose figures agree with the
-signoff run's except where the table says; "sim X" is `signoff sim
-signoff/sintap.toml X --corner ...` of the same day; "record NAME" is docs/records/NAME.txt,
-which names its command and commit. After that signoff run the detector's start-up leak went from
-300 to 100 kohm (design notes 29); the figures marked pn_su1, det_su1 and the records
-top_corners, thr_nominal and thr_agree are on the new detector (top's amplitude, Vce and Vbc moved by
-less than 0.1 mV, its codes not at all, its power by +0.02 mW there).
+loads; the SAR runs as its RTL in ngspice's d_cosim. Figures marked **model** come from the
+Verilog-A model (model/sintap.va) with the parameters that the model bench fits from its own
+block simulations at that corner. Each figure names its run: "CI run" is `signoff run
+signoff/sintap.toml` inside `.ci/run` on a clean clone of commit 36b3d15 (2026-12-25,
+docs/records/ci.txt); "record NAME" is docs/records/NAME.txt, which names its command and commit;
+"sim X" is `signoff sim signoff/sintap.toml X --corner ...`. The records top_corners, thr_nominal,
+thr_agree, top_mc, top_ends, crossings and crossings_top were made before the detector's bias
+compensation grew from 3 to 18 pF (design notes 33); that changes no DC level, and the CI run's
+top figures agree with top_corners' to 0.1 mV.
 
 ## Pins
 
@@ -72,22 +71,32 @@ seed).
 
 | row | limit | tt | ss_cold | ff_hot | margin (worst) | bench, run |
 |---|---|---|---|---|---|---|
-| function_tt: out_vpk after calibration | >= 0.30 V | 0.510 V | — | — | 0.210 V | top; signoff run |
-| function: out_vpk | >= 0.30 V | 0.510 V | 0.501 V | 0.539 V | 0.201 V | top; signoff run |
-| amplitude: amp_v after calibration | 0.40-0.65 V | 0.520 V | 0.517 V | 0.547 V | 0.103 V to 0.65 | top; signoff run |
-| calibrated code | — | 13 | 19 | 10 | — | top; signoff run |
-| cal_cycles (first trial to DONE) | <= 8 | 7 | 7 | 7 | 1 | top; signoff run |
-| vce: peak Vce | <= 1.5 V | 1.203 V | 1.257 V | 1.158 V | 0.243 V | top; signoff run |
-| vbc: peak Vbc forward | <= 0.4 V | 0.151 V | 0.161 V | 0.163 V | 0.237 V | top; signoff run |
-| power, VCC and VDDL | <= 12 mW (tt) | 8.32 mW | 7.00 mW | 10.13 mW | 3.68 mW | top; signoff run (ss_cold, ff_hot: record top_corners) |
-| startup: t90 after EN at code 16 | <= 200 ns | 11.5 ns | 15.5 ns | 8.2 ns | 184.5 ns | startup; CI run (17.1 ns at ss_cold in the signoff run, before design notes 29) |
-| tuning: 2.36-2.52 GHz covered | 100 % | 100 % | 100 % | 100 % | f_lo 2.202 GHz, f_hi 2.619 GHz at the tightest | tune; signoff run |
-| tuning range (4 banks, VTUNE 0.2-1.2 V) | — | 2.202-2.704 GHz | 2.061-2.619 GHz | 2.282-2.782 GHz | — | tune; signoff run |
-| threshold, 30 mismatch samples x 4 supply ends at tt | 455-545 mV | 478.5-532.5 mV (120 runs) | — | — | 12.5 mV | thr; CI run (schematic; 478.5-529.5 mV in the signoff run) |
-| phase noise at 1 MHz, an estimate | <= -108 dBc/Hz | -116.41 | -117.33 | -115.96 | 7.96 dB | pn; sim pn (run pn_su1, commit 01487c7) and the CI run, the same to 0.01 dB |
-| leeson_1m / leeson_2m (estimator known answer) | -127.0 / 6.0 +-0.05 | -127.02 / 6.02 | — | — | 0.03 | leeson; signoff run |
-| sar_bench / sar_reset | 0 / 0 | 0 / 0 | — | — | — | sar (Icarus); signoff run |
-| model_agreement, flow_route, setup/hold slow/fast | as locked | not built | | | | signoff/pending |
+| function_tt: out_vpk after calibration | >= 0.30 V | 0.510 V | — | — | 0.210 V | top; CI run |
+| function: out_vpk | >= 0.30 V | 0.510 V | 0.501 V | 0.539 V | 0.201 V | top; CI run |
+| amplitude: amp_v after calibration | 0.40-0.65 V | 0.520 V | 0.517 V | 0.547 V | 0.103 V to 0.65 | top; CI run (Gear at 10 ps reads ~1.9 % low, design notes 38) |
+| calibrated code | — | 13 | 19 | 10 | — | top; record top_corners |
+| cal_cycles (first trial to DONE) | <= 8 | 7 | 7 | 7 | 1 | top; record top_corners |
+| vce: peak Vce | <= 1.5 V | 1.203 V | 1.257 V | 1.158 V | 0.243 V | top; CI run |
+| vbc: peak Vbc forward | <= 0.4 V | 0.151 V | 0.161 V | 0.163 V | 0.237 V | top; CI run |
+| power, VCC and VDDL | <= 12 mW (tt) | 8.33 mW | 7.00 mW | 10.13 mW | 3.67 mW | top; CI run (ss_cold, ff_hot: record top_corners) |
+| startup: t90 after EN at code 16 | <= 200 ns | 11.5 ns | 15.5 ns | 8.2 ns | 184.5 ns | startup; CI run |
+| tuning: 2.36-2.52 GHz covered | 100 % | 100 % | 100 % | 100 % | f_lo 2.202 GHz, f_hi 2.619 GHz at the tightest | tune; CI run |
+| tuning range (4 banks, VTUNE 0.2-1.2 V) | — | 2.202-2.704 GHz | 2.061-2.619 GHz | 2.282-2.782 GHz | — | tune; CI run |
+| threshold, 30 mismatch samples x 4 supply ends at tt | 455-545 mV | 478.5-532.5 mV (120 runs) | — | — | 12.5 mV | thr; CI run (schematic) |
+| phase noise at 1 MHz, an estimate | <= -108 dBc/Hz | -116.41 | -117.33 | -115.96 | 7.96 dB | pn; CI run and record pn_terms |
+| bias_stability: phase margin of the detector's sink-bias loop | >= 45 deg | 65.5 deg | 66.8 deg | 60.2 deg | 15.2 deg | detbias; CI run (schematic) |
+| bias_startup: sink current 1 us after a 1 us ramp from 0 | 95-105 % | 100.0 % | 100.0 % | 100.0 % | 5.0 % | detbias; CI run (schematic) |
+| model_agreement: model against transistors at the SAR's codes | <= 10 % | 1.31 % (code 12) | 2.19 % (code 16) | 2.63 % (code 10) | 7.37 % | model; CI run and record model |
+| leeson_1m / leeson_2m (estimator known answer) | -127.0 / 6.0 +-0.05 | -127.02 / 6.02 | — | — | 0.03 | leeson; CI run |
+| sar_bench / sar_reset | 0 / 0 | 0 of 328 cases / 0 of 29 checks | — | — | — | sar (Icarus; model cases on the fitted parameters of every corner); CI run |
+| flow_route, setup/hold slow/fast | as locked | not built | | | | signoff/pending |
+
+Planted faults, each patched into a copy by signoff's faults check (CI run): the bank's MSB switches
+on the LSB's gate line (tests/faults/bank_msb_on_lsb.patch) takes the tuning row to 13.3 / 57.4 /
+47.3 % coverage; the detector's start-up leak left out (det_leak_dropped.patch) takes bias_startup
+to 0.021 / 0.0009 / 0.598 %; bit 0 of the SAR kept on the wrong polarity of DEC
+(sar_bit_polarity.patch) gives sar_bench failures; the layout faults of the core and the tail DAC
+fail LVS (signoff/core.toml, signoff/taildac.toml).
 
 The SAR's path (top, "sar decision" lines, amplitude and DET - REF at each decision; record
 top_corners): tt 16 (1), 8 (0), 12 (0), 14 (1), 13 (1): code 13; ss_cold 16 (0), 24 (1), 20 (1),
@@ -136,6 +145,42 @@ pn-terms`; core and DAC extracted, other blocks schematic):
 
 The estimator's known answer (leeson bench): -127.02 dBc/Hz at Rp 300 ohm, V 0.6 V, Q 10, F 1,
 300 K, 2.4 GHz, 1 MHz; 6.02 dB less at 2 MHz.
+
+## Model
+
+`model/sintap.va` (Verilog-A, compiled by OpenVAF in `make all`) gives the differential amplitude
+and the frequency against code, bank, VCC and VTUNE:
+
+- tail current I = sum over bits of bit_k I_k x (1 + kvcc (VCC - vcc0)), each bit's current from
+  the DAC's own simulation at the corner;
+- tank capacitance and conductance, each a constant, a step per bank bit and a cubic in VTUNE, from
+  an .ac of the tank with its loads (detector, buffer and the next stage's input, the core's
+  capacitance across); Rp = 1 / (G + g_core); f = 1 / (2 pi sqrt(L C)), L = 2 nH;
+- amplitude of a switching pair with quasi-capacitive tapping: A = (2/pi) Rp I tanh(pi A / (8 n VT))
+  (the fundamental (4/pi) tanh(pi x / 4) of a tanh pair driven by the base swing A / n), 0 when
+  Rp I / (4 n VT) <= 1, then limited by the pair or the tank: A / (1 + (A / A_lim)^4)^(1/4).
+
+The model bench (`python3 -m sintap.model_bench`, row model_agreement) fits n VT, A_lim and g_core to
+the amplitudes at which the driven core and DAC balance the driven tank, and compares the model
+with static-code transistor transients (trap at 5 ps) at every code that the SAR visits at that
+corner; nothing is fitted to those transients (design notes 37). Record model (commit ed669a1), CI run the same:
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SAR's codes, on the transistor runs | 16, 8, 12, 14, 13 -> 13 | 16, 24, 20, 18, 19 -> 19 | 16, 8, 12, 10, 9 -> 10 |
+| worst error, its code: model / transistors | 1.31 %, code 12: 0.483 / 0.477 V | 2.19 %, code 16: 0.436 / 0.426 V | 2.63 %, code 10: 0.535 / 0.549 V |
+| I_b0 / I_b4; kvcc | 0.205 / 3.285 mA; 1.21 /V | 0.143 / 2.285 mA; 1.56 /V | 0.286 / 4.462 mA; 0.97 /V |
+| Rp (BANK 01, VTUNE 0.7 V, with the core's loss); n; VT; A_lim | 318.6 ohm; 2.740; 32.7 mV; 1.23 V | 306.5 ohm; 2.730; 28.1 mV; 2.79 V | 308.2 ohm; 2.750; 30.1 mV; 1.09 V |
+| model amplitude at codes 8 / 16 / 24 / 31 | 0.281 / 0.649 / 0.912 / 1.057 V | 0.128 / 0.436 / 0.667 / 0.862 V | 0.421 / 0.802 / 0.988 / 1.047 V |
+| model frequency, bank 00 to 11 over VTUNE 0.2-1.2 V | 2.202-2.705 GHz | 2.132-2.623 GHz | 2.279-2.791 GHz |
+
+Against the tune bench's transistor runs (CI run: 2.202-2.704 / 2.061-2.619 / 2.282-2.782 GHz) the
+model's frequency ranges agree within 0.1 % at tt and 0.4 % at ff_hot, but at ss_cold its lowest
+point (bank 11, VTUNE 0.2 V) reads 2.132 GHz against 2.061 GHz, 3.4 % high; the cause was not looked
+into (signoff/pending: model_freq_ss_cold); the model bench judges amplitude only. Its amplitude above ~1 V (codes over ~27 at tt, over
+24 at ss_cold) is extrapolated beyond the block simulations' drive. The SAR's self-checking bench
+runs the same law in SystemVerilog with the fitted parameters of each corner
+(tests/sar/model_params.svh, generated by `make sar-params`).
 
 ## Blocks
 
