@@ -59,7 +59,7 @@ phase-noise terms and the run record.
 | power (top) | <= 12 mW at tt | 8.33 mW | — | — | met |
 | startup: t90 at code 16 (startup) | <= 200 ns | 11.5 ns | 15.5 ns | 8.2 ns | met |
 | tuning: 2.36-2.52 GHz covered (tune) | 100 % | 100 % (2.202-2.704 GHz) | 100 % (2.061-2.619 GHz) | 100 % (2.282-2.782 GHz) | met |
-| threshold: 30 mismatch samples x 4 supply ends (thr, schematic) | 455-545 mV | 478.5-532.5 mV over 120 runs | — | — | met |
+| threshold: 30 mismatch samples x 4 supply ends (thr, schematic) | 455-545 mV | 478.5-529.5 mV over 120 runs | — | — | met |
 | phase_noise at 1 MHz, an estimate (pn) | <= -108 dBc/Hz | -116.41 | -117.33 | -115.96 | met |
 | bias_stability: the detector's sink-bias loop (detbias, schematic) | >= 45 deg | 65.5 | 66.8 | 60.2 | met |
 | bias_startup: sink current 1 us after a ramp from 0 (detbias, schematic) | 95-105 % | 100.0 | 100.0 | 100.0 | met |
@@ -111,7 +111,9 @@ CI (`.ci/run`) installs what these use, builds from source (the kit overlay, the
 threshold search's Icarus images, both layouts, the DAC's extraction), runs `make test`, prints
 the open list, and runs `signoff run` on each configuration in `signoff/`, ending SIGNOFF OPEN
 for sintap and SIGNOFF PASS for the core and the tail DAC. From a clean clone with an empty HOME on
-8 cores it took 25 min 05 s (1505 s) on commit a86de07 (2026-12-24, docs/records/ci.txt).
+8 cores it took 25 min 23 s (1523 s) on commit 36b3d15 (2026-12-25, docs/records/ci.txt); the
+spec runs' CPU time adds up to 6119 s, so on 2 cores they need at least 51 min (the run record in
+the datasheet).
 
 Longer runs, outside CI, each recorded in `docs/records/` with its command, commit and wall time,
 failures too (`make help` lists them): `make top-ends`, `top-ramp`, `top-mc`, `thr-200`,

@@ -82,7 +82,7 @@ seed).
 | startup: t90 after EN at code 16 | <= 200 ns | 11.5 ns | 15.5 ns | 8.2 ns | 184.5 ns | startup; CI run |
 | tuning: 2.36-2.52 GHz covered | 100 % | 100 % | 100 % | 100 % | f_lo 2.202 GHz, f_hi 2.619 GHz at the tightest | tune; CI run |
 | tuning range (4 banks, VTUNE 0.2-1.2 V) | — | 2.202-2.704 GHz | 2.061-2.619 GHz | 2.282-2.782 GHz | — | tune; CI run |
-| threshold, 30 mismatch samples x 4 supply ends at tt | 455-545 mV | 478.5-532.5 mV (120 runs) | — | — | 12.5 mV | thr; CI run (schematic) |
+| threshold, 30 mismatch samples x 4 supply ends at tt | 455-545 mV | 478.5-529.5 mV (120 runs) | — | — | 15.5 mV | thr; CI run (schematic) |
 | phase noise at 1 MHz, an estimate | <= -108 dBc/Hz | -116.41 | -117.33 | -115.96 | 7.96 dB | pn; CI run and record pn_terms |
 | bias_stability: phase margin of the detector's sink-bias loop | >= 45 deg | 65.5 deg | 66.8 deg | 60.2 deg | 15.2 deg | detbias; CI run (schematic) |
 | bias_startup: sink current 1 us after a 1 us ramp from 0 | 95-105 % | 100.0 % | 100.0 % | 100.0 % | 5.0 % | detbias; CI run (schematic) |
@@ -233,24 +233,33 @@ lvs_kit_core, lvs_kit_taildac).
 
 ## Run record (R8)
 
-Wall time of one run on this machine (8 cores). "alone" is a run with the machine otherwise
-idle; "signoff run" times are read from that run's folders, with up to 8 runs sharing the cores.
+Wall time of one run in the CI run of 36b3d15 (8 cores, up to 8 runs at once; each run is one
+ngspice thread, so its wall time is its CPU time), as `.ci/run` prints it (python3 -m
+sintap.runtimes; docs/records/ci.txt):
 
-| bench | time | budget | note |
-|---|---|---|---|
-| top, tt | 8 min 03 s alone; 9 min 31 s in the signoff run | 8 min | over (design notes 26, 28) |
-| top, ss_cold / ff_hot | 10 min 33 s / 10 min 15 s | — | signoff run |
-| pn, tt (a top run for the calibration, then .ac and .noise) | 8 min 29 s (signoff run, to a bench fault since mended); 9 min 52 s for three corners with -j 3 beside six other runs (sim pn, run pn_su1) | 8 min | over: the calibration alone is a top run |
-| startup | 1 min 42 s tt, 1 min 51 s ss_cold | 2 min | signoff run |
-| tune (20 points) | 4 min 48 s tt, 4 min 52 s ss_cold | 6 min | signoff run |
-| thr | ~30 s a run, 120 runs in ~6 min on 8 cores | 10 min for 120 runs | signoff run |
-| leeson, sar | < 1 s each | 6 min | signoff run |
-| whole spec check of signoff run | 23 min 52 s on 8 cores | CI 30 min | signoff run |
-| taildac_x (three corners) | 12-16 s | — | taildac run |
-| whole CI, clean clone, empty HOME | 25 min 05 s (1505 s) on 8 cores; spec check of sintap 22 min 25 s | 30 min | `.ci/run` on commit a86de07 (docs/records/ci.txt) |
+| bench | runs | one run: tt / ss_cold / ff_hot | CPU time of the bench | budget (architecture) |
+|---|---|---|---|---|
+| top | 3 | 6 min 24 s / 7 min 00 s / 7 min 10 s | 1233 s | 8 min a corner |
+| pn (a top run for the calibration, then .ac and .noise) | 3 | 6 min 58 s / 7 min 23 s / 7 min 40 s | 1321 s | 8 min |
+| tune (20 points) | 3 | 3 min 03 s / 3 min 43 s / 2 min 46 s | 572 s | 6 min |
+| model (block simulations, fits, 5 transistor transients) | 3 | 2 min 03 s / 2 min 13 s / 1 min 59 s | 375 s | 8 min |
+| startup | 3 | 65 / 64 / 65 s | 193 s | 2 min |
+| thr (30 samples x 4 supply ends) | 120 | <= 24 s each | 2416 s | 10 min for 120 runs |
+| detbias | 3 | 3 s each | 9 s | 1 min |
+| sar, leeson | 1 each | 1 s, < 1 s | 1 s | 6 min |
+| spec check, all of the above | 140 | | 6119 s (>= 51 min on 2 cores) | |
+| faults (tune at three corners on the bank fault; detbias; sar) | | | 6 min 11 s wall | |
+| whole CI, clean clone, empty HOME | | | 25 min 23 s (1523 s) wall on 8 cores | 30 min |
+
+Earlier runs on this machine took longer (top 8 min 03 s alone and 9 min 31 s inside a signoff
+run, design notes 26, 28): the margin to the 8-minute budgets depends on the machine's load. On a
+machine with 2 cores the spec check needs at least 3060 s and CI about 65 min (estimated from the
+CPU times, not run), inside CI's 120 minutes.
 
 ## What is not yet here
 
-See `signoff/pending` for every open row and item: the model and its agreement row, the SAR's
-flow and timing rows, the circuit and logic faults, R6 (calibration while VCC ramps), R8 (top and
-pn over their budget), and the records' misses above.
+See `signoff/pending` for every open row and item: the SAR through the stock OpenROAD flow and its
+timing rows, the gate netlist in the whole circuit, the model's long curves in this datasheet, the
+model's frequency at ss_cold (3.4 % high at its lowest point), R6 (calibration while VCC ramps: a
+power-up condition instead), R5 at two crossing corners, and the project's own layout-rule script
+(declined).

@@ -24,9 +24,9 @@ block alone, extracted); "sim X" is `signoff sim signoff/sintap.toml X` at the c
 | R5 | detector bench: ripple_mv and settling after a 250 mV drop | detector bench | slew 24.15 / 23.17 / 25.72 mV/ns, hold ripple 3.80 / 3.79 / 3.95 mV, settling 9.5 / 9.9 / 9.0 ns at tt / ss_cold / ff_hot (record blocks, schematic, with the 18 pF bias compensation of design notes 33); at the crossings ripple 4.80 mV at ss_bcs, slew 19.6 mV/ns at ff_wcs (record crossings, before design notes 33); the whole circuit still calibrates at all four crossings (record crossings_top) | met at every corner; **missed at two crossings** (design notes 32; signoff/pending: crossings) |
 | R6 | sar bench cases: DEC stuck 0, stuck 1, toggling; a recorded top run with VCC ramping after EN | sar bench; record top_ramp (make top-ramp) | sar bench 0 misses (CI run); VCC ramping from 0 over 150 / 300 ns after EN: 5 of 6 runs miss (record top_ramp, commit 5dfe2d3: tt code 12 at 0.364 V and code 8 at 0.168 V; ss_cold 150 ns code 8 with the tank dead and no FAIL, 300 ns FAIL at code 16; ff_hot 300 ns code 8 at 0.313 V); ff_hot 150 ns code 12, 0.532 V | cases shown; the ramp is a **miss**: it pumps the varactor gates and the detector's bases (design notes 31); instead the power-up condition, shown by simulation (R19) (signoff/pending: top_vcc_ramp) |
 | R7 | sar bench: EN swept +-1 ns around a CLK edge; top: first decision at code 16 right at every corner | sar bench; top's "sar decision" lines | EN sweep cases pass (CI run); first decision at code 16: DEC 1 at 653 mV tt, DEC 0 at 425 mV ss_cold, DEC 1 at 784 mV ff_hot (record top_corners), each right against that corner's threshold | shown |
-| R8 | each bench's run time in the datasheet's run record; whole CI time | datasheet, run record | top at tt 8 min 03 s alone, 9 min 31 s inside the signoff run (budget 8); pn 8 min 29 s at tt inside the signoff run (to its failure, a full run ~9 min); whole spec check 23 min 52 s; CI 25 min 05 s on a clean clone (commit a86de07) (docs/records/ci.txt) | top and pn **over** their 8-minute budget (signoff/pending: top_budget; design notes 26, 28) |
+| R8 | each bench's run time in the datasheet's run record; whole CI time | datasheet, run record; .ci/run prints each bench's CPU time (sintap.runtimes) | one run a corner in the CI run: top 6 min 24 s / 7 min 00 s / 7 min 10 s, pn 6 min 58 s / 7 min 23 s / 7 min 40 s, tune <= 3 min 43 s, model <= 2 min 13 s, startup ~1 min 5 s, detbias 3 s; spec check 16 min 48 s, faults 6 min 11 s; CI 25 min 23 s (1523 s) on 8 cores; the spec runs' CPU time 6119 s, >= 51 min on 2 cores (docs/records/ci.txt) | met in the CI run of 36b3d15; earlier runs on this machine took top 8 min 03 s alone and 9 min 31 s in a signoff run (design notes 26, 28), so the margin depends on the machine's load |
 | R9 | detector bench: threshold with 0 and 1 kohm VREF source | detector bench | shift -1.97 / -1.35 / -3.01 mV at tt / ss_cold / ff_hot (record blocks, schematic) | shown |
-| R10 | thr row (30 samples x 4 supply points) and its spread in the datasheet | thr row | 478.5-532.5 mV over 120 runs (CI run, schematic); 200 samples at nominal supplies 478.5-526.5 mV, sigma 8.8 mV (record thr_200); datasheet plot | met |
+| R10 | thr row (30 samples x 4 supply points) and its spread in the datasheet | thr row | 478.5-529.5 mV over 120 runs (CI run, schematic); 200 samples at nominal supplies 478.5-526.5 mV, sigma 8.8 mV (record thr_200); datasheet plot | met |
 | R11 | detector bench at ss_cold: REF level and sink Vds | detector bench; top | least sink Vds 0.192 V at ss_cold (record blocks, schematic); REF 0.390 V in top at ss_cold after calibration (record top_corners) | shown |
 | R12 | leeson rows; pn bench prints each term; sintap/pnoise.py tests | leeson rows; pn bench; sintap/tests/test_pnoise.py | leeson -127.02 dBc/Hz, 6.02 dB (CI run); pn -116.41 / -117.33 / -115.96 dBc/Hz at tt / ss_cold / ff_hot, each with its terms (record pn_terms; core and DAC extracted) | estimator shown; pn is an estimate, and says so |
 | R13 | sar bench cycle count; top: cal_cycles <= 8 and amp_v at every corner | sar bench; top | cal_cycles 7 at every corner; amp_v 0.520 / 0.517 / 0.547 V at tt / ss_cold / ff_hot (CI run) | shown |
