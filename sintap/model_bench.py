@@ -15,11 +15,11 @@ a. Block simulations at the corner:
           with the core's capacitance across it, its resonance (C = 1 / ((2 pi f)^2 L), L 2 nH)
           and the conductance there;
    core   the core with its tail DAC at codes 8, 16 and 24, EN high, its collectors driven by a
-          differential sine at the tank's frequency (BANK 01, VTUNE 0.7 V) of 0.05 to 0.9 V peak:
+          differential sine at the tank's frequency (BANK 01, VTUNE 0.7 V) of 0.05 to 1.2 V peak:
           the in-phase and quadrature fundamental of its differential current give its
           conductance and capacitance against amplitude; the base swing gives n;
    tankdrive  the tank alone (BANK 01, VTUNE 0.7 V) driven the same way: the rise of its
-          conductance with amplitude (varactors and bank switches at large swing), which the
+          conductance with amplitude (which of its devices loses was not looked into), which the
           small-signal .ac can't see.
 b. Fits (sintap.model_fit): C and G cubic in VTUNE with a step per bank bit; each bit's current
    and the supply slope; the law's core loss, n VT and A_lim (model/sintap.va; its limit is the
