@@ -54,9 +54,15 @@ let tw = t_in + twaitv
 let ew = -1
 meas tran ew find eg at=$&tw
 let gate_err_mv = 1e3 * ew
+if ew < 0
+  echo "Error: powerup: the gates were not read at t_in + twait"
+end
 let gstep = -1
 meas tran gstep max eg from=$&t_in to=$&tstop
 let gate_step_mv = 1e3 * gstep
+if gstep < 0
+  echo "Error: powerup: no gate excursion read after t_in"
+end
 let tset = -1
 meas tran tset when eg=5m fall=last
 let t_settle_us = (tset - t_in) * 1e6
