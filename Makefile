@@ -9,12 +9,15 @@ KIT := $(CURDIR)/build/kit
 ONKIT := PDK_ROOT=$(KIT) SINTAP_INSTALLED_PDK_ROOT=$(INSTALLED_PDK_ROOT)
 
 include mk/sar.mk
+include mk/flow.mk
 
 .PHONY: help all kit layout lvs-kit layout-png test top tables signoff clean records top-ends top-ramp top-mc thr-200 thr-agree crossings crossings-top powerup blocks pn-terms model-record
 
 help:
 	@echo "make kit      build build/kit: the installed kit with the varactor well-diode correction of IHP-Open-PDK pull request 1102"
-	@echo "make all      build everything that the benches need from source (the kit overlay, the Icarus images of the SAR and of thr's search, the layouts, the DAC's merged extraction, the model's .osdi)"
+	@echo "make all      build everything that the benches need from source (the kit overlay, the Icarus images of the SAR and of thr's search, the SAR through the OpenROAD flow, the layouts, the DAC's merged extraction, the model's .osdi)"
+	@echo "make flow     the SAR through the kit's stock OpenROAD flow (flow/run.sh) into build/flow: gate netlist, routed layout"
+	@echo "make flow-bench  the flow bench (flow/bench.sh): violations, slack at the slow and fast corners, size"
 	@echo "make layout   draw the layouts into build/gds (layout/draw.py: gdstk and the kit's KLayout PCells)"
 	@echo "make lvs-kit  the kit's own KLayout LVS on the drawn core and tail DAC (bash layout/lvs_kit.sh CELL); records in docs/records/lvs_kit_core.txt and lvs_kit_taildac.txt, failures too"
 	@echo "make layout-png  docs/plots/core_layout.png from build/gds/core.gds (KLayout)"
@@ -40,7 +43,7 @@ DAC_MERGED := build/extracted/taildac_merged.spice
 
 MODEL_OSDI := build/model/sintap.osdi
 
-all: kit sar $(THR_VVP) layout $(DAC_MERGED) $(MODEL_OSDI)
+all: kit sar flow $(THR_VVP) layout $(DAC_MERGED) $(MODEL_OSDI)
 
 kit: $(KIT)/.built
 
