@@ -20,7 +20,7 @@ help:
 	@echo "make flow-bench  the flow bench (flow/bench.sh): violations, slack at the slow and fast corners, size"
 	@echo "make layout   draw the layouts into build/gds (layout/draw.py: gdstk and the kit's KLayout PCells)"
 	@echo "make lvs-kit  the kit's own KLayout LVS on the drawn core and tail DAC (bash layout/lvs_kit.sh CELL); records in docs/records/lvs_kit_core.txt and lvs_kit_taildac.txt, failures too"
-	@echo "make layout-png  docs/plots/core_layout.png from build/gds/core.gds (KLayout)"
+	@echo "make layout-png  docs/plots/core_layout.png, taildac_layout.png and sar_layout.png (the flow's routed SAR) from their GDS (KLayout)"
 	@echo "make test     the project's own tests (pytest of sintap/, the SAR's bench and reset test)"
 	@echo "make top      the whole circuit calibrating itself at typical (signoff sim ... top --corner tt)"
 	@echo "make tables   regenerate the gm/I sizing tables in docs/tables (tt, ss_cold, ff_hot)"
@@ -87,8 +87,10 @@ lvs-kit: build/gds/core.gds build/gds/taildac.gds
 	-$(ONKIT) bash layout/lvs_kit.sh core
 	-$(ONKIT) bash layout/lvs_kit.sh taildac
 
-layout-png: build/gds/core.gds
+layout-png: build/gds/core.gds build/gds/taildac.gds $(FLOW_NETLIST)
 	$(KLAYOUT_KIT) klayout -zz -r layout/plot.py -rd gds=build/gds/core.gds -rd png=docs/plots/core_layout.png
+	$(KLAYOUT_KIT) klayout -zz -r layout/plot.py -rd gds=build/gds/taildac.gds -rd png=docs/plots/taildac_layout.png
+	$(KLAYOUT_KIT) klayout -zz -r layout/plot.py -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=docs/plots/sar_layout.png -rd size=700x700
 
 test: all
 	$(ONKIT) $(PYTHON) -m pytest -q sintap/tests

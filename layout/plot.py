@@ -1,5 +1,5 @@
-# A PNG of a drawn block, rendered by KLayout with the kit's layer colours (sg13g2.lyp):
-#   klayout -zz -r layout/plot.py -rd gds=build/gds/core.gds -rd png=docs/plots/core_layout.png
+# A PNG of a drawn or routed block, rendered by KLayout with the kit's layer colours (sg13g2.lyp):
+#   klayout -zz -r layout/plot.py -rd gds=build/gds/core.gds -rd png=docs/plots/core_layout.png [-rd size=WxH]
 # (KLAYOUT_PATH as for layout/pcell.py; `make layout-png` runs it).
 import os
 
@@ -14,5 +14,9 @@ view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
-view.save_image(png, 700, 900)  # noqa: F821
+try:
+    width, height = (int(v) for v in size.split("x"))  # noqa: F821 (optional -rd size=WxH)
+except NameError:
+    width, height = 700, 900
+view.save_image(png, width, height)  # noqa: F821
 print("plot:", png)  # noqa: F821
