@@ -4,18 +4,20 @@
 # `make flow` (flow/run.sh) leaves in build/flow and prints, as `name = number`:
 #   route_violations (DRC markers + antenna violations), setup/hold_slack_slow/fast_ns,
 #   cells, cell_area_um2, die_w_um, die_h_um, flow_run_s (the flow's wall time).
-# Exits non-zero when a file is missing, a tool fails or a figure is missing.
+# Exits non-zero when a file is missing, a tool fails or a figure is missing. SINTAP_FLOW_DIR
+# points it at another flow folder (the tests' garbled cases).
 set -euo pipefail
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 : "${FLOW_HOME:?FLOW_HOME must point at OpenROAD-flow-scripts/flow}"
 command -v openroad >/dev/null || { echo "bench.sh: openroad not found" >&2; exit 1; }
-res="$root/build/flow/results/ihp-sg13g2/sar_cal/base"
+flow_dir="${SINTAP_FLOW_DIR:-$root/build/flow}"
+res="$flow_dir/results/ihp-sg13g2/sar_cal/base"
 for f in 6_final.odb 6_final.spef; do
     [[ -s "$res/$f" ]] || { echo "bench.sh: $res/$f missing: run make flow" >&2; exit 1; }
 done
-[[ -s "$root/build/flow/run_s.txt" ]] || { echo "bench.sh: build/flow/run_s.txt missing" >&2; exit 1; }
+[[ -s "$flow_dir/run_s.txt" ]] || { echo "bench.sh: $flow_dir/run_s.txt missing" >&2; exit 1; }
 lib="$FLOW_HOME/platforms/ihp-sg13g2/lib"
-out="${SIGNOFF_DIR:-$root/build/flow/bench}"
+out="${SIGNOFF_DIR:-$flow_dir/bench}"
 mkdir -p "$out"
 export FLOW_RESULTS="$res" FLOW_SDC="$root/flow/constraint.sdc" FLOW_OUT="$out"
 
@@ -48,6 +50,8 @@ FLOW_CORNER=slow FLOW_LIB="$lib/sg13g2_stdcell_slow_1p08V_125C.lib" \
 FLOW_CORNER=fast FLOW_LIB="$lib/sg13g2_stdcell_fast_1p32V_m40C.lib" \
     run timing_fast timing.tcl setup_slack_fast_ns hold_slack_fast_ns
 run route route.tcl route_violations drc_markers antenna_violations cells cell_area_um2 die_w_um die_h_um
-echo "flow_run_s = $(cat "$root/build/flow/run_s.txt")"
+run_s=$(cat "$flow_dir/run_s.txt")
+[[ "$run_s" =~ ^[0-9]+$ ]] || { echo "bench.sh: $flow_dir/run_s.txt holds '$run_s', not seconds" >&2; exit 1; }
+echo "flow_run_s = $run_s"
 echo "figures: the routed SAR's layout (the kit's stock OpenROAD flow), slack at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell corners with 5 % derate, nominal RC"
 exit $status

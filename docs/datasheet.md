@@ -220,6 +220,35 @@ time, failures too (core and tail DAC extracted, other blocks schematic unless s
 | crossings_top (make crossings-top) | the whole circuit at those four crossing corners | 4 of 4 calibrate: 0.496-0.536 V, codes 12-14, 7 cycles, Vce <= 1.272 V, Vbc <= 0.178 V, 7.99-8.66 mW |
 | lvs_kit_core, lvs_kit_taildac (make lvs-kit) | the kit's own KLayout LVS on the drawn cells | both match |
 
+## The SAR through the kit's stock OpenROAD flow
+
+`rtl/sar_cal.sv` goes through OpenROAD-flow-scripts' ihp-sg13g2 platform as it is installed, by one
+short script (`flow/run.sh`, `make flow`; settings in `flow/config.mk`, constraints in
+`flow/constraint.sdc`): synthesis (Yosys, read_slang), floorplan with the platform's power ring,
+placement, clock tree (leaves of at most 8, Liberty's fanout limit), routing on tracks of the cells'
+grid (0.48 um x 0.42 um on Metal1-Metal5), fill cells without decaps, with both the slow (1.08 V,
+125 C) and the fast (1.32 V, -40 C) cell corners repaired. Constraints: 40 MHz, 5 % derate early
+and late; DEC arrives at most 3 ns after CLK's falling edge (the comparator's decision and latch);
+the code must reach the DAC's switch drivers within 2.5 ns of the rising edge; EN is asynchronous
+(a 5 ns bound to the synchroniser's clears, no hold check). The bench `flow` (`flow/bench.sh`)
+reads the routed database: slack with one corner's Liberty loaded at a time and the flow's own
+extraction of the routed wires (OpenRCX, the platform's nominal rules), the detailed router's DRC
+engine run afresh on the final layout, and OpenROAD's antenna check.
+
+| figure | value | limit |
+|---|---|---|
+| route_violations (DRC markers + antenna violations) | 0 (0 + 0) | 0 |
+| worst setup slack, slow / fast | 1.509 / 2.088 ns | >= 0 |
+| worst hold slack (and removal), slow / fast | 0.292 / 0.124 ns | >= 0 |
+| cells; their area | 128 kit cells (19 flops); 1998 um^2 | — |
+| die (the platform's power ring needs a core of ~100 um) | 140 x 140 um | — |
+| the flow's wall time | 65 s (4 cores) | — |
+
+The worst setup path at both corners is a register to an output port (the 2.5 ns budget to the DAC's
+drivers); the worst hold path is the synchroniser's second stage (en_q1 to en_q2).
+
+![the routed SAR](plots/sar_layout.png)
+
 ## Layout
 
 The core (5417 um^2) and the tail DAC (15380 um^2), drawn by `layout/draw.py` with the kit's

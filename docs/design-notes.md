@@ -470,3 +470,10 @@ committed records (docs/records/) and CI's sign-off run.
    trap at 5 ps. Not changed in top: a finer step would double top's time, already over its budget
    (R8, note 28); the rows on top's amplitude keep a -1.9 % bias, inside their margins (amplitude
    0.40-0.65 V against 0.517-0.547 V), and the tune bench already runs trap (note 8).
+
+## The SAR through the kit's stock OpenROAD flow (flow/)
+
+39. **The flow's first run stopped in synthesis: "Unrecognized HDL frontend: slang".** Cause: a
+   comment after an assignment in flow/config.mk (`export SYNTH_HDL_FRONTEND = slang  # ...`) leaves
+   the spaces before the `#` in make's value, and the flow compared "slang" with it. Fix: every
+   comment in flow/config.mk on its own line. The second run routed in 64 s with no violation.
