@@ -34,9 +34,11 @@ c. The transistors: the oscillator with its loads (ind_q10, tank, core, tail DAC
    start-up growth rate asks, and is lengthened (twice at most) until its envelope has settled.
    Trapezoidal integration at 5 ps: gear at top's 10 ps damps the tank numerically (amplitude
    1.9 % and frequency 0.75 % low at code 13, tt, against gear at 2 ps and trap at 5 ps).
-d. Figures: amp_err_pct and where, every visited code's pair, every fitted parameter, the
-   model's frequency at the tune bench's 4 banks x 5 VTUNE points and its amplitude at all 32
-   codes (amodel_c<CODE>_v; printed, no row).
+d. Figures: amp_err_pct and where, every visited code's pair (and sar_step<K>_code and
+   sar_step<K>_tran_v, the same under fixed names), every fitted parameter, the model's frequency
+   at the tune bench's 4 banks x 5 VTUNE points (fmodel_b<B>_v<K>) and at 21 VTUNE points of
+   0.2-1.2 V (fmodel_b<B>_t<MV>), and its amplitude at all 32 codes (amodel_c<CODE>_v); printed,
+   no row.
 """
 
 import math
@@ -55,6 +57,7 @@ OSDI = ROOT / "build/model/sintap.osdi"
 L_TANK = 2.0e-9          # ind_q10: 2 lh (1 + k), differential
 VT0 = 0.7                # the VTUNE of the amplitude compare (top's) and the fits' centre
 VTUNES = (0.2, 0.45, 0.7, 0.95, 1.2)   # the tune bench's points
+FINE_MV = tuple(range(200, 1201, 50))   # the datasheet's curves: 21 VTUNE points (mV), each bank
 THRESHOLD = 0.5          # the SAR's nominal threshold: 500 mV differential peak
 DRIVE_CODES = (8, 16, 24)
 # V: the SAR's codes swing 0.27 .. 0.8 V, code 24 up to ~1 V; 75 mV steps there, for the
@@ -321,20 +324,25 @@ def model_run(folder, p, codes, vcc):
     params = " ".join(f"{k}={v:.8g}" for k, v in p["model"].items())
     lines = [f".model sintapm sintap_model {params}", f"VCC vcc 0 {vcc}", "VHI hi 0 1", "VLO lo 0 0"]
     lines += [f"VVT{k} vt{k} 0 {v}" for k, v in enumerate(VTUNES)]
+    lines += [f"VVF{mv} vf{mv} 0 {mv / 1000}" for mv in FINE_MV]
     for code in codes:
         d = ["hi" if b else "lo" for b in reversed(bits(code))]
         lines.append(f"NA{code} {' '.join(d)} lo hi vcc vt2 amp{code} fa{code} 0 sintapm")
     for b in range(4):
         for k in range(len(VTUNES)):
             lines.append(f"NF{b}{k} hi lo lo lo lo {'hi' if b >> 1 else 'lo'} {'hi' if b & 1 else 'lo'} vcc vt{k} af{b}{k} f{b}{k} 0 sintapm")
+        for mv in FINE_MV:
+            lines.append(f"NG{b}_{mv} hi lo lo lo lo {'hi' if b >> 1 else 'lo'} {'hi' if b & 1 else 'lo'} vcc vf{mv} ag{b}_{mv} g{b}_{mv} 0 sintapm")
     lines += [".control", "pre_osdi sintap.osdi", "op"]
     lines += [f"let x = v(amp{code})\necho \"amodel_{code} = $&x\"" for code in codes]
     lines += [f"let x = v(f{b}{k})\necho \"fmodel_{b}_{k} = $&x\"" for b in range(4) for k in range(len(VTUNES))]
+    lines += [f"let x = v(g{b}_{mv})\necho \"ffine_{b}_{mv} = $&x\"" for b in range(4) for mv in FINE_MV]
     lines.append(".endc")
     log = ngspice("model", "\n".join(lines), folder)
     amps = {code: values(log, [f"amodel_{code}"])[f"amodel_{code}"] for code in codes}
     freqs = {(b, k): values(log, [f"fmodel_{b}_{k}"])[f"fmodel_{b}_{k}"] for b in range(4) for k in range(len(VTUNES))}
-    return amps, freqs
+    fine = {(b, mv): values(log, [f"ffine_{b}_{mv}"])[f"ffine_{b}_{mv}"] for b in range(4) for mv in FINE_MV}
+    return amps, freqs, fine
 
 
 def core_capacitance(core):
@@ -419,7 +427,7 @@ def main():
         return amp >= THRESHOLD
 
     visited, final, failed = fit.sar_codes(judge)
-    amps, freqs = model_run(folder, p, range(32), vdd)
+    amps, freqs, fine = model_run(folder, p, range(32), vdd)
     err, worst = fit.worst_error({code: (amps[code], tran[code]) for code in visited})
 
     print("figures: model against transistors (core and tail DAC extracted in signoff runs, other blocks schematic)")
@@ -432,6 +440,10 @@ def main():
     for code in visited:
         print(f"amp_tran_c{code}_v = {tran[code]:.5f}")
         print(f"amp_model_c{code}_v = {amps[code]:.5f}")
+    # the same under fixed names (step k of the search), for the record's table at every corner
+    for step, code in enumerate(visited, 1):
+        print(f"sar_step{step}_code = {code}")
+        print(f"sar_step{step}_tran_v = {tran[code]:.5f}")
     m = p["model"]
     for k in range(5):
         print(f"fit_i_b{k}_ma = {m[f'i_b{k}'] * 1e3:.5f}")
@@ -455,6 +467,9 @@ def main():
         print(f"fit_resid_{name}_pct = {worst_rel * 100:.3f}")
     for (b, k), f in sorted(freqs.items()):
         print(f"fmodel_b{b}_v{k} = {f:.5f}")
+    # the model over 21 VTUNE points a bank (at code 16; the model's f has no code term)
+    for (b, mv), f in sorted(fine.items()):
+        print(f"fmodel_b{b}_t{mv} = {f:.5f}")
     # the model at every code (BANK 01, VTUNE 0.7 V, the corner's VCC), for the datasheet
     for code in range(32):
         print(f"amodel_c{code}_v = {amps[code]:.5f}")
