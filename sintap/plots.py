@@ -118,7 +118,7 @@ def plot_thr(csv_path):
 
 # ---- committed records (benches/record.sh): their tables and their run lines ------------------
 
-TABLE_HEAD = re.compile(r"^# table: python3 -m sintap\.records table \S+ (\w+) ")
+TABLE_HEAD = re.compile(r"^# table: python3 -m sintap\.records table \S+\s+(\w+)\s")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
 
@@ -350,24 +350,28 @@ def plot_pn(record, limits):
     points, temps = pn_points(text), corner_temps(limits)
     offsets = [10 ** (5 + k / 20) for k in range(41)]      # 100 kHz .. 10 MHz, 20 points a decade
     plt = _pyplot()
-    fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=100)
-    styles = {"tank": ":", "leeson": "--", "fm": "-.", "total": "-"}
+    fig, axes = plt.subplots(1, 3, figsize=(6.4, 4.2), dpi=100, sharey=True)
+    styles = {"tank": ("C0", ":"), "leeson": ("C1", "--"), "fm": ("C2", "-."), "total": ("k", "-")}
     labels = {"tank": "tank alone (F = 1)", "leeson": "Leeson with F", "fm": "FM (control noise)", "total": "sum"}
-    for index, corner in enumerate(CORNERS):
+    for ax, corner in zip(axes, CORNERS):
         if corner not in points or corner not in temps:
             raise PlotError(f"the record or the limits file lacks corner {corner}")
         terms = pn_terms(points[corner], temps[corner], offsets)
         for term, values in terms.items():
-            ax.semilogx(offsets, values, styles[term], color=f"C{index}", lw=1.4 if term == "total" else 0.9,
-                        label=f"{labels[term]}, {corner}")
-    ax.set_xlabel("offset from the carrier (Hz)")
-    ax.set_ylabel("L (dBc/Hz), ESTIMATE")
-    ax.set_title(f"phase noise, an ESTIMATE (Leeson with the tapped tank's F; no periodic noise analysis) at the\n"
-                 f"calibrated code; record {Path(record).stem} (core and tail DAC extracted, other blocks schematic)",
-                 fontsize=8)
-    ax.legend(fontsize=5.5, ncol=3, loc="lower left")
-    ax.grid(alpha=0.3, which="both")
-    return save(fig, "phase_noise.png")
+            color, style = styles[term]
+            ax.semilogx(offsets, values, style, color=color, lw=1.5 if term == "total" else 1.0, label=labels[term])
+        ax.set_title(f"{corner}: {terms['total'][20]:.1f} dBc/Hz at 1 MHz", fontsize=8)
+        ax.set_xlabel("offset (Hz)", fontsize=8)
+        ax.tick_params(labelsize=7)
+        ax.grid(alpha=0.3, which="both")
+    axes[0].set_ylabel("L (dBc/Hz), ESTIMATE", fontsize=8)
+    handles, names = axes[0].get_legend_handles_labels()
+    fig.legend(handles, names, fontsize=7, ncol=4, loc="lower center")
+    fig.suptitle(f"phase noise, an ESTIMATE (Leeson with the tapped tank's F, sintap.pnoise; no periodic noise\n"
+                 f"analysis) at the calibrated code; record {Path(record).stem} (core and tail DAC extracted, other blocks schematic)",
+                 fontsize=7.5)
+    fig.tight_layout(rect=(0, 0.07, 1, 1))
+    return save(fig, "phase_noise.png", tight=False)
 
 
 def save(fig, name, tight=True):
