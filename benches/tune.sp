@@ -14,6 +14,10 @@ sintap tune: oscillation frequency over 4 banks x 5 VTUNE points, code 16 (schem
 * Integration: trapezoidal with 8 ps steps reads the frequency low by (w h)^2/12 = 0.15 %. Gear,
 * set for every run in signoff/sintap.toml, reads it low by 0.5 % at 10 ps and 0.2 % at 5 ps
 * (numerical damping), so this bench switches to trap after each reset.
+* Operating point: the varactor gates sit at VSS through 486 kohm (tank.sp) only when the operating
+* point converged; ngspice's fallback when it does not (transient op) leaves them charged, and the
+* varactors then tune low (design notes). Each point reads both gates at t = 0, and one more than
+* 10 mV off VSS (or not read) fails the point: no frequency.
 * All 20 points in one ngspice run. Prints fosc_b<B>_v<K> (GHz) and vtune_v<K> (V);
 * the post script (python3 -m sintap.measure coverage) makes covered_pct, f_lo_ghz and
 * f_hi_ghz of them; also vpk_b<B>_v<K>, the differential peak (V) at code 16, uncalibrated. Figures are schematic.
@@ -63,7 +67,7 @@ IKICK cp cn dc 0 PWL(
 + 840p 0.229u 850p -3.76u 860p -0.606u 870p 0.762u 880p 0.583u 890p -0.364u
 + 900p 0.308u 910p -2.68u 920p 0.609u 930p -0.465u 940p 0.117u 950p 1.11u
 + 960p 0.214u 970p -1.92u 980p -3.36u 990p -0.794u 1000p -0.0142u 1010p 0u)
-.save v(cp) v(cn)
+.save v(cp) v(cn) v(xt.gp) v(xt.gn)
 .control
 set noaskquit
 let nbad = 0
@@ -86,11 +90,19 @@ while b < 4
     meas tran t1 when vd=0 rise=1 from=20n
     meas tran t2 when vd=0 rise=25 from=20n
     meas tran vpk max vd from=20n to=32n
+    let vgp = 1
+    let vgn = 1
+    meas tran vgp find v(xt.gp) at=0
+    meas tran vgn find v(xt.gn) at=0
     let f = 0
     if t1 > 19.9n
       if t2 > t1
         let f = 24/(t2 - t1)/1e9
       end
+    end
+    if abs(vgp) > 0.01 | abs(vgn) > 0.01
+      let f = 0
+      echo "tune: the varactor gates start at $&vgp and $&vgn V, not at VSS: the operating point did not converge (bank $&b, VTUNE $vv)"
     end
     if f = 0
       let nbad = nbad + 1

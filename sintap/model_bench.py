@@ -70,6 +70,7 @@ T_TRAN_MIN, T_TRAN_MAX, TRIES = 40e-9, 400e-9, 3
 # gear at 10 ps (top's) reads the amplitude 1.9 % and the frequency 0.75 % low (numerical damping)
 T_STEP = 5e-12
 SETTLED = 0.005          # envelope change between the last two 4 ns windows
+GATE_TOL = 0.01          # V: the varactor gates' start off VSS that fails a run (unconverged op)
 
 
 def bits(code):
@@ -274,17 +275,23 @@ def tran_amplitude(folder, code, t_stop):
     for attempt in range(TRIES):
         name = f"tran_c{code}_{attempt}"
         deck = oscillator(code, en=True) + f"""
-.save v(cp) v(cn)
+.save v(cp) v(cn) v(xt.gp) v(xt.gn)
 .tran {T_STEP:.3g} {t_stop:.4g} 0 {T_STEP:.3g}
 .control
 option method=trap
 run
-wrdata {name}.txt v(cp)-v(cn)
+wrdata {name}.txt v(cp)-v(cn) v(xt.gp) v(xt.gn)
 .endc
 """
         ngspice(name, deck, folder)
-        data = _wrdata(folder / f"{name}.txt", 1)
+        data = _wrdata(folder / f"{name}.txt", 3)
         t, vd = data[:, 0], data[:, 1]
+        # the varactor gates sit at VSS through 486 kohm only when the operating point converged;
+        # ngspice's fallback (transient op) leaves them charged and the tank detuned (tune bench)
+        gates = (data[0, 3], data[0, 5])
+        if max(abs(g) for g in gates) > GATE_TOL:
+            raise BenchError(f"code {code}: the varactor gates start at {gates[0]:.4f} and {gates[1]:.4f} V, not at VSS:"
+                             " the operating point did not converge")
         try:
             env_ = measure.envelope(t, vd)
         except ValueError:
