@@ -477,3 +477,18 @@ committed records (docs/records/) and CI's sign-off run.
    comment after an assignment in flow/config.mk (`export SYNTH_HDL_FRONTEND = slang  # ...`) leaves
    the spaces before the `#` in make's value, and the flow compared "slang" with it. Fix: every
    comment in flow/config.mk on its own line. The second run routed in 64 s with no violation.
+
+## Model and tune bench
+
+40. **The model's frequency at ss_cold, bank 11, VTUNE 0.2 V read 3.4 % above "the tune bench"; the
+   tune figure was the wrong one.** The 2.061 GHz quoted since commit c5290bf came from a tune run
+   whose operating point did not converge (the detector of that commit, with its 300 kohm start-up
+   leak): ngspice's fallback (transient op) left the varactor gates at 0.445 V instead of 0 V, and they
+   take their DC only through 486 kohm, so the varactors sat at +0.245 V instead of -0.2 V
+   gate-to-well and the tank tuned low (2.048 GHz already at small amplitude). The same deck with
+   that detector back in reads 2.061 GHz, with today's 2.127 GHz (runs not kept). Ruled out by
+   simulation: the tank with its loads driven at 2.06 GHz loses 0.4 % of its capacitance from 20 mV
+   to 0.8 V, and the driven core's capacitance falls from 169 to 138 fF (50 mV to 1.2 V); 3.4 % would
+   need ~190 fF. Fix: none in the model (within 0.15 / 0.26 / 0.36 % of the tune bench at all 20
+   points, record curves_freq); the tune bench and the model bench's transistor runs now fail a point
+   whose varactor gates start more than 10 mV off VSS.
