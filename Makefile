@@ -36,6 +36,7 @@ help:
 	@echo "make blocks    the block benches (tank, detector, detbias, taildac) at every corner, for the datasheet's block table"
 	@echo "make model-record  the model bench at every corner: agreement, fitted parameters, amplitude at all 32 codes, frequency table"
 	@echo "make pn-terms  the phase-noise estimate with its terms at every corner (the pn bench)"
+	@echo "make logic-power  the SAR's VDDL power, its gate netlist in transistors alone (the gates bench), every corner"
 	@echo "make powerup   R19: the varactor gates after VCC ramps from 0 (tank and inductor alone), every corner, four ramp times"
 
 THR_VVP := build/thr/thr_sa.vvp
@@ -157,6 +158,13 @@ model-record: all
 pn-terms: all
 	-bash benches/record.sh pn_terms "the phase-noise estimate and its terms at the calibrated code (core and tail DAC extracted, other blocks schematic)" \
 	  pn --corner $(CORNERS) -j $(J)
+
+# the logic's VDDL power at every corner: the flow's gate netlist as the kit's cells in transistors,
+# alone (bench gates); top runs the same netlist in d_cosim, where it draws nothing
+.PHONY: logic-power
+logic-power: all
+	-RECORD_TABLE="gates code done fail cal_cycles logic_power_uw logic_power_cal_uw --bound fail:0:0 --bound cal_cycles::8" bash benches/record.sh logic_power "the SAR's VDDL power after DONE (535-570 ns, top's power window) and over the calibration: the flow's gate netlist as the kit's cells in transistors with routed wire capacitance, alone, bench comparator (schematic)" \
+	  gates --corner $(CORNERS) -j $(J)
 
 # R19: the power-up condition (VCC in range for 80 us before EN): the varactor gates within 5 mV of
 # their final value at that time, every corner, for VCC ramps of 0.1 to 100 us

@@ -1,8 +1,13 @@
-* sar_cosim -- the calibration SAR (rtl/sar_cal.sv) in ngspice's d_cosim, running Icarus.
+* sar_cosim -- the calibration SAR in ngspice's d_cosim, running Icarus: the flow's gate netlist
+* (build/flow/results/ihp-sg13g2/sar_cal/base/6_final.v, from rtl/sar_cal.sv by the kit's stock
+* OpenROAD flow) with the kit cells' Verilog (sg13g2_stdcell.v, sg13g2_udp.v), zero-delay: the
+* cells' specify blocks are not compiled. The image build/flow/sar_gates.vvp is built by `make flow`
+* (mk/flow.mk), with benches/sar_cosim_top.v as its top module (the RTL's port order). The same
+* netlist as the kit's cells in transistors (build/flow/sar_cal_gates.sp) made top too slow for
+* its budget; bench gates runs it alone and gives the logic's VDDL power.
 * Analog ports only; the benches feed C4..C0, DONE and FAIL into kit stdcell inputs
 * (sg13g2 buffers drive the DAC switches), so the bridges see a real gate load.
-* The image build/sar/sar_cal.vvp is built from source by `make sar` (mk/sar.mk);
-* signoff replaces $ROOT by the project root. Ports of d_cosim follow the module's port
+* Signoff replaces $ROOT by the project root. Ports of d_cosim follow sar_cosim_top's port
 * order: inputs [clk en dec], outputs [code[4] .. code[0] done fail].
 *
 * Timing: sg13g2_buf_1 measured with ngspice (kit models, schematic) at tt (1.2 V, 27 C),
@@ -23,19 +28,20 @@
 * the SAR on that edge, and code is 16 from then on.
 
 .subckt sar_cosim CLK EN DEC C4 C3 C2 C1 C0 DONE FAIL VDDL VSS vddl=1.2
-* input pins of the logic: one sg13g2_buf_1 input each (2.8 fF, measured)
-xcin_clk CLK VSS cparasitic c=2.8f
-xcin_en  EN  VSS cparasitic c=2.8f
-xcin_dec DEC VSS cparasitic c=2.8f
-* VDDL: the supply pin that the flow's gate netlist will use in this same wrapper; the
-* bridges take their levels from the vddl parameter, so nothing inside loads it (the RTL
-* draws no current: the logic's power is not in a transistor run until the gate netlist).
+* input pins of the gate netlist: the first cell's input (Liberty, typ 1.2 V: buf_4 3.7 fF on CLK,
+* buf_1 2.3 fF on EN and DEC, measured 2.8 fF) plus the pin's routed wire (6_final.spef: CLK 9.3 fF,
+* EN 5.3 fF, DEC 3.3 fF)
+xcin_clk CLK VSS cparasitic c=13f
+xcin_en  EN  VSS cparasitic c=8.1f
+xcin_dec DEC VSS cparasitic c=6.1f
+* VDDL: the logic's supply pin, as on the transistor netlist (sar_gates); the bridges take their
+* levels from the vddl parameter, so nothing here loads it: the logic's power is bench gates'.
 
 ain [CLK EN DEC] [dclk den ddec] sar_in
 .model sar_in adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p
 
 asar [dclk den ddec] [dc4 dc3 dc2 dc1 dc0 ddone dfail] sar_dig
-.model sar_dig d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar/sar_cal.vvp"] delay=35p
+.model sar_dig d_cosim simulation="ivlng" sim_args=["$ROOT/build/flow/sar_gates.vvp"] delay=35p
 
 aout [dc4 dc3 dc2 dc1 dc0 ddone dfail] [C4 C3 C2 C1 C0 DONE FAIL] sar_out
 .model sar_out dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} input_load=1e-15

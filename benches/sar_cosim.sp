@@ -1,5 +1,6 @@
 sar_cosim -- test of the d_cosim wrapper: the SAR in Icarus against a bench comparator
-* The wrapper benches/sar_cosim.inc runs build/sar/sar_cal.vvp (make sar first).
+* The wrapper benches/sar_cosim.inc runs build/flow/sar_gates.vvp, the flow's gate netlist with the
+* kit cells' Verilog (make flow first).
 * CLK: 40 MHz pulse through 50 ohm, 100 ps edges. EN: one 100 ps edge at 63 ns, 50 ohm.
 * Bench comparator (B-source, not IP): amplitude = code x 25 mV, scaled by a 200 ns
 * start-up ramp from EN; DEC = 1 above 0.49 V, so the lowest passing code is 20.

@@ -1,9 +1,11 @@
 sintap top: the whole circuit calibrating itself, SAR in the loop (schematic)
-* Every analog block as transistors (ip/sintap.sp), the calibration SAR's RTL in ngspice's d_cosim
-* (benches/sar_cosim.inc; build/sar/sar_cal.vvp from `make sar`) driving the code lines and
-* reading DEC. Bench: 40 MHz CLK from 2.5 ns through 50 ohm with 100 ps edges (so the SAR sees
-* clock edges while EN is low and resets), EN edge at 30 ns (50 ohm, 100 ps), VREF 1.20 V and
-* VTUNE 0.7 V through 1 kohm, BANK = 01, the next stage's input on each
+* Every analog block as transistors (ip/sintap.sp), the calibration SAR as the flow's gate netlist
+* (6_final.v with the kit cells' Verilog) in ngspice's d_cosim (benches/sar_cosim.inc;
+* build/flow/sar_gates.vvp from `make flow`) driving the code lines and reading DEC. (The same
+* netlist as the kit's cells in transistors, 1224 MOS, did not finish within this bench's 20-minute
+* time-out at tt: far over the 8-minute budget.) Bench: 40 MHz CLK from 2.5 ns through 50 ohm with
+* 100 ps edges (so the SAR sees clock edges while EN is low and resets), EN edge at 30 ns (50 ohm,
+* 100 ps), VREF 1.20 V and VTUNE 0.7 V through 1 kohm, BANK = 01, the next stage's input on each
 * output (100 fF cap_cmim and an lv NMOS gate W 10 um L 0.13 um), DONE and FAIL into kit buffers.
 * Start-up is kicked only by a seeded noise current across the tank, from EN (30 ns) for 1 ns:
 * a PWL of 100 gaussian samples 10 ps apart, 1.7 uA rms (the tank's 4kT/Rp = 5.5e-23 A^2/Hz,
@@ -11,7 +13,7 @@ sintap top: the whole circuit calibrating itself, SAR in the loop (schematic)
 * no hand-set imbalance. (A source that runs on, trrandom, puts a breakpoint every step, which
 * restarts the integrator at first order: it slowed the runs and shifted the frequency.)
 * Final figures come from the last 35 ns (535..570 ns), after DONE (~503 ns). Power is from VCC and
-* VDDL into the analog macro; the SAR runs as RTL and draws nothing here.
+* VDDL into the analog macro; the SAR in d_cosim draws nothing here (its VDDL power: bench gates).
 * The tank's 2f0 common mode (R3, R16) is printed as its level, its ratio to the single-ended
 * amplitude (kcm) and its phase against the carrier (cm2f0_phase_deg: 0 when the common mode peaks
 * where either side peaks), from a Fourier sum over 70 carrier periods after DONE; thr takes these.
@@ -209,7 +211,7 @@ if amp_lo > 0 & det_ref_mv > dr_lo
 else
   echo "top: no trial at the code under the final one with DEC 0: thr_loop_mv not measured"
 end
-echo "figures: schematic (every analog block as transistors; SAR RTL in d_cosim)"
+echo "figures: schematic (every analog block as transistors; SAR: the flow's gate netlist in d_cosim; power_mw without the logic, whose VDDL power bench gates gives)"
 print amp_v amp_min out_vpk vce_max_v vbc_max_v power_mw det_v ref_v det_ref_mv
 print f0_ghz vcm_2f0_mv cm2f0_kcm cm2f0_phase_deg
 echo "code = $&code"

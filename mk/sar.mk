@@ -1,6 +1,6 @@
 # mk/sar.mk -- calibration SAR targets, included from the top Makefile.
-#   make sar        builds build/sar/sar_cal.vvp, the Icarus image that d_cosim runs
-#                   (benches/sar_cosim.inc), from rtl/sar_cal.sv
+#   make sar        builds build/sar/sar_cal.vvp, the RTL's Icarus image (rtl/sar_cal.sv); d_cosim
+#                   runs the flow's gate netlist instead (build/flow/sar_gates.vvp, mk/flow.mk)
 #   make sar-bench  runs the self-checking bench and the reset test (benches/sar.sh)
 #   make sar-params runs the model bench at tt, ss_cold, ff_hot and regenerates
 #                   tests/sar/model_params.svh (the bench's model parameters) from its logs

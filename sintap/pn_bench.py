@@ -4,9 +4,10 @@ A command bench (signoff's [[bench]] pn): it runs in $SIGNOFF_DIR with the corne
 ($SIGNOFF_HEADER) and the cells ($SIGNOFF_NETLIST), and prints pn_1m_dbc, an ESTIMATE (ngspice has
 no periodic noise analysis; its devices are silent in transient), with every term beside it.
 
-1. Calibration: the whole circuit with the SAR in d_cosim, as the top bench (benches/top.sp, same
-   sources, loads and seeded kick), run to DONE; it gives the code, the differential amplitude V,
-   the frequency f0 and the tapping factor n (collector over base amplitude).
+1. Calibration: the whole circuit with the SAR (the flow's gate netlist) in d_cosim, as the top
+   bench (benches/top.sp, same sources, loads and seeded kick), run to DONE; it gives the code,
+   the differential amplitude V, the frequency f0 and the tapping factor n (collector over base
+   amplitude).
 2. Passive tank: with EN low (tail off) an AC current across CP-CN gives the differential
    impedance; its peak is Rp and its -3 dB width gives the loaded Q. The peak's shift for VTUNE
    +-50 mV gives Kvco.
@@ -60,19 +61,27 @@ def values(log, names):
 
 
 def top_circuit(folder):
-    """The top bench's circuit lines (no title, no .control), with the SAR image linked here."""
+    """The top bench's circuit lines (no title, no .control), with the SAR image linked here: the
+    flow's gate netlist in d_cosim, as in top (benches/sar_cosim.inc)."""
     text = (ROOT / "benches/top.sp").read_text().split("\n", 1)[1]
     text = text[:text.index(".control")]
     cosim = (ROOT / "benches/sar_cosim.inc").read_text()
-    image = ROOT / "build/sar/sar_cal.vvp"
+    image = ROOT / SAR_IMAGE
     if not image.exists():
-        raise BenchError(f"{image} is missing: run `make sar` first")
-    link = folder / "sar_cal.vvp"
+        raise BenchError(f"{image} is missing: run `make flow` first")
+    if f"$ROOT/{SAR_IMAGE}" not in cosim or COSIM_INCLUDE not in text:
+        raise BenchError(f"benches/sar_cosim.inc no longer runs $ROOT/{SAR_IMAGE}, or top no longer includes it")
+    link = folder / image.name
     link.unlink(missing_ok=True)
     link.symlink_to(image)
-    cosim = cosim.replace("$ROOT/build/sar/sar_cal.vvp", "./sar_cal.vvp")
-    text = text.replace(".include $ROOT/benches/sar_cosim.inc", cosim)
+    cosim = cosim.replace(f"$ROOT/{SAR_IMAGE}", f"./{image.name}")
+    text = text.replace(COSIM_INCLUDE, cosim)
     return text.replace(TOP_INCLUDE, top_level())
+
+
+# the SAR in top and here: the flow's gate netlist with the kit cells' Verilog, in Icarus (make flow)
+SAR_IMAGE = "build/flow/sar_gates.vvp"
+COSIM_INCLUDE = ".include $ROOT/benches/sar_cosim.inc"
 
 
 # the top level is not a listed cell (a listed parent hides its children's layouts): the decks
