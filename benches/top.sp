@@ -2,8 +2,8 @@ sintap top: the whole circuit calibrating itself, SAR in the loop (schematic)
 * Every analog block as transistors (ip/sintap.sp), the calibration SAR as the flow's gate netlist
 * (6_final.v with the kit cells' Verilog) in ngspice's d_cosim (benches/sar_cosim.inc;
 * build/flow/sar_gates.vvp from `make flow`) driving the code lines and reading DEC. (The same
-* netlist as the kit's cells in transistors, 1224 MOS, did not finish within this bench's 20-minute
-* time-out at tt: far over the 8-minute budget.) Bench: 40 MHz CLK from 2.5 ns through 50 ohm with
+* netlist as the kit's cells in transistors, 1224 MOS, took this bench 42 min at tt against 7.3 min,
+* far over the 8-minute budget: design notes.) Bench: 40 MHz CLK from 2.5 ns through 50 ohm with
 * 100 ps edges (so the SAR sees clock edges while EN is low and resets), EN edge at 30 ns (50 ohm,
 * 100 ps), VREF 1.20 V and VTUNE 0.7 V through 1 kohm, BANK = 01, the next stage's input on each
 * output (100 fF cap_cmim and an lv NMOS gate W 10 um L 0.13 um), DONE and FAIL into kit buffers.
