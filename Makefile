@@ -185,11 +185,14 @@ pn-terms: all
 	  pn --corner $(CORNERS) -j $(J)
 
 # the logic's VDDL power at every corner: the flow's gate netlist as the kit's cells in transistors,
-# alone (bench gates); top runs the same netlist in d_cosim, where it draws nothing
+# alone (bench gates); top runs the same netlist in d_cosim, where it draws nothing. One record a
+# corner: signoff sim refuses this deck at several corners at once, since it has no VCC ({vdd}).
 .PHONY: logic-power
 logic-power: all
-	-RECORD_TABLE="gates code done fail cal_cycles logic_power_uw logic_power_cal_uw --bound fail:0:0 --bound cal_cycles::8" bash benches/record.sh logic_power "the SAR's VDDL power after DONE (535-570 ns, top's power window) and over the calibration: the flow's gate netlist as the kit's cells in transistors with routed wire capacitance, alone, bench comparator (schematic)" \
-	  gates --corner $(CORNERS) -j $(J)
+	-for c in tt ss_cold ff_hot; do \
+	  RECORD_TABLE="gates code done fail cal_cycles logic_power_uw logic_power_cal_uw --bound fail:0:0 --bound cal_cycles::8" bash benches/record.sh logic_power_$$c "the SAR's VDDL power after DONE (535-570 ns, top's power window) and over the calibration at $$c: the flow's gate netlist as the kit's cells in transistors with routed wire capacitance, alone, bench comparator (schematic)" \
+	    gates --corner $$c & \
+	done; wait
 
 # R19: the power-up condition (VCC in range for 80 us before EN): the varactor gates within 5 mV of
 # their final value at that time, every corner, for VCC ramps of 0.1 to 100 us
