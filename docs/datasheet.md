@@ -9,15 +9,17 @@ Kit: ihp-sg13g2 as installed, with the varactor well-diode correction of IHP-Ope
 every figure of the whole circuit simulates their extracted netlists (Magic's, the DAC's with
 its parallel fingers merged, design notes 26); the inductor, tank, detector, comparator and buffer
 are hand-written netlists simulated as schematics with their junction areas and estimated wire
-loads; the SAR runs as its RTL in ngspice's d_cosim. Figures marked **model** come from the
-Verilog-A model (model/sintap.va) with the parameters that the model bench fits from its own
-block simulations at that corner. Each figure names its run: "CI run" is `signoff run
-signoff/sintap.toml` inside `.ci/run` on a clean clone of commit 36b3d15 (2026-12-25,
-docs/records/ci.txt); "record NAME" is docs/records/NAME.txt, which names its command and commit;
-"sim X" is `signoff sim signoff/sintap.toml X --corner ...`. The records top_corners, thr_nominal,
-thr_agree, top_mc, top_ends, crossings and crossings_top were made before the detector's bias
-compensation grew from 3 to 18 pF (design notes 33); that changes no DC level, and the CI run's
-top figures agree with top_corners' to 0.1 mV.
+loads; the SAR is the kit's stock OpenROAD flow's gate netlist of rtl/sar_cal.sv (128 kit cells), run
+with the kit cells' Verilog in ngspice's d_cosim (zero delay, bridges with the kit buffer's measured
+delays); its own power comes from the same netlist as the kit's cells in transistors, alone (bench
+gates; see Power). Figures marked **model** come from the Verilog-A model (model/sintap.va) with
+the parameters that the model bench fits from its own block simulations at that corner. Each figure
+names its run: "CI run" is `signoff run signoff/sintap.toml` inside `.ci/run` on a clean clone of
+commit CICOMMIT (CIDATE, docs/records/ci.txt); "record NAME" is docs/records/NAME.txt, which names
+its command and commit; "sim X" is `signoff sim signoff/sintap.toml X --corner ...`. The records
+top_corners, thr_nominal, thr_agree, top_mc and top_ends were made with the SAR's RTL and before
+the detector's bias compensation grew from 3 to 18 pF (design notes 33); neither changes a DC level
+or the logic's function, and the CI run's top figures agree with top_corners' to 0.1 mV.
 
 ## Pins
 
@@ -67,6 +69,9 @@ seed).
    VREF ladder replica ── REF ─┴─ comparator ── DEC ── SAR (EN, CLK) ── S4:0, DONE, FAIL ── taildac
 ```
 
+The SAR (rtl/sar_cal.sv) is placed and routed on its own by the kit's stock OpenROAD flow (see
+below); the core and the tail DAC are drawn; the rest is schematic.
+
 ## Every row at every corner
 
 | row | limit | tt | ss_cold | ff_hot | margin (worst) | bench, run |
@@ -81,7 +86,7 @@ seed).
 | power, VCC and VDDL | <= 12 mW (tt) | 8.33 mW | 7.00 mW | 10.13 mW | 3.67 mW | top; CI run (ss_cold, ff_hot: record top_corners) |
 | startup: t90 after EN at code 16 | <= 200 ns | 11.5 ns | 15.5 ns | 8.2 ns | 184.5 ns | startup; CI run |
 | tuning: 2.36-2.52 GHz covered | 100 % | 100 % | 100 % | 100 % | f_lo 2.202 GHz, f_hi 2.619 GHz at the tightest | tune; CI run |
-| tuning range (4 banks, VTUNE 0.2-1.2 V) | — | 2.202-2.704 GHz | 2.061-2.619 GHz | 2.282-2.782 GHz | — | tune; CI run |
+| tuning range (4 banks, VTUNE 0.2-1.2 V) | — | 2.202-2.704 GHz | 2.127-2.619 GHz | 2.282-2.782 GHz | — | tune; CI run |
 | threshold, 30 mismatch samples x 4 supply ends at tt | 455-545 mV | 478.5-529.5 mV (120 runs) | — | — | 15.5 mV | thr; CI run (schematic) |
 | phase noise at 1 MHz, an estimate | <= -108 dBc/Hz | -116.41 | -117.33 | -115.96 | 7.96 dB | pn; CI run and record pn_terms |
 | bias_stability: phase margin of the detector's sink-bias loop | >= 45 deg | 65.5 deg | 66.8 deg | 60.2 deg | 15.2 deg | detbias; CI run (schematic) |
@@ -146,6 +151,14 @@ pn-terms`; core and DAC extracted, other blocks schematic):
 The estimator's known answer (leeson bench): -127.02 dBc/Hz at Rp 300 ohm, V 0.6 V, Q 10, F 1,
 300 K, 2.4 GHz, 1 MHz; 6.02 dB less at 2 MHz.
 
+![phase-noise estimate against offset](plots/phase_noise.png)
+
+The estimate from 100 kHz to 10 MHz offset at each corner, with its terms (tank alone with F = 1,
+Leeson with F, the FM term of the control noise, and their sum), drawn by `make pn-plot` from record
+pn_terms. The control noise is held at its .noise density at 1 MHz over the whole range, and the
+estimate has no flicker term: every term falls at 20 dB a decade, and the plot shows no 1/f^3
+region, which the real oscillator will have below some offset that this estimate cannot place.
+
 ## Model
 
 `model/sintap.va` (Verilog-A, compiled by OpenVAF in `make all`) gives the differential amplitude
@@ -174,13 +187,31 @@ corner; nothing is fitted to those transients (design notes 37). Record model (c
 | model amplitude at codes 8 / 16 / 24 / 31 | 0.281 / 0.649 / 0.912 / 1.057 V | 0.128 / 0.436 / 0.667 / 0.862 V | 0.421 / 0.802 / 0.988 / 1.047 V |
 | model frequency, bank 00 to 11 over VTUNE 0.2-1.2 V | 2.202-2.705 GHz | 2.132-2.623 GHz | 2.279-2.791 GHz |
 
-Against the tune bench's transistor runs (CI run: 2.202-2.704 / 2.061-2.619 / 2.282-2.782 GHz) the
-model's frequency ranges agree within 0.1 % at tt and 0.4 % at ff_hot, but at ss_cold its lowest
-point (bank 11, VTUNE 0.2 V) reads 2.132 GHz against 2.061 GHz, 3.4 % high; the cause was not looked
-into (signoff/pending: model_freq_ss_cold); the model bench judges amplitude only. Its amplitude above ~1 V (codes over ~27 at tt, over
-24 at ss_cold) is extrapolated beyond the block simulations' drive. The SAR's self-checking bench
-runs the same law in SystemVerilog with the fitted parameters of each corner
-(tests/sar/model_params.svh, generated by `make sar-params`).
+Against the tune bench's transistor runs at its 4 banks x 5 VTUNE points (code 16; core and tail
+DAC extracted, other blocks schematic) the model's frequency is within 0.15 % at tt, 0.26 % at
+ss_cold and 0.36 % at ff_hot (record curves_freq, from record curves, `make curves`); the tuning
+range in that record is 2.202-2.704 / 2.127-2.619 / 2.282-2.782 GHz. (An earlier 3.4 % gap at
+ss_cold came from a tune run whose operating point had not converged; design notes 40.) The model
+bench judges amplitude only. Its amplitude above ~1 V (codes over ~27 at tt, over 24 at ss_cold) is
+extrapolated beyond the block simulations' drive. The SAR's self-checking bench runs the same law
+in SystemVerilog with the fitted parameters of each corner (tests/sar/model_params.svh, generated
+by `make sar-params`).
+
+The model's long curves (record curves, `make curves`: the model and tune benches at the three
+corners; model lines, transistor points with the core and tail DAC extracted and the other blocks
+schematic):
+
+![model amplitude against code](plots/model_amplitude.png)
+
+The amplitude at all 32 codes (BANK 01, VTUNE 0.7 V, the corner's VCC), with the static-code
+transistor runs at the codes that the SAR visits at that corner: the 500 mV threshold is crossed
+between codes 12 and 13 at tt, 18 and 19 at ss_cold and 9 and 10 at ff_hot, where one LSB is 44,
+29 and 55 mV of amplitude (model).
+
+![model frequency over bank and VTUNE](plots/model_frequency.png)
+
+The frequency over 4 banks x 21 VTUNE points with the tune bench's 20 transistor points; the
+2.36-2.52 GHz band is shaded.
 
 ## Blocks
 
@@ -211,12 +242,13 @@ time, failures too (core and tail DAC extracted, other blocks schematic unless s
 
 | record | what | result |
 |---|---|---|
+| curves (make curves) | the model bench and the tune bench at every corner: the model's long curves | no miss; model within 0.15 / 0.26 / 0.36 % of the tune bench's 20 points (curves_freq); amp_err_pct 1.31 / 2.19 / 2.63 % |
 | top_ends (make top-ends) | calibrated amplitude, Vce, Vbc at bank 0 and 3, VTUNE 0.2 and 1.2 V, every corner | 12 of 12 calibrate: 0.492-0.536 V, codes 8-25, 7 cycles, Vce <= 1.270 V, Vbc <= 0.162 V |
 | top_mc (make top-mc) | the loop under mismatch, 10 fixed seeds a corner and each corner without mismatch | 33 of 33 calibrate: 0.486-0.554 V, codes 13 (tt), 18-19 (ss_cold), 10 (ff_hot), 7 cycles, Vce <= 1.262 V, Vbc <= 0.168 V, closed-loop threshold 487.0-515.4 mV |
 | top_ramp (make top-ramp) | R6: VCC ramping from 0 over 150 or 300 ns after EN | **5 of 6 miss**: the ramp pumps the varactor gates and the detector's bases (design notes 31; see power-up) |
 | top_corners, thr_nominal, thr_agree (make thr-agree) | R16: thr against the closed loop without mismatch | within 1.3 / 1.5 / 4.9 mV at tt / ss_cold / ff_hot |
 | thr_200 (make thr-200) | the threshold over 200 fixed-seed samples at tt, nominal supplies (schematic) | 200 of 200 in 478.5-526.5 mV (limit 455-545), mean 501.0 mV, sigma 8.8 mV |
-| crossings (make crossings) | each block's shortest bench at slow-cold high supply, fast-hot low supply, ss MOS with bcs passives, ff MOS with wcs passives | every block works at all four: startup t90 10.4-11.9 ns, tuning 100 %, DAC settling <= 3.12 ns, thr 489.5-508.5 mV; **R5 missed at two**: hold ripple 4.80 mV at ss_bcs, detector slew 19.6 mV/ns at ff_wcs (design notes 32) |
+| crossings (make crossings; run again at 6aca0af, with the 18 pF compensation) | each block's shortest bench at slow-cold high supply, fast-hot low supply, ss MOS with bcs passives, ff MOS with wcs passives | every block works at all four: startup t90 10.4-11.9 ns, tuning 100 %, DAC settling <= 3.13 ns, thr 489.5-508.5 mV; **R5 missed at two**: hold ripple 4.82 mV at ss_bcs, detector slew 19.66 mV/ns at ff_wcs (design notes 32) |
 | crossings_top (make crossings-top) | the whole circuit at those four crossing corners | 4 of 4 calibrate: 0.496-0.536 V, codes 12-14, 7 cycles, Vce <= 1.272 V, Vbc <= 0.178 V, 7.99-8.66 mW |
 | lvs_kit_core, lvs_kit_taildac (make lvs-kit) | the kit's own KLayout LVS on the drawn cells | both match |
 

@@ -492,3 +492,25 @@ committed records (docs/records/) and CI's sign-off run.
    need ~190 fF. Fix: none in the model (within 0.15 / 0.26 / 0.36 % of the tune bench at all 20
    points, record curves_freq); the tune bench and the model bench's transistor runs now fail a point
    whose varactor gates start more than 10 mV off VSS.
+
+## The flow's gate netlist in the whole circuit
+
+41. **The gate netlist as the kit's cells in transistors made top six times too slow.** Top at tt
+   with the flow's 6_final.v as 1224 MOS of kit cells (sintap/gates.py, with routed wire capacitance)
+   hit the bench's 20-minute time-out in signoff; the same deck run alone in ngspice took 2550 s,
+   against 438 s with the netlist in d_cosim (runs not kept). Cause: every MOS of the logic is
+   evaluated at each 10 ps step that the carrier forces (the logic alone at 10 ps steps: 134 s for
+   50 ns). Fix: the gate netlist with the kit cells' Verilog in d_cosim for top and pn; its VDDL
+   power from bench gates, the same netlist in transistors alone at 1 ns steps (make logic-power).
+   That transistor run of top reached the same code (13) in 7 cycles with power_mw 29 uW above the
+   d_cosim run's (bench gates: 30.6 uW), and read amp_v 1.4 % and f0 0.5 % lower; the cause of that
+   difference was not looked into (a different step pattern under Gear, note 38, is a guess).
+42. **The flow writes sar_cal's ports in its own order** (clk, dec, done, en, fail, code), and
+   d_cosim takes a module's ports in order: the RTL's bridge order would have fed DEC into EN.
+   Fix: benches/sar_cosim_top.v connects them by name in the RTL's order.
+43. **Input loads of the logic in d_cosim were one buf_1 input each (2.8 fF).** The gate netlist's
+   CLK drives a buf_4 of the clock tree over 9.3 fF of routed wire. Fix: each pin's load is its first
+   cell's input plus its routed wire (CLK 13 fF, EN 8.1 fF, DEC 6.1 fF); top's figures moved by at
+   most 0.1 mV against the RTL runs.
+44. **signoff sim refuses the gates deck at several corners at once** ("the deck never uses {vdd}"):
+   the logic has no VCC. make logic-power runs it one corner at a time, one record a corner.
