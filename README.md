@@ -15,7 +15,9 @@ bank, VCC and VTUNE, with its parameters fitted from block simulations at each c
 with the transistors within 2.6 % at every code the SAR visits. The core
 and the tail DAC are drawn (`layout/`, DRC and LVS clean in `signoff/core.toml` and
 `signoff/taildac.toml`) and every row simulates their extracted netlists; the tank, inductor,
-detector, comparator and buffer are simulated as schematics. The kit is ihp-sg13g2 as installed,
+detector, comparator and buffer are simulated as schematics. The SAR goes through the kit's stock
+OpenROAD flow (`flow/`: routed with no violation, positive setup and hold slack at the slow and fast
+corners with 5 % derate), and its gate netlist is the logic that calibrates the whole circuit. The kit is ihp-sg13g2 as installed,
 with the varactor well-diode correction of IHP-Open-PDK pull request 1102 (`make kit` builds the
 overlay in `build/kit`, and only while the installed kit lacks the correction).
 
@@ -31,12 +33,12 @@ overlay in `build/kit`, and only while the installed kit lacks the correction).
    CP, CN ── buffer (emitter followers) ── OUTP, OUTN ── next stage's input
    CP, CN ── detector (npn peak, hold C, RC) ── DET ─┐
              replica (VREF ladder, RC) ──────── REF ─┴── comparator (StrongARM + SR latch) ── DEC
-   DEC, CLK, EN ── sar_cal (SystemVerilog; in ngspice's d_cosim) ── S4:0 (code) ── kit buffers ── taildac
+   DEC, CLK, EN ── sar_cal (SystemVerilog; the flow's gate netlist in ngspice's d_cosim) ── S4:0 (code) ── kit buffers ── taildac
 ```
 
 Blocks, one file each: `ip/ind_q10.sp`, `ip/tank.sp`, `ip/core.sp`, `ip/taildac.sp`,
 `ip/detector.sp`, `ip/comparator.sp`, `ip/buffer.sp`, wired in `ip/sintap.sp`; the calibration
-logic is `rtl/sar_cal.sv`; the model is `model/sintap.va`.
+logic is `rtl/sar_cal.sv`, placed and routed by `flow/run.sh`; the model is `model/sintap.va`.
 
 ## Results
 
@@ -91,9 +93,11 @@ after VCC has been in range for 80 us (record powerup: the varactor gates settle
 ## On a fresh machine
 
 The tools the project needs: ngspice 45 with its d_cosim bridge to Icarus Verilog, Icarus
-Verilog, OpenVAF (the model), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module, Magic and Netgen
-(the layouts' DRC, LVS and extraction), Python 3 with pytest, NumPy and gdstk, GNU make, and
-`signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is
+Verilog, OpenVAF (the model), the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with its
+ihp-sg13g2 platform under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and Yosys, KLayout
+with its Python module, Magic and Netgen (the layouts' DRC, LVS and extraction), Python 3 with
+pytest, NumPy and gdstk (matplotlib for the plots), GNU make, and `signoff`, the project's sign-off
+command. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off; SIGNOFF OPEN means that everything that failed is on the open list
 (`signoff/pending`).
 
@@ -102,13 +106,15 @@ Run the whole circuit calibrating itself at the typical corner, and print its fi
 
     make top
 
-Pass the tests (pytest of the measurement, fit and estimator code, the SAR's self-checking bench
-with the model's amplitude law at every corner, and its reset test):
+Pass the tests (pytest of the measurement, fit, estimator, gate-netlist and flow-bench code, the
+SAR's self-checking bench with the model's amplitude law at every corner and its reset test, each
+on the RTL and on the flow's gate netlist):
 
     make test
 
-CI (`.ci/run`) installs what these use, builds from source (the kit overlay, the SAR's and the
-threshold search's Icarus images, both layouts, the DAC's extraction), runs `make test`, prints
+CI (`.ci/run`) installs what these use, builds from source (the kit overlay, the SAR through the
+OpenROAD flow and its gate netlist's Icarus image, the threshold search's image, both layouts, the
+DAC's extraction, the model), runs `make test`, prints
 the open list, and runs `signoff run` on each configuration in `signoff/`, ending SIGNOFF OPEN
 for sintap and SIGNOFF PASS for the core and the tail DAC. From a clean clone with an empty HOME on
 8 cores it took 25 min 23 s (1523 s) on commit 36b3d15 (2026-12-25, docs/records/ci.txt); the
@@ -118,11 +124,13 @@ the datasheet).
 Longer runs, outside CI, each recorded in `docs/records/` with its command, commit and wall time,
 failures too (`make help` lists them): `make top-ends`, `top-ramp`, `top-mc`, `thr-200`,
 `thr-agree`, `crossings`, `crossings-top`, `powerup`, `blocks`, `pn-terms`, `model-record`,
-`lvs-kit`; `make sar-params` regenerates the SAR bench's model parameters from a model run.
+`curves` (the model's long curves and their plots), `logic-power`, `lvs-kit`; `make pn-plot` and
+`make layout-png` draw plots from records and layouts; `make sar-params` regenerates the SAR
+bench's model parameters from a model run.
 
 ## Layout of the repository
 
-`ip/` blocks · `rtl/` calibration SAR · `benches/` ngspice decks, command benches, record script ·
+`ip/` blocks · `rtl/` calibration SAR · `flow/` the SAR through the kit's stock OpenROAD flow and its bench · `benches/` ngspice decks, command benches, record script ·
 `layout/` the core's and the DAC's layout (gdstk and the kit's PCells), the DAC extraction's merge,
 the kit's LVS · `sintap/` Python: the kit overlay, gm/I tables, measurements, records, the
 phase-noise estimator, the model bench and its fits, with `tests/` · `model/` the Verilog-A model · `tests/` the SAR's Icarus benches, planted faults, own cases ·

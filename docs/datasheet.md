@@ -83,9 +83,9 @@ below); the core and the tail DAC are drawn; the rest is schematic.
 | cal_cycles (first trial to DONE) | <= 8 | 7 | 7 | 7 | 1 | top; record top_corners |
 | vce: peak Vce | <= 1.5 V | 1.203 V | 1.257 V | 1.158 V | 0.243 V | top; CI run |
 | vbc: peak Vbc forward | <= 0.4 V | 0.151 V | 0.161 V | 0.163 V | 0.237 V | top; CI run |
-| power, VCC and VDDL | <= 12 mW (tt) | 8.33 mW | 7.00 mW | 10.13 mW | 3.67 mW | top; CI run (ss_cold, ff_hot: record top_corners) |
+| power: VCC and VDDL into the analog macro (top; the logic's own power is not in it, see Power) | <= 12 mW (tt) | 8.33 mW | 7.01 mW | 10.16 mW | 3.67 mW | top; CI run |
 | startup: t90 after EN at code 16 | <= 200 ns | 11.5 ns | 15.5 ns | 8.2 ns | 184.5 ns | startup; CI run |
-| tuning: 2.36-2.52 GHz covered | 100 % | 100 % | 100 % | 100 % | f_lo 2.202 GHz, f_hi 2.619 GHz at the tightest | tune; CI run |
+| tuning: 2.36-2.52 GHz covered | 100 % | 100 % | 100 % | 100 % | band edges reached with 78 MHz below (f_lo 2.282 GHz at ff_hot) and 99 MHz above (f_hi 2.619 GHz at ss_cold) | tune; CI run |
 | tuning range (4 banks, VTUNE 0.2-1.2 V) | — | 2.202-2.704 GHz | 2.127-2.619 GHz | 2.282-2.782 GHz | — | tune; CI run |
 | threshold, 30 mismatch samples x 4 supply ends at tt | 455-545 mV | 478.5-529.5 mV (120 runs) | — | — | 15.5 mV | thr; CI run (schematic) |
 | phase noise at 1 MHz, an estimate | <= -108 dBc/Hz | -116.41 | -117.33 | -115.96 | 7.96 dB | pn; CI run and record pn_terms |
@@ -93,8 +93,20 @@ below); the core and the tail DAC are drawn; the rest is schematic.
 | bias_startup: sink current 1 us after a 1 us ramp from 0 | 95-105 % | 100.0 % | 100.0 % | 100.0 % | 5.0 % | detbias; CI run (schematic) |
 | model_agreement: model against transistors at the SAR's codes | <= 10 % | 1.31 % (code 12) | 2.19 % (code 16) | 2.63 % (code 10) | 7.37 % | model; CI run and record model |
 | leeson_1m / leeson_2m (estimator known answer) | -127.0 / 6.0 +-0.05 | -127.02 / 6.02 | — | — | 0.03 | leeson; CI run |
-| sar_bench / sar_reset | 0 / 0 | 0 of 328 cases / 0 of 29 checks | — | — | — | sar (Icarus; model cases on the fitted parameters of every corner); CI run |
-| flow_route, setup/hold slow/fast | as locked | not built | | | | signoff/pending |
+| sar_bench / sar_reset | 0 / 0 | 0 of 656 cases / 0 of 58 checks | — | — | — | sar (Icarus, zero delay: the RTL and the flow's gate netlist, each 328 cases and 29 reset checks; model cases on the fitted parameters of every corner); CI run |
+| flow_route: routing and antenna violations of the routed SAR | 0 | 0 (one run) | — | — | 0 | flow; CI run |
+| setup_slow / hold_slow: worst slack at the kit's slow cells (1.08 V, 125 C), 5 % derate | >= 0 ns | 1.509 / 0.292 ns (one run) | — | — | 0.292 ns | flow; CI run |
+| setup_fast / hold_fast: worst slack at the kit's fast cells (1.32 V, -40 C), 5 % derate | >= 0 ns | 2.088 / 0.124 ns (one run) | — | — | 0.124 ns | flow; CI run |
+
+**Power.** Top's power_mw is VCC's and VDDL's power into the analog macro after DONE (535-570 ns).
+The SAR runs there as its gate netlist in d_cosim and draws nothing: as the kit's cells in
+transistors (1224 MOS) top took 42.5 min at tt against 7.3 min (design notes 41). Bench gates runs
+that netlist in transistors alone, with its routed wire capacitance, the same CLK and EN and a
+bench comparator that ends at code 13 (make logic-power; records logic_power_tt, _ss_cold, _ff_hot;
+schematic): the logic's VDDL power is 30.6 / 24.4 / 39.6 uW after DONE and 41.2 / 32.8 / 53.5 uW
+while it calibrates, at tt / ss_cold / ff_hot. The macro's total after calibration at tt is then
+8.33 + 0.03 = 8.36 mW of the 12 mW limit; the power row judges top's 8.33 mW (signoff/pending:
+power_logic).
 
 Planted faults, each patched into a copy by signoff's faults check (CI run): the bank's MSB switches
 on the LSB's gate line (tests/faults/bank_msb_on_lsb.patch) takes the tuning row to 13.3 / 57.4 /
@@ -319,8 +331,6 @@ CPU times, not run), inside CI's 120 minutes.
 
 ## What is not yet here
 
-See `signoff/pending` for every open row and item: the SAR through the stock OpenROAD flow and its
-timing rows, the gate netlist in the whole circuit, the model's long curves in this datasheet, the
-model's frequency at ss_cold (3.4 % high at its lowest point), R6 (calibration while VCC ramps: a
-power-up condition instead), R5 at two crossing corners, and the project's own layout-rule script
-(declined).
+See `signoff/pending` for every open item: the logic's own power is measured apart from the power
+row's figure (power_logic); R6 (calibration while VCC ramps: a power-up condition instead); R5 at
+two crossing corners; and the project's own layout-rule script (declined).
