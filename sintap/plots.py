@@ -73,7 +73,7 @@ def plot_tune(logs):
     ax.axhspan(2.36, 2.52, color="0.9", zorder=0, label="2.36-2.52 GHz")
     ax.set_xlabel("VTUNE (V)")
     ax.set_ylabel("frequency (GHz)")
-    ax.set_title("tune bench, code 16, schematic; runs: " + ", ".join(names), fontsize=9)
+    ax.set_title("tune bench, code 16 (core and tail DAC extracted, other blocks schematic); runs: " + ", ".join(names), fontsize=8)
     ax.legend(fontsize=6, ncol=2)
     ax.grid(alpha=0.3)
     return save(fig, "tuning.png")

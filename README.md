@@ -42,14 +42,17 @@ logic is `rtl/sar_cal.sv`, placed and routed by `flow/run.sh`; the model is `mod
 
 ## Results
 
-From the `signoff run signoff/sintap.toml` inside `.ci/run` on a clean clone of commit 36b3d15
+From the `signoff run signoff/sintap.toml` inside `.ci/run` on a clean clone of commit 3226ffb
 (2026-12-25, docs/records/ci.txt): the core and the tail DAC extracted, the other blocks
-schematic, the SAR's RTL in d_cosim. Corners: tt 1.5 V / 1.2 V / 27 C; ss_cold 1.4 V / 1.08 V /
--40 C (passives and HBT wcs); ff_hot 1.6 V / 1.32 V / 85 C (bcs). It ends SIGNOFF OPEN: 17 of 22
-items passed, the five left (the flow's rows) not built yet and in `signoff/pending`; the three
-planted faults (a bank slip, the detector's start-up leak left out, a SAR bit on the wrong
-polarity) are each caught. The datasheet (`docs/datasheet.md`) has the rest, with the model, the
-phase-noise terms and the run record.
+schematic, the SAR as the flow's gate netlist in d_cosim. Corners: tt 1.5 V / 1.2 V / 27 C; ss_cold
+1.4 V / 1.08 V / -40 C (passives and HBT wcs); ff_hot 1.6 V / 1.32 V / 85 C (bcs). It ends **SIGNOFF
+PASS**: 22 of 22 items passed, and the three planted faults (a bank slip, the detector's start-up
+leak left out, a SAR bit on the wrong polarity) are each caught. Still open in `signoff/pending`,
+none of them a row: the logic's own power is measured apart from the power row's figure (30.6 uW
+at tt, bench gates), R6 (calibration while VCC ramps; a power-up condition instead), R5 at two
+crossing corners, and a layout-rule script of the project's own (declined). The datasheet
+(`docs/datasheet.md`) has the rest: pins, conditions, the model's curves, the phase-noise terms,
+the flow, the layouts and the run record.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -57,33 +60,39 @@ phase-noise terms and the run record.
 | function: out_vpk, every corner (top) | >= 0.30 V | 0.510 V | 0.501 V | 0.539 V | met |
 | amplitude: amp_v after calibration (top) | 0.40-0.65 V | 0.520 V, code 13 | 0.517 V, code 19 | 0.547 V, code 10 | met |
 | vce: peak Vce after calibration (top) | <= 1.5 V | 1.203 V | 1.257 V | 1.158 V | met |
-| vbc: peak Vbc forward (top) | <= 0.4 V | 0.151 V | 0.161 V | 0.163 V | met |
-| power (top) | <= 12 mW at tt | 8.33 mW | — | — | met |
+| vbc: peak Vbc forward (top) | <= 0.4 V | 0.152 V | 0.161 V | 0.163 V | met |
+| power (top; the logic's 0.03 mW apart, bench gates) | <= 12 mW at tt | 8.33 mW | — | — | met |
 | startup: t90 at code 16 (startup) | <= 200 ns | 11.5 ns | 15.5 ns | 8.2 ns | met |
-| tuning: 2.36-2.52 GHz covered (tune) | 100 % | 100 % (2.202-2.704 GHz) | 100 % (2.061-2.619 GHz) | 100 % (2.282-2.782 GHz) | met |
+| tuning: 2.36-2.52 GHz covered (tune) | 100 % | 100 % (2.202-2.704 GHz) | 100 % (2.127-2.619 GHz) | 100 % (2.282-2.782 GHz) | met |
 | threshold: 30 mismatch samples x 4 supply ends (thr, schematic) | 455-545 mV | 478.5-529.5 mV over 120 runs | — | — | met |
 | phase_noise at 1 MHz, an estimate (pn) | <= -108 dBc/Hz | -116.41 | -117.33 | -115.96 | met |
 | bias_stability: the detector's sink-bias loop (detbias, schematic) | >= 45 deg | 65.5 | 66.8 | 60.2 | met |
 | bias_startup: sink current 1 us after a ramp from 0 (detbias, schematic) | 95-105 % | 100.0 | 100.0 | 100.0 | met |
 | model_agreement: the model against the transistors at the SAR's codes (model) | <= 10 % | 1.31 | 2.19 | 2.63 | met |
 | leeson_1m / leeson_2m, estimator known answer (leeson) | -127.0 +-0.05 / 6.0 +-0.05 dB | -127.02 / 6.02 dB | — | — | met |
-| sar_bench / sar_reset (sar, Icarus, with the model's law at every corner) | 0 / 0 | 0 misses of 328 cases / 0 unknown | — | — | met |
-| flow_route, setup/hold slow/fast | as locked | no bench yet | | | open |
+| sar_bench / sar_reset (sar, Icarus: the RTL and the flow's gate netlist, with the model's law at every corner) | 0 / 0 | 0 misses of 656 cases / 0 unknown of 58 checks | — | — | met |
+| flow_route: routing and antenna violations of the routed SAR (flow) | 0 | 0 | — | — | met |
+| setup_slow / hold_slow: worst slack, kit's slow cells, 5 % derate (flow) | >= 0 ns | 1.509 / 0.292 ns | — | — | met |
+| setup_fast / hold_fast: worst slack, kit's fast cells, 5 % derate (flow) | >= 0 ns | 2.088 / 0.124 ns | — | — | met |
 
 The drawn blocks alone: `signoff run signoff/core.toml` and `signoff run signoff/taildac.toml`
 end SIGNOFF PASS (DRC zero in the kit's deck, LVS match, extraction; the core's loop gain 2.53 /
-2.90 / 2.26 and the DAC's 1 % settling 2.85 / 3.49 / 2.57 ns at tt / ss_cold / ff_hot, each
+2.89 / 2.26 and the DAC's 1 % settling 2.85 / 3.49 / 2.57 ns at tt / ss_cold / ff_hot, each
 with its planted layout fault caught by LVS). The kit's own KLayout LVS passes on both
 (`make lvs-kit`, docs/records/lvs_kit_core.txt, lvs_kit_taildac.txt).
 
-![core layout](docs/plots/core_layout.png) ![tail DAC layout](docs/plots/taildac_layout.png)
+The SAR, routed by the kit's stock OpenROAD flow (`make flow`): 128 kit cells, 1998 um^2 of cells
+in a 140 x 140 um die (the platform's power ring wants a core of ~100 um), no DRC or antenna
+violation, slack above (flow bench, CI run).
+
+![core layout](docs/plots/core_layout.png) ![tail DAC layout](docs/plots/taildac_layout.png) ![the routed SAR](docs/plots/sar_layout.png)
 
 The top run at tt shows the calibration on the transistor-level loop (its "sar decision" lines,
 read on CLK's falling edges): after its start-up wait at code 16 the SAR keeps 16 (DEC 1), tries
 8 and 12 (DEC 0, two cycles each), 14 and 13 (DEC 1), and loads 13 with DONE 7 cycles after its
 first trial and 472.6 ns after EN. The closed loop's threshold (amplitude less DET - REF through
-the detector's slope) is 497.2 / 489.0 / 503.6 mV at tt / ss_cold / ff_hot, within 1.3 / 1.5 /
-4.9 mV of the threshold bench's (docs/records/thr_agree.txt). Under mismatch, 10 fixed seeds a
+the detector's slope) is 497.2 / 489.0 / 503.5 mV at tt / ss_cold / ff_hot, within 1.3 / 1.5 /
+5.0 mV of the threshold bench's (docs/records/thr_agree.txt). Under mismatch, 10 fixed seeds a
 corner, all 30 samples calibrate in 7 cycles to 0.486-0.554 V (docs/records/top_mc.txt), and at the
 four crossing corners (slow-cold at high supply, fast-hot at low supply, passives against
 transistors) all four do, to 0.496-0.536 V (docs/records/crossings_top.txt). Power-up: EN must rise
@@ -115,11 +124,10 @@ on the RTL and on the flow's gate netlist):
 CI (`.ci/run`) installs what these use, builds from source (the kit overlay, the SAR through the
 OpenROAD flow and its gate netlist's Icarus image, the threshold search's image, both layouts, the
 DAC's extraction, the model), runs `make test`, prints
-the open list, and runs `signoff run` on each configuration in `signoff/`, ending SIGNOFF OPEN
-for sintap and SIGNOFF PASS for the core and the tail DAC. From a clean clone with an empty HOME on
-8 cores it took 25 min 23 s (1523 s) on commit 36b3d15 (2026-12-25, docs/records/ci.txt); the
-spec runs' CPU time adds up to 6119 s, so on 2 cores they need at least 51 min (the run record in
-the datasheet).
+the open list, and runs `signoff run` on each configuration in `signoff/`, ending SIGNOFF PASS
+for sintap, the core and the tail DAC. From a clean clone with an empty HOME on 8 cores it took
+23 min 19 s (1399 s) on commit 3226ffb (2026-12-25, docs/records/ci.txt); the spec runs' CPU time
+adds up to 5784 s, so on 2 cores they need at least 48 min (the run record in the datasheet).
 
 Longer runs, outside CI, each recorded in `docs/records/` with its command, commit and wall time,
 failures too (`make help` lists them): `make top-ends`, `top-ramp`, `top-mc`, `thr-200`,

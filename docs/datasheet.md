@@ -15,11 +15,11 @@ delays); its own power comes from the same netlist as the kit's cells in transis
 gates; see Power). Figures marked **model** come from the Verilog-A model (model/sintap.va) with
 the parameters that the model bench fits from its own block simulations at that corner. Each figure
 names its run: "CI run" is `signoff run signoff/sintap.toml` inside `.ci/run` on a clean clone of
-commit CICOMMIT (CIDATE, docs/records/ci.txt); "record NAME" is docs/records/NAME.txt, which names
+commit 3226ffb (2026-12-25, docs/records/ci.txt); "record NAME" is docs/records/NAME.txt, which names
 its command and commit; "sim X" is `signoff sim signoff/sintap.toml X --corner ...`. The records
-top_corners, thr_nominal, thr_agree, top_mc and top_ends were made with the SAR's RTL and before
-the detector's bias compensation grew from 3 to 18 pF (design notes 33); neither changes a DC level
-or the logic's function, and the CI run's top figures agree with top_corners' to 0.1 mV.
+top_mc and top_ends were made with the SAR's RTL and before the detector's bias compensation grew
+from 3 to 18 pF (design notes 33); neither changes a DC level or the logic's function, and the
+CI run's top figures agree with record top_corners' (made again on the gate netlist) to 0.1 mV.
 
 ## Pins
 
@@ -79,10 +79,10 @@ below); the core and the tail DAC are drawn; the rest is schematic.
 | function_tt: out_vpk after calibration | >= 0.30 V | 0.510 V | — | — | 0.210 V | top; CI run |
 | function: out_vpk | >= 0.30 V | 0.510 V | 0.501 V | 0.539 V | 0.201 V | top; CI run |
 | amplitude: amp_v after calibration | 0.40-0.65 V | 0.520 V | 0.517 V | 0.547 V | 0.103 V to 0.65 | top; CI run (Gear at 10 ps reads ~1.9 % low, design notes 38) |
-| calibrated code | — | 13 | 19 | 10 | — | top; record top_corners |
-| cal_cycles (first trial to DONE) | <= 8 | 7 | 7 | 7 | 1 | top; record top_corners |
+| calibrated code | — | 13 | 19 | 10 | — | top; CI run |
+| cal_cycles (first trial to DONE) | <= 8 | 7 | 7 | 7 | 1 | top; CI run |
 | vce: peak Vce | <= 1.5 V | 1.203 V | 1.257 V | 1.158 V | 0.243 V | top; CI run |
-| vbc: peak Vbc forward | <= 0.4 V | 0.151 V | 0.161 V | 0.163 V | 0.237 V | top; CI run |
+| vbc: peak Vbc forward | <= 0.4 V | 0.152 V | 0.161 V | 0.163 V | 0.237 V | top; CI run |
 | power: VCC and VDDL into the analog macro (top; the logic's own power is not in it, see Power) | <= 12 mW (tt) | 8.33 mW | 7.01 mW | 10.16 mW | 3.67 mW | top; CI run |
 | startup: t90 after EN at code 16 | <= 200 ns | 11.5 ns | 15.5 ns | 8.2 ns | 184.5 ns | startup; CI run |
 | tuning: 2.36-2.52 GHz covered | 100 % | 100 % | 100 % | 100 % | band edges reached with 78 MHz below (f_lo 2.282 GHz at ff_hot) and 99 MHz above (f_hi 2.619 GHz at ss_cold) | tune; CI run |
@@ -115,10 +115,9 @@ to 0.021 / 0.0009 / 0.598 %; bit 0 of the SAR kept on the wrong polarity of DEC
 (sar_bit_polarity.patch) gives sar_bench failures; the layout faults of the core and the tail DAC
 fail LVS (signoff/core.toml, signoff/taildac.toml).
 
-The SAR's path (top, "sar decision" lines, amplitude and DET - REF at each decision; record
-top_corners): tt 16 (1), 8 (0), 12 (0), 14 (1), 13 (1): code 13; ss_cold 16 (0), 24 (1), 20 (1),
+The SAR's path (top, "sar decision" lines, amplitude and DET - REF at each decision; CI run): tt 16 (1), 8 (0), 12 (0), 14 (1), 13 (1): code 13; ss_cold 16 (0), 24 (1), 20 (1),
 18 (0), 19 (1): code 19; ff_hot 16 (1), 8 (0), 12 (1), 10 (1), 9 (0): code 10. DONE 472.6 ns
-after EN at every corner. One LSB near the threshold is 45.9 mV at tt (12 -> 13), 30.5 mV at
+after EN at every corner. One LSB near the threshold is 46.0 mV at tt (12 -> 13), 30.6 mV at
 ss_cold (18 -> 19) and 57.3 mV at ff_hot (9 -> 10).
 
 The threshold in the closed loop (amplitude after DONE less DET - REF through the detector's
@@ -128,15 +127,17 @@ thr_agree):
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | thr bench, no mismatch (schematic) | 498.5 mV | 490.5 mV | 508.5 mV |
-| closed loop, top (core and DAC extracted) | 497.2 mV | 489.0 mV | 503.6 mV |
-| difference (limit +-10 mV) | -1.3 mV | -1.5 mV | -4.9 mV |
-| 2f0 common mode that thr takes from top: level, kcm, phase | 2.82 mV, 0.0109, -19.4 deg | 1.91 mV, 0.0074, -50.5 deg | 2.98 mV, 0.0109, -21.6 deg |
+| closed loop, top (core and DAC extracted) | 497.2 mV | 489.0 mV | 503.5 mV |
+| difference (limit +-10 mV) | -1.3 mV | -1.5 mV | -5.0 mV |
+| 2f0 common mode that thr takes (kcm, phase; set from an earlier top run) | 0.0109, -19.4 deg | 0.0074, -50.5 deg | 0.0109, -21.6 deg |
+| 2f0 common mode in top now: level, kcm, phase (record top_corners) | 2.92 mV, 0.0112, -18.6 deg | 1.85 mV, 0.0071, -52.7 deg | 2.98 mV, 0.0109, -21.6 deg |
 
 ![tuning curves](plots/tuning.png)
 
 ![threshold over mismatch](plots/threshold.png)
 
-The plots are drawn by `python3 -m sintap.plots` from the logs of the runs named in their titles.
+The plots are drawn by `python3 -m sintap.plots` from the CI run's logs (tune at the three corners,
+the threshold's values.csv; the corners are named in their titles).
 
 ## Phase noise: the estimate and its terms
 
@@ -245,7 +246,9 @@ The frequency over 4 banks x 21 VTUNE points with the tune bench's 20 transistor
 | detector | trip at -40 / 85 C, tt process | 490.6 / 510.6 mV | | | record blocks |
 | detector bias loop | phase margin (row bias_stability: >= 45 deg); unity gain; gain margin | 65.5 deg; 28.0 MHz; 17.0 dB | 66.8 deg; 29.4 MHz; 17.3 dB | 60.2 deg; 31.5 MHz; 15.2 dB | record blocks (detbias bench, schematic) |
 | detector bias loop | sink current 1 us after a 1 us ramp of VCC and VREF from 0 (row bias_startup: 95-105 %); sink current; detector power | 100 %; 33.2 uA; 0.235 mW | 100 %; 33.0 uA; 0.216 mW | 100 %; 33.6 uA; 0.264 mW | record blocks |
-| SAR | self-checking bench misses; unknown outputs after reset | 0; 0 | | | sar; signoff run |
+| SAR | self-checking bench misses; unknown outputs after reset (the RTL and the flow's gate netlist) | 0 of 656; 0 of 58 | | | sar; CI run |
+| SAR (routed) | cells, cell area, die; worst setup / hold slack at the kit's slow and fast cells | 128, 1998 um^2, 140 x 140 um; 1.509 / 0.292 ns slow, 2.088 / 0.124 ns fast | | | flow; CI run |
+| SAR (gate netlist in transistors, alone) | VDDL power after DONE; while calibrating | 30.6 uW; 41.2 uW | 24.4 uW; 32.8 uW | 39.6 uW; 53.5 uW | records logic_power_* (schematic) |
 
 ## Records outside CI
 
@@ -258,10 +261,10 @@ time, failures too (core and tail DAC extracted, other blocks schematic unless s
 | top_ends (make top-ends) | calibrated amplitude, Vce, Vbc at bank 0 and 3, VTUNE 0.2 and 1.2 V, every corner | 12 of 12 calibrate: 0.492-0.536 V, codes 8-25, 7 cycles, Vce <= 1.270 V, Vbc <= 0.162 V |
 | top_mc (make top-mc) | the loop under mismatch, 10 fixed seeds a corner and each corner without mismatch | 33 of 33 calibrate: 0.486-0.554 V, codes 13 (tt), 18-19 (ss_cold), 10 (ff_hot), 7 cycles, Vce <= 1.262 V, Vbc <= 0.168 V, closed-loop threshold 487.0-515.4 mV |
 | top_ramp (make top-ramp) | R6: VCC ramping from 0 over 150 or 300 ns after EN | **5 of 6 miss**: the ramp pumps the varactor gates and the detector's bases (design notes 31; see power-up) |
-| top_corners, thr_nominal, thr_agree (make thr-agree) | R16: thr against the closed loop without mismatch | within 1.3 / 1.5 / 4.9 mV at tt / ss_cold / ff_hot |
+| top_corners, thr_nominal, thr_agree (make thr-agree; made again at b052280 on the gate netlist) | R16: thr against the closed loop without mismatch | within 1.3 / 1.5 / 5.0 mV at tt / ss_cold / ff_hot |
 | thr_200 (make thr-200) | the threshold over 200 fixed-seed samples at tt, nominal supplies (schematic) | 200 of 200 in 478.5-526.5 mV (limit 455-545), mean 501.0 mV, sigma 8.8 mV |
 | crossings (make crossings; run again at 6aca0af, with the 18 pF compensation) | each block's shortest bench at slow-cold high supply, fast-hot low supply, ss MOS with bcs passives, ff MOS with wcs passives | every block works at all four: startup t90 10.4-11.9 ns, tuning 100 %, DAC settling <= 3.13 ns, thr 489.5-508.5 mV; **R5 missed at two**: hold ripple 4.82 mV at ss_bcs, detector slew 19.66 mV/ns at ff_wcs (design notes 32) |
-| crossings_top (make crossings-top) | the whole circuit at those four crossing corners | 4 of 4 calibrate: 0.496-0.536 V, codes 12-14, 7 cycles, Vce <= 1.272 V, Vbc <= 0.178 V, 7.99-8.66 mW |
+| crossings_top (make crossings-top; made again at 065d91b on the gate netlist) | the whole circuit at those four crossing corners | 4 of 4 calibrate: 0.496-0.536 V, codes 12-14, 7 cycles, Vce <= 1.272 V, Vbc <= 0.178 V, 7.99-8.66 mW |
 | lvs_kit_core, lvs_kit_taildac (make lvs-kit) | the kit's own KLayout LVS on the drawn cells | both match |
 
 ## The SAR through the kit's stock OpenROAD flow
@@ -286,7 +289,7 @@ engine run afresh on the final layout, and OpenROAD's antenna check.
 | worst hold slack (and removal), slow / fast | 0.292 / 0.124 ns | >= 0 |
 | cells; their area | 128 kit cells (19 flops); 1998 um^2 | — |
 | die (the platform's power ring needs a core of ~100 um) | 140 x 140 um | — |
-| the flow's wall time | 65 s (4 cores) | — |
+| the flow's wall time | 46 s (make all in the CI run) | — |
 
 The worst setup path at both corners is a register to an output port (the 2.5 ns budget to the DAC's
 drivers); the worst hold path is the synchroniser's second stage (en_q1 to en_q2).
@@ -306,28 +309,30 @@ lvs_kit_core, lvs_kit_taildac).
 
 ## Run record (R8)
 
-Wall time of one run in the CI run of 36b3d15 (8 cores, up to 8 runs at once; each run is one
+Wall time of one run in the CI run of 3226ffb (8 cores, up to 8 runs at once; each run is one
 ngspice thread, so its wall time is its CPU time), as `.ci/run` prints it (python3 -m
-sintap.runtimes; docs/records/ci.txt):
+sintap.runtimes; docs/records/ci.txt), the corners' times from the run folders' file times:
 
 | bench | runs | one run: tt / ss_cold / ff_hot | CPU time of the bench | budget (architecture) |
 |---|---|---|---|---|
-| top | 3 | 6 min 24 s / 7 min 00 s / 7 min 10 s | 1233 s | 8 min a corner |
-| pn (a top run for the calibration, then .ac and .noise) | 3 | 6 min 58 s / 7 min 23 s / 7 min 40 s | 1321 s | 8 min |
-| tune (20 points) | 3 | 3 min 03 s / 3 min 43 s / 2 min 46 s | 572 s | 6 min |
-| model (block simulations, fits, 5 transistor transients) | 3 | 2 min 03 s / 2 min 13 s / 1 min 59 s | 375 s | 8 min |
-| startup | 3 | 65 / 64 / 65 s | 193 s | 2 min |
-| thr (30 samples x 4 supply ends) | 120 | <= 24 s each | 2416 s | 10 min for 120 runs |
-| detbias | 3 | 3 s each | 9 s | 1 min |
-| sar, leeson | 1 each | 1 s, < 1 s | 1 s | 6 min |
-| spec check, all of the above | 140 | | 6119 s (>= 51 min on 2 cores) | |
-| faults (tune at three corners on the bank fault; detbias; sar) | | | 6 min 11 s wall | |
-| whole CI, clean clone, empty HOME | | | 25 min 23 s (1523 s) wall on 8 cores | 30 min |
+| top (the SAR's gate netlist in d_cosim) | 3 | 6 min 14 s / 6 min 57 s / 7 min 06 s | 1218 s | 8 min a corner |
+| pn (a top run for the calibration, then .ac and .noise) | 3 | 5 min 39 s / 6 min 18 s / 6 min 27 s | 1105 s | 8 min |
+| tune (20 points) | 3 | 3 min 01 s / 3 min 40 s / 2 min 51 s | 572 s | 6 min |
+| model (block simulations, fits, 5 transistor transients) | 3 | 1 min 52 s / 2 min 01 s / 1 min 48 s | 341 s | 8 min |
+| startup | 3 | 57 / 58 / 56 s | 172 s | 2 min |
+| thr (30 samples x 4 supply ends) | 120 | <= 24 s each | 2365 s | 10 min for 120 runs |
+| detbias | 3 | 3 s each | 8 s | 1 min |
+| sar (RTL and gate netlist), flow (reads the routed SAR), leeson | 1 each | 3 s, 1 s, < 1 s | 4 s | 6 min |
+| spec check, all of the above | 141 | | 5784 s (>= 48 min on 2 cores); 925 s wall | |
+| faults (tune at three corners on the bank fault; detbias; sar) | | | 322 s wall | |
+| build (make all), of which the OpenROAD flow of the SAR | | | 99 s, 46 s | |
+| whole CI, clean clone, empty HOME | | | 23 min 19 s (1399 s) wall on 8 cores | 30 min |
 
 Earlier runs on this machine took longer (top 8 min 03 s alone and 9 min 31 s inside a signoff
 run, design notes 26, 28): the margin to the 8-minute budgets depends on the machine's load. On a
-machine with 2 cores the spec check needs at least 3060 s and CI about 65 min (estimated from the
-CPU times, not run), inside CI's 120 minutes.
+machine with 2 cores the spec check needs at least 2893 s and CI about 60 min (estimated from the
+CPU times, not run), inside CI's 120 minutes. Outside CI: bench gates (the logic in transistors)
+takes 175 / 549 / 163 s (records logic_power_*), make curves 502 s on 2 jobs (record curves).
 
 ## What is not yet here
 
