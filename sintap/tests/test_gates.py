@@ -16,7 +16,7 @@ def read(name):
 
 def build(verilog=None, cells=None, spef=None):
     return gates.build(verilog or read("small.v"), cells or read("cells.spice"),
-                       read("small.spef") if spef is None else spef)
+                       read("small_spef.txt") if spef is None else spef)
 
 
 def lines(text):
@@ -48,7 +48,7 @@ def test_routed_capacitance_in_farad_from_pf():
 
 
 def test_capacitance_unit_ff():
-    spef = read("small.spef").replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    spef = read("small_spef.txt").replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
     _, info = build(spef=spef)
     assert info["wire_c_f"] == pytest.approx(3.75e-18)
 
@@ -80,8 +80,8 @@ def test_garbled_netlist_fails(change, says):
     (("*D_NET *2 0.0005", "*D_NET *9 0.0005"), "not in the name map"),
 ])
 def test_garbled_spef_fails(change, says):
-    spef = read("small.spef").replace(*change)
-    assert spef != read("small.spef")
+    spef = read("small_spef.txt").replace(*change)
+    assert spef != read("small_spef.txt")
     with pytest.raises(gates.GatesError, match=says):
         build(spef=spef)
 
@@ -90,6 +90,6 @@ def test_missing_input_fails(tmp_path):
     out = tmp_path / "g.sp"
     assert gates.main([str(CASES / "nothere.v"), str(CASES / "cells.spice"), "--out", str(out)]) == 1
     assert not out.exists()
-    assert gates.main([str(CASES / "small.v"), str(CASES / "cells.spice"), "--spef", str(CASES / "small.spef"),
+    assert gates.main([str(CASES / "small.v"), str(CASES / "cells.spice"), "--spef", str(CASES / "small_spef.txt"),
                        "--out", str(out)]) == 0
     assert out.read_text().startswith("* sar_gates:")
