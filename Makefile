@@ -11,21 +11,22 @@ ONKIT := PDK_ROOT=$(KIT) SINTAP_INSTALLED_PDK_ROOT=$(INSTALLED_PDK_ROOT)
 include mk/sar.mk
 include mk/flow.mk
 
-.PHONY: help all kit layout lvs-kit layout-png test top tables signoff clean records top-ends top-ramp top-mc thr-200 thr-agree crossings crossings-top powerup blocks pn-terms model-record curves pn-plot
+.PHONY: help all py-deps kit layout lvs-kit layout-png test top tables signoff clean records top-ends top-ramp top-mc thr-200 thr-agree crossings crossings-top powerup blocks pn-terms model-record curves pn-plot
 
 help:
+	@echo "make py-deps  install the Python packages that the project imports (numpy, gdstk, pytest) where they are missing"
 	@echo "make kit      build build/kit: the installed kit with the varactor well-diode correction of IHP-Open-PDK pull request 1102"
 	@echo "make all      build everything that the benches need from source (the kit overlay, the Icarus images of the SAR and of thr's search, the SAR through the OpenROAD flow, the layouts, the DAC's merged extraction, the model's .osdi)"
 	@echo "make flow     the SAR through the kit's stock OpenROAD flow (flow/run.sh) into build/flow: gate netlist, routed layout"
 	@echo "make flow-bench  the flow bench (flow/bench.sh): violations, slack at the slow and fast corners, size"
-	@echo "make layout   draw the layouts into build/gds (layout/draw.py: gdstk and the kit's KLayout PCells)"
-	@echo "make lvs-kit  the kit's own KLayout LVS on the drawn core and tail DAC (bash layout/lvs_kit.sh CELL); records in docs/records/lvs_kit_core.txt and lvs_kit_taildac.txt, failures too"
-	@echo "make layout-png  docs/plots/core_layout.png, taildac_layout.png and sar_layout.png (the flow's routed SAR) from their GDS (KLayout)"
+	@echo "make layout   draw the layouts into build/gds (layout/draw.py: gdstk and the kit's KLayout PCells) and their LEF abstracts into build/lef (layout/lef.py)"
+	@echo "make lvs-kit  the kit's own KLayout LVS on the drawn core and tail DAC (bash layout/lvs_kit.sh CELL); records in doc/records/lvs_kit_core.txt and lvs_kit_taildac.txt, failures too"
+	@echo "make layout-png  doc/plots/core_layout.png, taildac_layout.png and sar_layout.png (the flow's routed SAR) from their GDS (KLayout)"
 	@echo "make test     the project's own tests (pytest of sintap/, the SAR's bench and reset test)"
 	@echo "make top      the whole circuit calibrating itself at typical (signoff sim ... top --corner tt)"
-	@echo "make tables   regenerate the gm/I sizing tables in docs/tables (tt, ss_cold, ff_hot)"
+	@echo "make tables   regenerate the gm/I sizing tables in doc/tables (tt, ss_cold, ff_hot)"
 	@echo "make signoff  signoff run on every configuration in signoff/"
-	@echo "records outside CI (each writes docs/records/NAME.txt with benches/record.sh, failures too; J cores, default $(J)):"
+	@echo "records outside CI (each writes doc/records/NAME.txt with benches/record.sh, failures too; J cores, default $(J)):"
 	@echo "make top-ends  calibrated amplitude, Vce and Vbc at the ends of the bank and VTUNE range, every corner"
 	@echo "make top-ramp  R6: the whole circuit with VCC ramping from 0 after EN (150 and 300 ns), every corner"
 	@echo "make top-mc    the loop under mismatch: top over 10 fixed seeds at each corner"
@@ -36,8 +37,8 @@ help:
 	@echo "make blocks    the block benches (tank, detector, detbias, taildac) at every corner, for the datasheet's block table"
 	@echo "make model-record  the model bench at every corner: agreement, fitted parameters, amplitude at all 32 codes, frequency table"
 	@echo "make pn-terms  the phase-noise estimate with its terms at every corner (the pn bench)"
-	@echo "make curves    the model's long curves: the model and tune benches at every corner (record curves), docs/plots/model_amplitude.png and model_frequency.png, the model against the tune bench (docs/records/curves_freq.txt)"
-	@echo "make pn-plot   docs/plots/phase_noise.png: the phase-noise estimate against offset with its terms, from record pn_terms"
+	@echo "make curves    the model's long curves: the model and tune benches at every corner (record curves), doc/plots/model_amplitude.png and model_frequency.png, the model against the tune bench (doc/records/curves_freq.txt)"
+	@echo "make pn-plot   doc/plots/phase_noise.png: the phase-noise estimate against offset with its terms, from record pn_terms"
 	@echo "make logic-power  the SAR's VDDL power, its gate netlist in transistors alone (the gates bench), every corner"
 	@echo "make powerup   R19: the varactor gates after VCC ramps from 0 (tank and inductor alone), every corner, four ramp times"
 
@@ -46,7 +47,19 @@ DAC_MERGED := build/extracted/taildac_merged.spice
 
 MODEL_OSDI := build/model/sintap.osdi
 
-all: kit sar flow $(THR_VVP) layout $(DAC_MERGED) $(MODEL_OSDI)
+all: py-deps kit sar flow $(THR_VVP) layout $(DAC_MERGED) $(MODEL_OSDI)
+
+# the Python packages that the project imports, installed from PyPI where this Python lacks one
+# (gdstk is not part of a fresh Python); matplotlib only for the plots' targets
+PY_PACKAGES := numpy gdstk pytest
+py-deps:
+	@for package in $(PY_PACKAGES); do \
+	  $(PYTHON) -c "import $$package" 2>/dev/null || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing the Python packages:$$missing"; \
+	  $(PYTHON) -m pip install -q $$missing || exit 1; \
+	fi
 
 kit: $(KIT)/.built
 
@@ -67,13 +80,27 @@ $(MODEL_OSDI): model/sintap.va
 
 # layouts: build/gds/ (never committed). The kit's PCells are drawn by KLayout, one at a time.
 KLAYOUT_KIT := KLAYOUT_PATH=$(INSTALLED_PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-layout: build/gds/core.gds build/gds/taildac.gds
+DRAWN := core taildac
+layout: $(foreach block,$(DRAWN),build/gds/$(block).gds build/lef/$(block).lef)
+
+# each drawn block's LEF abstract, from its GDS (layout/lef.py)
+build/lef/%.lef: build/gds/%.gds layout/lef.py
+	$(PYTHON) layout/lef.py $< $* $@
 
 build/gds/core.gds: layout/draw.py layout/core.py layout/pcell.py
 	$(ONKIT) $(PYTHON) layout/draw.py build/gds core
 
 build/gds/taildac.gds: layout/draw.py layout/taildac.py
 	$(ONKIT) $(PYTHON) layout/draw.py build/gds taildac
+
+build/gds/detector.gds: layout/draw.py layout/detector.py layout/core.py layout/pcell.py
+	$(ONKIT) $(PYTHON) layout/draw.py build/gds detector
+
+build/gds/comparator.gds: layout/draw.py layout/comparator.py layout/core.py layout/pcell.py
+	$(ONKIT) $(PYTHON) layout/draw.py build/gds comparator
+
+build/gds/buffer.gds: layout/draw.py layout/buffer.py layout/core.py layout/pcell.py
+	$(ONKIT) $(PYTHON) layout/draw.py build/gds buffer
 
 # The tail DAC's extraction for the whole-circuit rows: Magic's flat netlist (signoff extract) with
 # its parallel fingers merged into m-devices and shorted dummies dropped (layout/merge.py); every
@@ -85,15 +112,15 @@ $(DAC_MERGED): build/gds/taildac.gds layout/merge.py ip/taildac.sp
 	$(PYTHON) layout/merge.py build/extracted/taildac.spice $@
 
 # The kit's own KLayout LVS, a second opinion beside signoff's Magic/netgen LVS: one record a cell
-# (docs/records/lvs_kit_CELL.txt), a failure recorded too, and make goes on to the next cell.
+# (doc/records/lvs_kit_CELL.txt), a failure recorded too, and make goes on to the next cell.
 lvs-kit: build/gds/core.gds build/gds/taildac.gds
 	-$(ONKIT) bash layout/lvs_kit.sh core
 	-$(ONKIT) bash layout/lvs_kit.sh taildac
 
 layout-png: build/gds/core.gds build/gds/taildac.gds $(FLOW_NETLIST)
-	$(KLAYOUT_KIT) klayout -zz -r layout/plot.py -rd gds=build/gds/core.gds -rd png=docs/plots/core_layout.png
-	$(KLAYOUT_KIT) klayout -zz -r layout/plot.py -rd gds=build/gds/taildac.gds -rd png=docs/plots/taildac_layout.png
-	$(KLAYOUT_KIT) klayout -zz -r layout/plot.py -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=docs/plots/sar_layout.png -rd size=700x700
+	$(KLAYOUT_KIT) klayout -zz -r layout/plot.py -rd gds=build/gds/core.gds -rd png=doc/plots/core_layout.png
+	$(KLAYOUT_KIT) klayout -zz -r layout/plot.py -rd gds=build/gds/taildac.gds -rd png=doc/plots/taildac_layout.png
+	$(KLAYOUT_KIT) klayout -zz -r layout/plot.py -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=doc/plots/sar_layout.png -rd size=700x700
 
 test: all
 	$(ONKIT) $(PYTHON) -m pytest -q sintap/tests
@@ -109,8 +136,8 @@ signoff: all
 	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; $(ONKIT) signoff run $$config || exit 1; done
 
-# ---- records outside CI: long sweeps whose results are kept in docs/records/ ----------------
-# Each runs `signoff sim` through benches/record.sh (docs/records/NAME.txt, failures too), which
+# ---- records outside CI: long sweeps whose results are kept in doc/records/ ----------------
+# Each runs `signoff sim` through benches/record.sh (doc/records/NAME.txt, failures too), which
 # appends the table of its runs (sintap/records.py, RECORD_TABLE) with the misses listed. A miss is
 # recorded and make goes on to the next record; `make records` runs them all.
 J ?= 2
@@ -169,15 +196,15 @@ TUNE_VPK := $(foreach b,0 1 2 3,$(foreach k,0 1 2 3 4,vpk_b$(b)_v$(k)))
 curves: all
 	-RECORD_TABLE="model amp_err_pct sar_final_code $(CURVE_SAR) --bound amp_err_pct::10 ; model $(MODEL_CODES) ; model $(CURVE_FINE) ; tune $(TUNE_FOSC) ; tune $(TUNE_VPK)" bash benches/record.sh curves "the model's long curves: the model bench (amplitude at 32 codes with the transistor runs at the SAR's codes; frequency over 4 banks x 21 VTUNE points) and the tune bench's transistor points, every corner (model; transistor runs with the core and tail DAC extracted, other blocks schematic)" \
 	  model tune --corner $(CORNERS) -j $(J)
-	$(PYTHON) -m sintap.plots amp docs/records/curves.txt
+	$(PYTHON) -m sintap.plots amp doc/records/curves.txt
 	{ echo "# curves_freq: the model's frequency (model bench) against the tune bench's transistor runs (code 16; core and tail DAC extracted, other blocks schematic) at 4 banks x 5 VTUNE points, each corner"; \
-	  echo "# Generated by: python3 -m sintap.plots freq docs/records/curves.txt (make curves), which also draws docs/plots/model_frequency.png"; \
-	  echo "# date: $$(date -u +%Y-%m-%d) UTC; commit: $$(git rev-parse --short HEAD); runs in docs/records/curves.txt"; \
-	  $(PYTHON) -m sintap.plots freq docs/records/curves.txt; } > docs/records/curves_freq.txt 2>&1; \
-	  status=$$?; cat docs/records/curves_freq.txt; exit $$status
+	  echo "# Generated by: python3 -m sintap.plots freq doc/records/curves.txt (make curves), which also draws doc/plots/model_frequency.png"; \
+	  echo "# date: $$(date -u +%Y-%m-%d) UTC; commit: $$(git rev-parse --short HEAD); runs in doc/records/curves.txt"; \
+	  $(PYTHON) -m sintap.plots freq doc/records/curves.txt; } > doc/records/curves_freq.txt 2>&1; \
+	  status=$$?; cat doc/records/curves_freq.txt; exit $$status
 
 pn-plot:
-	$(PYTHON) -m sintap.plots pn docs/records/pn_terms.txt
+	$(PYTHON) -m sintap.plots pn doc/records/pn_terms.txt
 
 # the phase-noise estimate with every term printed, at the three corners
 pn-terms: all
@@ -206,9 +233,9 @@ thr-agree: all
 	-bash benches/record.sh top_corners "top at each corner (core and tail DAC extracted): the closed loop's threshold thr_loop_mv, for R16" top --corner $(CORNERS) -j $(J)
 	-{ echo "# thr_agree: R16, thr against the closed loop, within 10 mV at each corner (thr schematic; top with the core and tail DAC extracted)"; \
 	   echo "# Generated by: python3 -m sintap.records agree build/records/thr_nominal build/records/top_corners (make thr-agree)"; \
-	   echo "# date: $$(date -u +%Y-%m-%d) UTC; commit: $$(git rev-parse --short HEAD); runs in docs/records/thr_nominal.txt and top_corners.txt"; \
-	   $(TABLE) agree build/records/thr_nominal build/records/top_corners --tol 10; } > docs/records/thr_agree.txt 2>&1
-	cat docs/records/thr_agree.txt
+	   echo "# date: $$(date -u +%Y-%m-%d) UTC; commit: $$(git rev-parse --short HEAD); runs in doc/records/thr_nominal.txt and top_corners.txt"; \
+	   $(TABLE) agree build/records/thr_nominal build/records/top_corners --tol 10; } > doc/records/thr_agree.txt 2>&1
+	cat doc/records/thr_agree.txt
 
 clean:
 	rm -rf build

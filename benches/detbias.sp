@@ -41,7 +41,7 @@ RCNA vcca cna 1.53
 RVRA vrs vrefa 1k
 XDET cpa cna vrefa deta refa vcca 0 detector
 RCKA ckh clka 50
-XCMPA deta refa clka deca vddl 0 comparator
+XCMPA deta refa clka 0 deca vddl 0 comparator
 XWDA deca 0 cparasitic c=5f
 
 * sink current probe: twin of XMSD, gate and drain buffered from XDET
@@ -59,7 +59,7 @@ XB vbo vbi vcc 0 detector_bias
 VPB vbo vbi dc 0 ac {1-inj}
 IPB 0 vbi dc 0 ac {inj}
 RCKB ckh clkb 50
-XCMPB detb refb clkb decb vddl 0 comparator
+XCMPB detb refb clkb 0 decb vddl 0 comparator
 XWDB decb 0 cparasitic c=5f
 
 * the working state, not the zero-current one

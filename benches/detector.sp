@@ -60,7 +60,7 @@ HTN tna tnb VIP -70
 VIN tnb cn 0
 
 XDET cp cn vref det ref vcc 0 detector
-XCMP det ref clk dec vddl 0 comparator
+XCMP det ref clk 0 dec vddl 0 comparator
 XWDEC dec 0 cparasitic c=5f
 
 .save v(ampf) v(det) v(ref) v(xdet.xhold.deth) v(xdet.xhold.refh) v(xdet.vbn)

@@ -27,8 +27,10 @@ VS3 s3 0 0
 VS2 s2 0 0
 VS1 s1 0 0
 VS0 s0 0 0
+* DONE low: the comparator clocks, as during the start-up wait
+VDN done 0 0
 .include $ROOT/ip/sintap.sp
-XDUT vcc vddl 0 en clk vref vtune bank1 bank0 outp outn s4 s3 s2 s1 s0 dec sintap
+XDUT vcc vddl 0 en clk vref vtune bank1 bank0 outp outn s4 s3 s2 s1 s0 dec done sintap
 * the next stage's input on each output: 100 fF cap_cmim (8.16 um square) and an lv NMOS gate
 XCLP outp 0 cap_cmim w=8.16u l=8.16u
 XCLN outn 0 cap_cmim w=8.16u l=8.16u

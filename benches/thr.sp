@@ -16,7 +16,7 @@ VPHI phn 0 {phi}
 * 2f0 common mode on the collectors (R16): kcm x single-ended amplitude, at phase cmph (degrees)
 * against twice the carrier phase (0: the common mode peaks where either side peaks; negative: after).
 * The figures are the closed loop's, typed in from the top bench (core and tail DAC extracted,
-* other blocks schematic; after DONE, 535-570 ns, VTUNE 0.7 V, bank 01; docs/records/top_corners.txt,
+* other blocks schematic; after DONE, 535-570 ns, VTUNE 0.7 V, bank 01; doc/records/top_corners.txt,
 * `signoff sim signoff/sintap.toml top --corner tt,ss_cold,ff_hot` of 2026-12-24, commit 6618f89):
 *   tt       2.82 mV  kcm 0.0109  -19.4 deg  (amp_v 0.520 V, code 13)
 *   ss_cold  1.91 mV  kcm 0.0074  -50.5 deg  (amp_v 0.517 V, code 19)
@@ -79,7 +79,7 @@ VIN tnb cn 0
 
 * ---- the blocks
 XDET cp cn vref det ref vcc 0 detector
-XCMP det ref clk dec vddl 0 comparator
+XCMP det ref clk 0 dec vddl 0 comparator
 * DEC's load: the SAR's input (a kit flop's D pin ~2 fF) and its wire
 XWDEC dec 0 cparasitic c=5f
 

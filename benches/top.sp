@@ -34,7 +34,7 @@ RCK clk_s clk 50
 VB1 bank1 0 {vddl*floor(bank/2)}
 VB0 bank0 0 {vddl*(bank-2*floor(bank/2))}
 .include $ROOT/ip/sintap.sp
-XDUT vcc vddl 0 en clk vref vtune bank1 bank0 outp outn s4 s3 s2 s1 s0 dec sintap
+XDUT vcc vddl 0 en clk vref vtune bank1 bank0 outp outn s4 s3 s2 s1 s0 dec done sintap
 .include $ROOT/benches/sar_cosim.inc
 XSAR clk en dec s4 s3 s2 s1 s0 done fail vddl 0 sar_cosim vddl={vddl}
 XLD ldone done vddl 0 sg13g2_buf_1

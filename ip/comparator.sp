@@ -12,10 +12,15 @@
 * Offset: sigma(dVth) of the lv pmos pair = sqrt(2)*2.2 mV*um/sqrt(W*L) = 1.4 mV at W*L = 4.8 um^2,
 * the latch pairs add little behind the input gain: budget 2.5 mV (R10).
 
-.subckt comparator DET REF CLK DEC VDDL VSS
+.subckt comparator DET REF CLK DONE DEC VDDL VSS
+
+* ---- clock, held high once DONE rises
+* CLK and DONE go through a kit or2, so that after calibration the StrongARM stays in reset and
+* nothing fires at 40 MHz beside the tank. The SR latch keeps the last DEC.
+XCKG CKI CLK DONE VDDL VSS sg13g2_or2_1
 
 * ---- StrongARM core
-XMT  TS CLK VDDL VDDL sg13_lv_pmos w=8u l=0.13u ng=4 ad=0.85p as=1.2p pd=11.4u ps=15.6u ; tail switch: ~0.3 mA at CLK low, drop ~50 mV
+XMT  TS CKI VDDL VDDL sg13_lv_pmos w=8u l=0.13u ng=4 ad=0.85p as=1.2p pd=11.4u ps=15.6u ; tail switch: ~0.3 mA at CLK low, drop ~50 mV
 XM1  PD DET TS VDDL sg13_lv_pmos w=6u l=0.8u ng=2 ad=1.02p as=1.5p pd=8.68u ps=12.7u   ; DET input, W*L 4.8 um^2 for 1.4 mV pair sigma
 XM2  PR REF TS VDDL sg13_lv_pmos w=6u l=0.8u ng=2 ad=1.02p as=1.5p pd=8.68u ps=12.7u   ; REF input, matched to XM1 (separate instance)
 XM3  ODD ORR PD VDDL sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; latch PMOS, DET side: regenerates on the cross-coupled pair
@@ -23,10 +28,10 @@ XM4  ORR ODD PR VDDL sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u p
 XM5  ODD ORR VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; latch NMOS, DET side: pulls the losing output down
 XM6  ORR ODD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; latch NMOS, REF side
 * reset switches: clear P and O within the 12.5 ns high phase (small: their drain C slows evaluation)
-XR1  PD  CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; reset of the DET-side P node
-XR2  PR  CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; reset of the REF-side P node
-XR3  ODD CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; reset of the DET-side output
-XR4  ORR CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; reset of the REF-side output
+XR1  PD  CKI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; reset of the DET-side P node
+XR2  PR  CKI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; reset of the REF-side P node
+XR3  ODD CKI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; reset of the DET-side output
+XR4  ORR CKI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; reset of the REF-side output
 
 * ---- NOR SR latch: S = ORR (sets Q = 1 when DET > REF), R = ODD; holds while both are low.
 * Minimum-size gates: each StrongARM output sees one equal NOR input (balanced load).

@@ -6,7 +6,7 @@
 * macro: it drives the code lines S4..S0 and reads DEC. In simulation its RTL runs in ngspice's
 * d_cosim (benches/sar_cosim.inc); here the kit's standard cells take its outputs, as the
 * synthesised SAR's own output cells will.
-.subckt sintap VCC VDDL VSS EN CLK VREF VTUNE BANK1 BANK0 OUTP OUTN S4 S3 S2 S1 S0 DEC
+.subckt sintap VCC VDDL VSS EN CLK VREF VTUNE BANK1 BANK0 OUTP OUTN S4 S3 S2 S1 S0 DEC DONE
 * -- resonator: inductor centre tap at VCC; tank between CP and CN
 XL CP CN VCC ind_q10
 XT CP CN VTUNE B0 B1 VCC VSS tank
@@ -26,7 +26,7 @@ XBB0 B0 BANK0 VDDL VSS sg13g2_buf_1
 XBB1 B1 BANK1 VDDL VSS sg13g2_buf_1
 * -- amplitude calibration path: detector on the tank, comparator against the replica
 XDET CP CN VREF DET REF VCC VSS detector
-XCMP DET REF CLK DEC VDDL VSS comparator
+XCMP DET REF CLK DONE DEC VDDL VSS comparator
 * -- output buffer
 XBUF CP CN OUTP OUTN VCC VSS buffer
 .ends sintap

@@ -1,17 +1,15 @@
-# Draw sintap's layouts into a folder:  python3 layout/draw.py build/gds [core] [taildac]
-# (no block named: every block). Each block is one module under layout/ with draw(out_gds_path):
-# the core (layout/core.py) and the tail DAC (layout/taildac.py), each its own GDS and its own
-# signoff configuration (signoff/core.toml, signoff/taildac.toml). The DAC is meant to abut the
+# Draw sintap's layouts into a folder:  python3 layout/draw.py build/gds [BLOCK ...]
+# (no block named: every block). Each block is one module under layout/ with draw(out_gds_path),
+# its own GDS and its own signoff configuration (signoff/BLOCK.toml). The DAC is meant to abut the
 # core's bottom edge with its TAIL output at the core's TAIL pin (layout/core.py's TAIL_PIN, x = 0
-# on the core's lower edge); the two are not yet assembled into one cell.
+# on the core's lower edge); the blocks are not yet assembled into one cell.
+import importlib
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import core  # noqa: E402
-import taildac  # noqa: E402
 
-BLOCKS = {"core": core, "taildac": taildac}
+BLOCKS = ["core", "taildac", "detector", "comparator", "buffer"]
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
 names = sys.argv[2:] or list(BLOCKS)
@@ -20,4 +18,4 @@ if unknown:
     sys.exit(f"draw.py: no block {', '.join(unknown)}; the blocks are {', '.join(BLOCKS)}")
 os.makedirs(out, exist_ok=True)
 for name in names:
-    print("layout:", BLOCKS[name].draw(os.path.join(out, f"{name}.gds")))
+    print("layout:", importlib.import_module(name).draw(os.path.join(out, f"{name}.gds")))

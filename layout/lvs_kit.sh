@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # The kit's own KLayout LVS (libs.tech/klayout/tech/lvs/run_lvs.py) on one drawn cell, as a second
 # opinion beside signoff's Magic/netgen LVS. Writes build/lvs_kit/CELL/ and the record
-# docs/records/lvs_kit_CELL.txt, a failure too.
+# doc/records/lvs_kit_CELL.txt, a failure too.
 #   Usage: bash layout/lvs_kit.sh CELL     (CELL = core or taildac; after make layout)
 # The layout is build/gds/CELL.gds, the schematic ip/CELL.sp turned into the CDL that the kit's reader
 # takes: ip/*.sp call the kit's devices as subcircuits (X...), the reader wants element letters.
@@ -31,7 +31,7 @@ STDCDL="$KIT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 out=build/lvs_kit/$cell
 gds=build/gds/$cell.gds
 sch=ip/$cell.sp
-rec=docs/records/lvs_kit_$cell.txt
+rec=doc/records/lvs_kit_$cell.txt
 rm -rf "$out"; mkdir -p "$out" "$(dirname "$rec")"
 {
   echo "# The kit's KLayout LVS on the drawn $cell (make lvs-kit; layout/lvs_kit.sh $cell)"

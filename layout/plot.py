@@ -1,5 +1,5 @@
 # A PNG of a drawn or routed block, rendered by KLayout with the kit's layer colours (sg13g2.lyp):
-#   klayout -zz -r layout/plot.py -rd gds=build/gds/core.gds -rd png=docs/plots/core_layout.png [-rd size=WxH]
+#   klayout -zz -r layout/plot.py -rd gds=build/gds/core.gds -rd png=doc/plots/core_layout.png [-rd size=WxH]
 # (KLAYOUT_PATH as for layout/pcell.py; `make layout-png` runs it).
 import os
 

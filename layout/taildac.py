@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Layout of the tail DAC (ip/taildac.sp, subckt taildac), drawn with gdstk.
 
-    python3 layout/taildac.py build/gds/taildac.gds [--png docs/plots/taildac_layout.png]
+    python3 layout/taildac.py build/gds/taildac.gds [--png doc/plots/taildac_layout.png]
 
 Devices come from the kit: MOS, rppd and cap_cmim from the KLayout PCells of library SG13_dev (run
 one at a time through klayout with KLAYOUT_PATH at the kit's klayout folder, cached under

@@ -1,6 +1,6 @@
 """gm/I sizing tables of the kit's devices, made with ngspice on IHP SG13G2 at a corner.
 
-    python3 -m sintap.gmid [--out docs/tables] [--corner tt|ss_cold|ff_hot]
+    python3 -m sintap.gmid [--out doc/tables] [--corner tt|ss_cold|ff_hot]
 
 Writes gmid_nmos_lv.csv, gmid_pmos_lv.csv and gmid_npn13g2.csv. Each table is generated: its first
 line says so and names this script. MOS: drain current density Id/W and gm/Id against Vgs (|Vds| =
@@ -83,7 +83,7 @@ print v(b) i(Vc) i(Vb)
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--out", default="docs/tables")
+    parser.add_argument("--out", default="doc/tables")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     args = parser.parse_args(argv)
     corner = CORNERS[args.corner]

@@ -11,7 +11,7 @@
     python3 -m sintap.plots pn    RECORD               the phase-noise estimate against offset with its
                                                        terms, each corner (record pn_terms: make pn-terms)
 
-Each PNG goes to docs/plots/ and names, in its title, the runs or the record that it was drawn
+Each PNG goes to doc/plots/ and names, in its title, the runs or the record that it was drawn
 from. A figure that is missing or garbled stops the script (exit 1); nothing is drawn from a part
 of a run, nor from a record whose run exited non-zero.
 """
@@ -26,7 +26,7 @@ from pathlib import Path
 from . import pnoise
 
 ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / "docs" / "plots"
+OUT = ROOT / "doc" / "plots"
 BANKS = 4
 POINTS = 5
 

@@ -126,7 +126,7 @@ def static_circuit(code, en_level):
     keep = [line for line in text.split("\n") if not re.match(r"(?i)^(\.include|XSAR|XLD|XLF|IKICK|VEN|REN|VCK|RCK|\.tran|\.save|\+ v\(|\.csparam)", line)]
     keep += [f"VS{k} s{k} 0 {'{vddl}' if bit else 0}" for k, bit in enumerate(bits)]
     # CLK high holds the comparator in reset, so no latch sits metastable in the operating point
-    keep += [f"VEN en 0 {en_level}", "VCK clk 0 {vddl}"]
+    keep += [f"VEN en 0 {en_level}", "VCK clk 0 {vddl}", "VDN done 0 {vddl}"]
     return "\n".join(keep) + "\n" + top_level()
 
 

@@ -1,4 +1,4 @@
-"""Tables of the long sweeps kept in docs/records/, from the run folders that `signoff sim` wrote.
+"""Tables of the long sweeps kept in doc/records/, from the run folders that `signoff sim` wrote.
 
 Every run of a bench leaves OUT/spec/BENCH/RUN/run.log (command.log for a command bench); a figure is a line 'name = number' in it
 (the last one printed under that name). These tables are the project's records of sweeps run outside

@@ -43,7 +43,7 @@ logic is `rtl/sar_cal.sv`, placed and routed by `flow/run.sh`; the model is `mod
 ## Results
 
 From the `signoff run signoff/sintap.toml` inside `.ci/run` on a clean clone of commit 3226ffb
-(2026-12-25, docs/records/ci.txt): the core and the tail DAC extracted, the other blocks
+(2026-12-25, doc/records/ci.txt): the core and the tail DAC extracted, the other blocks
 schematic, the SAR as the flow's gate netlist in d_cosim. Corners: tt 1.5 V / 1.2 V / 27 C; ss_cold
 1.4 V / 1.08 V / -40 C (passives and HBT wcs); ff_hot 1.6 V / 1.32 V / 85 C (bcs). It ends **SIGNOFF
 PASS**: 22 of 22 items passed, and the three planted faults (a bank slip, the detector's start-up
@@ -51,7 +51,7 @@ leak left out, a SAR bit on the wrong polarity) are each caught. Still open in `
 none of them a row: the logic's own power is measured apart from the power row's figure (30.6 uW
 at tt, bench gates), R6 (calibration while VCC ramps; a power-up condition instead), R5 at two
 crossing corners, and a layout-rule script of the project's own (declined). The datasheet
-(`docs/datasheet.md`) has the rest: pins, conditions, the model's curves, the phase-noise terms,
+(`doc/datasheet.md`) has the rest: pins, conditions, the model's curves, the phase-noise terms,
 the flow, the layouts and the run record.
 
 | row | limit | tt | ss_cold | ff_hot | status |
@@ -79,23 +79,23 @@ The drawn blocks alone: `signoff run signoff/core.toml` and `signoff run signoff
 end SIGNOFF PASS (DRC zero in the kit's deck, LVS match, extraction; the core's loop gain 2.53 /
 2.89 / 2.26 and the DAC's 1 % settling 2.85 / 3.49 / 2.57 ns at tt / ss_cold / ff_hot, each
 with its planted layout fault caught by LVS). The kit's own KLayout LVS passes on both
-(`make lvs-kit`, docs/records/lvs_kit_core.txt, lvs_kit_taildac.txt).
+(`make lvs-kit`, doc/records/lvs_kit_core.txt, lvs_kit_taildac.txt).
 
 The SAR, routed by the kit's stock OpenROAD flow (`make flow`): 128 kit cells, 1998 um^2 of cells
 in a 140 x 140 um die (the platform's power ring wants a core of ~100 um), no DRC or antenna
 violation, slack above (flow bench, CI run).
 
-![core layout](docs/plots/core_layout.png) ![tail DAC layout](docs/plots/taildac_layout.png) ![the routed SAR](docs/plots/sar_layout.png)
+![core layout](doc/plots/core_layout.png) ![tail DAC layout](doc/plots/taildac_layout.png) ![the routed SAR](doc/plots/sar_layout.png)
 
 The top run at tt shows the calibration on the transistor-level loop (its "sar decision" lines,
 read on CLK's falling edges): after its start-up wait at code 16 the SAR keeps 16 (DEC 1), tries
 8 and 12 (DEC 0, two cycles each), 14 and 13 (DEC 1), and loads 13 with DONE 7 cycles after its
 first trial and 472.6 ns after EN. The closed loop's threshold (amplitude less DET - REF through
 the detector's slope) is 497.2 / 489.0 / 503.5 mV at tt / ss_cold / ff_hot, within 1.3 / 1.5 /
-5.0 mV of the threshold bench's (docs/records/thr_agree.txt). Under mismatch, 10 fixed seeds a
-corner, all 30 samples calibrate in 7 cycles to 0.486-0.554 V (docs/records/top_mc.txt), and at the
+5.0 mV of the threshold bench's (doc/records/thr_agree.txt). Under mismatch, 10 fixed seeds a
+corner, all 30 samples calibrate in 7 cycles to 0.486-0.554 V (doc/records/top_mc.txt), and at the
 four crossing corners (slow-cold at high supply, fast-hot at low supply, passives against
-transistors) all four do, to 0.496-0.536 V (docs/records/crossings_top.txt). Power-up: EN must rise
+transistors) all four do, to 0.496-0.536 V (doc/records/crossings_top.txt). Power-up: EN must rise
 after VCC has been in range for 80 us (record powerup: the varactor gates settle within 5 mV by
 56 us at ss_cold); a calibration while VCC ramps is wrong (datasheet, design notes 31, 35).
 
@@ -126,10 +126,10 @@ OpenROAD flow and its gate netlist's Icarus image, the threshold search's image,
 DAC's extraction, the model), runs `make test`, prints
 the open list, and runs `signoff run` on each configuration in `signoff/`, ending SIGNOFF PASS
 for sintap, the core and the tail DAC. From a clean clone with an empty HOME on 8 cores it took
-23 min 19 s (1399 s) on commit 3226ffb (2026-12-25, docs/records/ci.txt); the spec runs' CPU time
+23 min 19 s (1399 s) on commit 3226ffb (2026-12-25, doc/records/ci.txt); the spec runs' CPU time
 adds up to 5784 s, so on 2 cores they need at least 48 min (the run record in the datasheet).
 
-Longer runs, outside CI, each recorded in `docs/records/` with its command, commit and wall time,
+Longer runs, outside CI, each recorded in `doc/records/` with its command, commit and wall time,
 failures too (`make help` lists them): `make top-ends`, `top-ramp`, `top-mc`, `thr-200`,
 `thr-agree`, `crossings`, `crossings-top`, `powerup`, `blocks`, `pn-terms`, `model-record`,
 `curves` (the model's long curves and their plots), `logic-power`, `lvs-kit`; `make pn-plot` and
@@ -142,5 +142,5 @@ bench's model parameters from a model run.
 `layout/` the core's and the DAC's layout (gdstk and the kit's PCells), the DAC extraction's merge,
 the kit's LVS · `sintap/` Python: the kit overlay, gm/I tables, measurements, records, the
 phase-noise estimator, the model bench and its fits, with `tests/` · `model/` the Verilog-A model · `tests/` the SAR's Icarus benches, planted faults, own cases ·
-`signoff/` configurations, locked limits, open list · `docs/` datasheet, design notes, design review
+`signoff/` configurations, locked limits, open list · `doc/` datasheet, design notes, design review
 table, records, plots, gm/I tables.

@@ -4,7 +4,7 @@ Each design failure met while building sintap, with its cause and its fix. Figur
 unless a note says extracted, and each names the bench that showed it. Most runs of the history
 below were scratch runs that no clone has: a note says "a run not kept" for those, and its figures
 are history, not sources; the figures that the datasheet and the review table quote come from
-committed records (docs/records/) and CI's sign-off run.
+committed records (doc/records/) and CI's sign-off run.
 
 ## Whole circuit
 
@@ -148,7 +148,7 @@ committed records (docs/records/) and CI's sign-off run.
 17. **Kit LVS: 'Netlists don't match' on a matching layout.** The kit's KLayout LVS (make lvs-kit)
    read ip/core.sp's X calls as unknown subcircuits, and then an npn13G2 with we = le = 0 against the
    layout's 0.07 x 0.9 um. Fix: layout/lvs_kit.sh feeds it the same lines with CDL letters (Q, C,
-   R) and the npn13G2's fixed emitter; match (docs/records/lvs_kit_core.txt).
+   R) and the npn13G2's fixed emitter; match (doc/records/lvs_kit_core.txt).
 18. **core_x bench: 'indexing a scalar'.** A single-point .ac makes a scalar vector, so y[0]
    failed (a run not kept, first try), and a .param is not seen inside .control ('RHS
    "-real(y) * rp" invalid'). Fix: no index, the 300 ohm written in the control block.
@@ -252,7 +252,7 @@ committed records (docs/records/) and CI's sign-off run.
    switches and the kit gates), against ~25 devices in the schematic. The taildac bench went from
    26 s (schematic) to 127 s (extracted) at tt (sim taildac, tt, with and without --schematic), and
    `make top-ends` (12 top runs, 4 at a time beside two other simulations) saw 8 of 12 runs stop at
-   the bench's 20-minute limit (docs/records/top_ends.txt, commit b46934e); the four that finished
+   the bench's 20-minute limit (doc/records/top_ends.txt, commit b46934e); the four that finished
    calibrated normally (tt bank 0 VTUNE 0.2 V: code 13, 0.511 V). Cause: finger-level extraction
    multiplies the PSP evaluations. Fix: fewer, wider fingers and fewer dummies in the drawn DAC
    (the note after this one).
@@ -289,7 +289,7 @@ committed records (docs/records/) and CI's sign-off run.
    diode and the switches stay separate devices.
 
 27. **The kit's own KLayout LVS fails on the drawn tail DAC; the core passes.** `make lvs-kit`
-   (layout/lvs_kit.sh taildac, run build/lvs_kit/taildac/run, record docs/records/lvs_kit_taildac.txt):
+   (layout/lvs_kit.sh taildac, run build/lvs_kit/taildac/run, record doc/records/lvs_kit_taildac.txt):
    FAIL, where signoff's Magic/netgen LVS passes. Cause: layout/taildac.py writes its port texts on
    the pin purpose only (8/2, 10/2, 30/2); the kit's deck names nets from texts on the text purpose
    (layer/25) alone, so it sees no DAC port, takes VCC for an inner node and merges RREF and RCS in
@@ -304,7 +304,7 @@ committed records (docs/records/) and CI's sign-off run.
    Fix applied: Top.label in layout/taildac.py writes each port text on the pin purpose and on
    (layer, 25); layout/lvs_kit.sh runs a cell that holds kit standard cells with the kit's
    --ignore_top_ports_mismatch (every device and net is still compared; signoff's Magic/netgen
-   LVS compares the ports). `make lvs-kit`: core PASS, tail DAC PASS (docs/records/lvs_kit_core.txt,
+   LVS compares the ports). `make lvs-kit`: core PASS, tail DAC PASS (doc/records/lvs_kit_core.txt,
    lvs_kit_taildac.txt); `signoff run signoff/taildac.toml` still PASS after the relabelling.
 
 28. **Top over its 8-minute budget: a looser time step is not accurate enough (attempt rejected).**

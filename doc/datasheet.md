@@ -15,7 +15,7 @@ delays); its own power comes from the same netlist as the kit's cells in transis
 gates; see Power). Figures marked **model** come from the Verilog-A model (model/sintap.va) with
 the parameters that the model bench fits from its own block simulations at that corner. Each figure
 names its run: "CI run" is `signoff run signoff/sintap.toml` inside `.ci/run` on a clean clone of
-commit 3226ffb (2026-12-25, docs/records/ci.txt); "record NAME" is docs/records/NAME.txt, which names
+commit 3226ffb (2026-12-25, doc/records/ci.txt); "record NAME" is doc/records/NAME.txt, which names
 its command and commit; "sim X" is `signoff sim signoff/sintap.toml X --corner ...`. The records
 top_mc and top_ends were made with the SAR's RTL and before the detector's bias compensation grew
 from 3 to 18 pF (design notes 33); neither changes a DC level or the logic's function, and the
@@ -252,7 +252,7 @@ The frequency over 4 banks x 21 VTUNE points with the tune bench's 20 transistor
 
 ## Records outside CI
 
-Longer runs, each kept in docs/records/ by benches/record.sh with its command, commit and wall
+Longer runs, each kept in doc/records/ by benches/record.sh with its command, commit and wall
 time, failures too (core and tail DAC extracted, other blocks schematic unless said):
 
 | record | what | result |
@@ -311,7 +311,7 @@ lvs_kit_core, lvs_kit_taildac).
 
 Wall time of one run in the CI run of 3226ffb (8 cores, up to 8 runs at once; each run is one
 ngspice thread, so its wall time is its CPU time), as `.ci/run` prints it (python3 -m
-sintap.runtimes; docs/records/ci.txt), the corners' times from the run folders' file times:
+sintap.runtimes; doc/records/ci.txt), the corners' times from the run folders' file times:
 
 | bench | runs | one run: tt / ss_cold / ff_hot | CPU time of the bench | budget (architecture) |
 |---|---|---|---|---|
