@@ -19,8 +19,12 @@ sintap top: the whole circuit calibrating itself, SAR in the loop (schematic)
 * where either side peaks), from a Fourier sum over 70 carrier periods after DONE; thr takes these.
 * Parameters a record may set with `signoff sim ... top --at NAME=VALUE` (defaults: the bench as
 * the limits file runs it): vtune (V), bank (0..3, 0 = least C), and a VCC ramp after EN: VCC starts
-* at vcc0 x vdd and ramps to vdd over tramp from EN (R6; default vcc0 = 1, no ramp).
-.param vtune=0.7 ten=30n bank=1 vcc0=1 tramp=1n
+* at vcc0 x vdd and ramps to vdd over tramp from EN (R6; default vcc0 = 1, no ramp); tstop, the
+* run's length (default 570 ns), and stop = 0, which ties the macro's DONE pin low so that the
+* comparator keeps firing after calibration. A run of 800 ns or more also prints the carrier's
+* sidebands at +-40 and +-80 MHz (dBc) over its last 300 ns, from a Fourier sum under a 4-term
+* Blackman-Harris window (sidelobes under -92 dB) at those frequencies alone.
+.param vtune=0.7 ten=30n bank=1 vcc0=1 tramp=1n tstop=570n stop=1
 VCC vcc 0 PWL(0 {vdd*vcc0} {ten} {vdd*vcc0} {ten+tramp} {vdd})
 VDDL vddl 0 {vddl}
 VVR vref_s 0 1.2
@@ -34,7 +38,11 @@ RCK clk_s clk 50
 VB1 bank1 0 {vddl*floor(bank/2)}
 VB0 bank0 0 {vddl*(bank-2*floor(bank/2))}
 .include $ROOT/ip/sintap.sp
+.if (stop == 1)
 XDUT vcc vddl 0 en clk vref vtune bank1 bank0 outp outn s4 s3 s2 s1 s0 dec done sintap
+.else
+XDUT vcc vddl 0 en clk vref vtune bank1 bank0 outp outn s4 s3 s2 s1 s0 dec 0 sintap
+.endif
 .include $ROOT/benches/sar_cosim.inc
 XSAR clk en dec s4 s3 s2 s1 s0 done fail vddl 0 sar_cosim vddl={vddl}
 XLD ldone done vddl 0 sg13g2_buf_1
@@ -96,7 +104,9 @@ IKICK xdut.cp xdut.cn PWL(0 0 30n 0 {30n+10p} {agauss(0, 1.7u, 1)}
 .csparam vh={vddl/2}
 .csparam vccv={vdd}
 .csparam vddlv={vddl}
-.tran 10p 570n 0 10p
+.csparam tstopv={tstop}
+.csparam stopv={stop}
+.tran 10p {tstop} 0 10p
 .save v(xdut.cp) v(xdut.cn) v(xdut.tail) v(xdut.xc.bp) v(xdut.xc.bn) v(outp) v(outn) v(en) v(dec) v(clk)
 + v(s4) v(s3) v(s2) v(s1) v(s0) v(done) v(fail) i(vcc) i(vddl) v(xdut.det) v(xdut.ref)
 .control
@@ -219,5 +229,25 @@ echo "done = $&done_end"
 echo "fail = $&fail_end"
 echo "cal_cycles = $&cal_cycles"
 echo "en_to_done_ns = $&en_to_done_ns"
+* sidebands of the calibrated carrier (R30), in a long run only
+if tstopv > 790n & tz2 > tz1
+  let ta = tstopv - 300n
+  let phw = 2 * pi * (time - ta) / 300n
+  let wbh = 0.35875 - 0.48829 * cos(phw) + 0.14128 * cos(2 * phw) - 0.01168 * cos(3 * phw)
+  let sbv = vector(5)
+  foreach k 2 0 1 3 4
+    let fk = f0_ghz * 1e9 + ($k - 2) * 40e6
+    let xc = vd * wbh * cos(2 * pi * fk * time)
+    let xs = vd * wbh * sin(2 * pi * fk * time)
+    meas tran sb_c integ xc from=$&ta to=$&tstopv
+    meas tran sb_s integ xs from=$&ta to=$&tstopv
+    let sbv[$k] = sqrt(sb_c^2 + sb_s^2)
+  end
+  let sideband_m80_dbc = 20 * log10(sbv[0] / sbv[2])
+  let sideband_m40_dbc = 20 * log10(sbv[1] / sbv[2])
+  let sideband_p40_dbc = 20 * log10(sbv[3] / sbv[2])
+  let sideband_p80_dbc = 20 * log10(sbv[4] / sbv[2])
+  print sideband_m80_dbc sideband_m40_dbc sideband_p40_dbc sideband_p80_dbc
+end
 .endc
 .end
