@@ -1,0 +1,199 @@
+# buffer: the drawing of sintap's output followers (ip/buffer.sp), IHP SG13G2.
+#
+# Floorplan (um; x = 0 is the axis of symmetry, P side left, N side its mirror image):
+#
+#   y 32.5..33.3  ptap ring (VSS); OUTP (left) and OUTN (right) leave at the top edge on Metal2
+#   y 19.0..31.7  CNB 200 fF, centred, bottom plate (Metal5) up to the ring
+#   y 17.3..18.3  RREF, one straight rppd bar across the block: NB head left, VCC head right
+#   y 11.6..16.1  MSP | MREF | MSN, the reference diode on the axis; NB on the gate bar
+#   y  9.8..10.6  ptap strip: the sinks' sources
+#   y  2.2..9.3   QP | QN, npn13G2 Nx = 2; VCC on Metal3 over the collectors
+#   y  0..0.8     ptap ring; CP (left) and CN (right) enter at the bottom edge on Metal2
+#
+# Each follower's emitter rises on Metal2 into its sink's drain bus, which runs out to the side
+# and up to the top edge.
+import math
+import os
+import subprocess
+import tempfile
+
+import gdstk
+
+from core import ACTIV, CONT, M1, M2, M3, M5, V1, V2, ptap_strip, rect, stack, topvia
+
+GATPOLY = (5, 0)
+PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
+
+# ---- outline ----------------------------------------------------------------------------------------
+XMAX = 21.0
+YMIN, YMAX = 0.0, 33.3
+RING = 0.8
+
+# ---- device sizes: exactly ip/buffer.sp's -----------------------------------------------------------
+PCELLS = {
+    "buffer_npn2": ("npn13G2", "Nx=2"),                  # XQP, XQN
+    "buffer_sink": ("nmos", "w=28u;l=0.5u;ng=7"),        # XMSP, XMSN
+    "buffer_ref":  ("nmos", "w=4u;l=0.5u;ng=1"),         # XMREF
+    "buffer_rref": ("rppd", "w=1u;l=34u;b=0"),           # XRREF
+    "buffer_cnb":  ("cmim", "w=11.5u;l=11.5u"),          # XCNB
+}
+
+# ---- placement --------------------------------------------------------------------------------------
+QX, QY = -6.2, 5.5          # QP's first emitter; its pSD spans x -9.55 .. -1.0
+XE = QX + 0.925             # centre of QP's two emitters: the CP feed and the emitter riser
+SX, SY = -8.55, 11.6        # MSP's active (6.46 x 4), 1.5 um from MREF's
+RX = -0.59                  # MREF's active, centred on the axis
+GY = SY + 4.33              # centre line of the gate bars (NB)
+DRAIN = (13.1, 14.1)        # the sinks' drain buses (Metal2)
+OUT_X = (-19.4, -18.8)      # OUTP's column to the top edge
+VCC_Y = (6.45, 7.05)        # VCC bus on Metal3 over the collectors
+PTAP_Y = (9.8, 10.6)
+RREF_Y = 17.3
+CNB_Y = 19.6
+
+
+def pcell(name, work):
+    """One kit PCell, drawn by KLayout (layout/pcell.py) and read back as a gdstk cell."""
+    kind, params = PCELLS[name]
+    pdk = os.environ.get("SINTAP_INSTALLED_PDK_ROOT") or os.environ.get("PDK_ROOT")
+    if not pdk or not os.path.isdir(os.path.join(pdk, "ihp-sg13g2")):
+        raise SystemExit(f"buffer.py: PDK_ROOT ({pdk!r}) holds no ihp-sg13g2 kit")
+    env = dict(os.environ, KLAYOUT_PATH=f"{pdk}/ihp-sg13g2/libs.tech/klayout")
+    out = os.path.join(work, name + ".gds")
+    here = os.path.dirname(os.path.abspath(__file__))
+    subprocess.run(["klayout", "-zz", "-r", os.path.join(here, "pcell.py"), "-rd", f"cell={kind}",
+                    "-rd", f"name={name}", "-rd", f"out={out}", "-rd", f"params={params}"],
+                   env=env, check=True)
+    cell = [c for c in gdstk.read_gds(out).cells if c.name == name][0]
+    # The npn keeps its 'npn13G2' and 'E' texts, by which the DRC deck knows the device (core.py).
+    keep = ("npn13G2", "E") if kind == "npn13G2" else ()
+    cell.remove(*[t for t in cell.labels if t.text not in keep])
+    return cell
+
+
+def pin(cell, text, layer, x0, y0, x1, y1):
+    # the text on the pin purpose for Magic and on texttype 25 for the kit's KLayout LVS
+    rect(cell, PIN[layer], x0, y0, x1, y1)
+    for texttype in (PIN[layer][1], 25):
+        cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer[0], texttype=texttype))
+
+
+def mos(cell, device, x, y):
+    """Place a MOS PCell with its active's lower left at (x, y) and draw its gate bar on top.
+    Returns the Metal1 strips' x centres, source/drain alternating from the left."""
+    cell.add(gdstk.Reference(device, (x, y)))
+    boxes = [p.bounding_box() for p in device.polygons]
+    height = max(b[1][1] for b, p in zip(boxes, device.polygons) if (p.layer, p.datatype) == ACTIV)
+    gates = sorted(b for b, p in zip(boxes, device.polygons) if (p.layer, p.datatype) == GATPOLY)
+    strips = sorted({round(x + (b[0][0] + b[1][0]) / 2, 3) for b, p in zip(boxes, device.polygons)
+                     if (p.layer, p.datatype) == M1 and b[1][1] - b[0][1] >= height - 1e-6})
+    g0, g1 = x + gates[0][0][0], x + gates[-1][1][0]
+    rect(cell, GATPOLY, g0, y + height + 0.18, g1, y + height + 0.48)
+    n = max(1, int((g1 - g0 - 0.14 + 0.18) // 0.36))
+    c0 = (g0 + g1) / 2 - (n * 0.16 + (n - 1) * 0.2) / 2
+    for i in range(n):
+        rect(cell, CONT, c0 + i * 0.36, GY - 0.08, c0 + i * 0.36 + 0.16, GY + 0.08)
+    rect(cell, M1, g0, GY - 0.13, g1, GY + 0.13)
+    return strips
+
+
+def draw(out_gds_path):
+    work = tempfile.mkdtemp(prefix="pcells_", dir=os.path.dirname(os.path.abspath(out_gds_path)))
+    cells = {n: pcell(n, work) for n in PCELLS}
+    top = gdstk.Cell("buffer")
+
+    # ---- one side, drawn for P; N is its mirror image about x = 0 ---------------------------------
+    s = gdstk.Cell("buffer_side")
+
+    # follower
+    s.add(gdstk.Reference(cells["buffer_npn2"], (QX, QY)))
+    # base: a Metal1 tab under the base bar's middle, Via1, Metal2 down to the bottom edge (CP)
+    rect(s, M1, XE - 0.2, QY - 1.95, XE + 0.2, QY - 1.02)
+    rect(s, V1, XE - 0.095, QY - 1.845, XE + 0.095, QY - 1.655)
+    rect(s, M2, XE - 0.4, YMIN, XE + 0.4, QY - 1.45)
+    # collector: two Via1 on the collector bar, either side of the emitter riser, up to VCC
+    for x0, x1 in ((QX - 0.85, QX + 0.25), (QX + 1.6, QX + 2.7)):
+        rect(s, M2, x0, QY + 1.02, x1, QY + 1.46)
+        for xc in (x0 + 0.3, x1 - 0.3):
+            rect(s, V1, xc - 0.095, QY + 1.145, xc + 0.095, QY + 1.335)
+            rect(s, V2, xc - 0.095, QY + 1.145, xc + 0.095, QY + 1.335)
+    # emitter riser: from the device's emitter bar (Metal2) up into the drain bus
+    rect(s, M2, XE - 0.4, QY, XE + 0.4, DRAIN[1])
+
+    # sink: sources (even strips) down to the ptap strip, drains (odd) up to the drain bus
+    strips = mos(s, cells["buffer_sink"], SX, SY)
+    for i, xs in enumerate(strips):
+        if i % 2 == 0:
+            rect(s, M1, xs - 0.08, PTAP_Y[1] - 0.1, xs + 0.08, SY + 0.1)
+        else:
+            rect(s, M1, xs - 0.145, 13.23, xs + 0.145, 13.97)
+            for yv in (13.375, 13.825):
+                rect(s, V1, xs - 0.095, yv - 0.095, xs + 0.095, yv + 0.095)
+    rect(s, M2, OUT_X[0], DRAIN[0], strips[-1] + 0.3, DRAIN[1])
+    # out to the top edge (OUTP)
+    rect(s, M2, OUT_X[0], DRAIN[0], OUT_X[1], YMAX)
+
+    top.add(gdstk.Reference(s))
+    top.add(gdstk.Reference(s, rotation=math.pi, x_reflection=True))
+
+    # ---- reference diode on the axis: source down to the ptap strip, drain up to the gate bar --------
+    ref = mos(top, cells["buffer_ref"], RX, SY)
+    rect(top, M1, ref[0] - 0.08, PTAP_Y[1] - 0.1, ref[0] + 0.08, SY + 0.1)
+    rect(top, M1, ref[1] - 0.08, SY + 3.9, ref[1] + 0.08, GY)
+
+    # ---- NB: the gate bar from the rppd's left head across all three gates ----------------------------
+    rect(top, M1, -17.43, GY - 0.13, -SX - 0.34, GY + 0.13)
+    rect(top, M1, -17.43, GY - 0.13, -17.13, RREF_Y + 0.45)
+    # up to the cap's top plate: Metal1..Metal5 on the axis, TopVia1, a TopMetal1 tab into the plate
+    stack(top, -0.5, GY - 0.13, 0.5, GY + 0.87, 1, 5)
+    topvia(top, 0.0, GY + 0.37, (-0.9, GY - 0.5, 0.9, CNB_Y + 0.2))
+
+    # ---- RREF: straight rppd bar across the block, turned a quarter; heads at x -17.3 and 17.3 -------
+    top.add(gdstk.Reference(cells["buffer_rref"], (17.0, RREF_Y), rotation=math.pi / 2))
+    # VCC head: Metal1 pad below it, Via1 and Via2 onto a Metal3 column down to the VCC bus
+    rect(top, M1, 17.13, 16.35, 17.8, RREF_Y + 0.15)
+    rect(top, M2, 17.05, 16.35, 17.8, 17.15)
+    for yv in (16.55, 16.96):
+        rect(top, V1, 17.37, yv - 0.095, 17.56, yv + 0.095)
+        rect(top, V2, 17.37, yv - 0.095, 17.56, yv + 0.095)
+    rect(top, M3, 17.0, VCC_Y[0], 17.8, 17.15)
+    # its mirror image over OUTP's drain bus, so that both outputs see the same crossing
+    rect(top, M3, -17.8, VCC_Y[0], -17.0, 17.15)
+
+    # ---- CNB 200 fF: top plate NB (above), bottom plate up to the top ring ----------------------------
+    top.add(gdstk.Reference(cells["buffer_cnb"], (-5.75, CNB_Y)))
+    rect(top, M5, -2.0, CNB_Y + 11.5, 2.0, YMAX - 0.1)
+    stack(top, -2.0, YMAX - RING + 0.05, 2.0, YMAX - 0.1, 1, 5)
+
+    # ---- VCC over both collectors, edge to edge --------------------------------------------------------
+    rect(top, M3, -XMAX, VCC_Y[0], XMAX, VCC_Y[1])
+
+    # ---- substrate: ring and the sinks' strip ---------------------------------------------------------
+    # The ring's Activ stays 0.03 inside the outline, so that its pSD does not grow the block.
+    e = 0.03
+    ptap_strip(top, -XMAX + e, YMIN + e, XMAX - e, YMIN + RING)
+    ptap_strip(top, -XMAX + e, YMAX - RING, XMAX - e, YMAX - e)
+    ptap_strip(top, -XMAX + e, YMIN + RING + 0.4, -XMAX + RING, YMAX - RING - 0.4)
+    ptap_strip(top, XMAX - RING, YMIN + RING + 0.4, XMAX - e, YMAX - RING - 0.4)
+    rect(top, M1, -XMAX, YMIN, XMAX, YMIN + RING)
+    rect(top, M1, -XMAX, YMAX - RING, XMAX, YMAX)
+    rect(top, M1, -XMAX, YMIN, -XMAX + RING, YMAX)
+    rect(top, M1, XMAX - RING, YMIN, XMAX, YMAX)
+    ptap_strip(top, -XMAX + RING + 0.4, PTAP_Y[0], XMAX - RING - 0.4, PTAP_Y[1])
+    rect(top, M1, -XMAX, PTAP_Y[0], XMAX, PTAP_Y[1])
+
+    # ---- ports --------------------------------------------------------------------------------------------
+    pin(top, "CP", M2, XE - 0.4, YMIN, XE + 0.4, YMIN + 0.4)
+    pin(top, "CN", M2, -XE - 0.4, YMIN, -XE + 0.4, YMIN + 0.4)
+    pin(top, "OUTP", M2, OUT_X[0], YMAX - 0.4, OUT_X[1], YMAX)
+    pin(top, "OUTN", M2, -OUT_X[1], YMAX - 0.4, -OUT_X[0], YMAX)
+    pin(top, "VCC", M3, XMAX - 0.4, VCC_Y[0], XMAX, VCC_Y[1])
+    pin(top, "VSS", M1, -XMAX, 20.0, -XMAX + 0.4, 20.6)
+
+    lib = gdstk.Library("buffer", unit=1e-6, precision=1e-9)
+    lib.add(top, *top.dependencies(True))
+    lib.write_gds(out_gds_path)
+    for f in os.listdir(work):
+        os.remove(os.path.join(work, f))
+    os.rmdir(work)
+    return out_gds_path
