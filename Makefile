@@ -80,7 +80,7 @@ $(MODEL_OSDI): model/sintap.va
 
 # layouts: build/gds/ (never committed). The kit's PCells are drawn by KLayout, one at a time.
 KLAYOUT_KIT := KLAYOUT_PATH=$(INSTALLED_PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-DRAWN := core taildac buffer
+DRAWN := core taildac buffer detector comparator
 layout: $(foreach block,$(DRAWN),build/gds/$(block).gds build/lef/$(block).lef)
 
 # each drawn block's LEF abstract, from its GDS (layout/lef.py)

@@ -9,8 +9,9 @@
 * and the cross-coupled PMOS complete the swing. DET > REF: ORR goes high, ODD stays low.
 * Reset (CLK high): NMOS switches pull P and O nodes to VSS; the NOR latch holds (S = R = 0).
 *
-* Offset: sigma(dVth) of the lv pmos pair = sqrt(2)*2.2 mV*um/sqrt(W*L) = 1.4 mV at W*L = 4.8 um^2,
-* the latch pairs add little behind the input gain: budget 2.5 mV (R10).
+* Offset: sigma(dVth) of the lv pmos pair = sqrt(2)*2.2 mV*um/sqrt(W*L) = 2.0 mV at W*L = 2.4 um^2,
+* the latch pairs add little behind the input gain: budget 2.5 mV (R10). The pair's l is 0.4 um, not
+* the 0.8 um (1.4 mV) drawn first: twice the current at the same gate area, for the decision time.
 
 .subckt comparator DET REF CLK DONE DEC VDDL VSS
 
@@ -21,8 +22,8 @@ XCKG CKI CLK DONE VDDL VSS sg13g2_or2_1
 
 * ---- StrongARM core
 XMT  TS CKI VDDL VDDL sg13_lv_pmos w=8u l=0.13u ng=4 ad=0.85p as=1.2p pd=11.4u ps=15.6u ; tail switch: ~0.3 mA at CLK low, drop ~50 mV
-XM1  PD DET TS VDDL sg13_lv_pmos w=6u l=0.8u ng=2 ad=1.02p as=1.5p pd=8.68u ps=12.7u   ; DET input, W*L 4.8 um^2 for 1.4 mV pair sigma
-XM2  PR REF TS VDDL sg13_lv_pmos w=6u l=0.8u ng=2 ad=1.02p as=1.5p pd=8.68u ps=12.7u   ; REF input, matched to XM1 (separate instance)
+XM1  PD DET TS VDDL sg13_lv_pmos w=6u l=0.4u ng=2 ad=1.02p as=1.5p pd=8.68u ps=12.7u   ; DET input: l 0.4 um for the decision time (l 0.8 um missed 2 ns at ss_cold drawn); W*L 2.4 um^2, 2.0 mV pair sigma
+XM2  PR REF TS VDDL sg13_lv_pmos w=6u l=0.4u ng=2 ad=1.02p as=1.5p pd=8.68u ps=12.7u   ; REF input, matched to XM1 (separate instance)
 XM3  ODD ORR PD VDDL sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; latch PMOS, DET side: regenerates on the cross-coupled pair
 XM4  ORR ODD PR VDDL sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; latch PMOS, REF side
 XM5  ODD ORR VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; latch NMOS, DET side: pulls the losing output down
@@ -45,9 +46,6 @@ XLP3 LQ2 ORR VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 XLP4 QB  Q   LQ2  VDDL sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; NOR(QB) series pmos, feedback input
 XLN3 QB  ORR VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; NOR(QB) pull-down, S input
 XLN4 QB  Q   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; NOR(QB) pull-down, feedback input
-* estimated wire loads on the latch nodes (short local routing)
-XWQ  Q  VSS cparasitic c=1f                ; Q: local wire
-XWQB QB VSS cparasitic c=1f                ; QB: local wire plus the inverter below
 
 * ---- output: kit inverter from QB, so DEC = Q = 1 when DET > REF
 XINV DEC QB VDDL VSS sg13g2_inv_1          ; kit cell drives DEC to the SAR / its bridge
