@@ -11,7 +11,7 @@ ONKIT := PDK_ROOT=$(KIT) SINTAP_INSTALLED_PDK_ROOT=$(INSTALLED_PDK_ROOT)
 include mk/sar.mk
 include mk/flow.mk
 
-.PHONY: help all py-deps kit layout lvs-kit layout-png test top tables signoff clean records top-ends top-ramp top-mc thr-200 thr-agree crossings crossings-top powerup blocks pn-terms model-record curves pn-plot
+.PHONY: spurs fresh-venv help all py-deps kit layout lvs-kit layout-png test top tables signoff clean records top-ends top-ramp top-mc thr-200 thr-agree crossings crossings-top powerup blocks pn-terms model-record curves pn-plot
 
 help:
 	@echo "make py-deps  install the Python packages that the project imports (numpy, gdstk, pytest) where they are missing"
@@ -34,6 +34,8 @@ help:
 	@echo "make crossings each block's shortest bench at slow-cold high supply, fast-hot low supply, and passives against transistors"
 	@echo "make crossings-top  the whole circuit at those four crossing corners"
 	@echo "make thr-agree R16: thr without mismatch against the closed loop's threshold in top, each corner"
+	@echo "make spurs     R30: the carrier's sidebands at +-40 and +-80 MHz, comparator held after DONE and clocked on, tt"
+	@echo "make fresh-venv R31: make top in a clean clone from a fresh virtual environment"
 	@echo "make blocks    the block benches (tank, detector, detbias, taildac) at every corner, for the datasheet's block table"
 	@echo "make model-record  the model bench at every corner: agreement, fitted parameters, amplitude at all 32 codes, frequency table"
 	@echo "make pn-terms  the phase-noise estimate with its terms at every corner (the pn bench)"
@@ -144,37 +146,37 @@ J ?= 2
 CORNERS := tt,ss_cold,ff_hot
 TABLE = $(PYTHON) -m sintap.records
 
-records: top-ends top-ramp top-mc thr-agree thr-200 crossings crossings-top powerup blocks pn-terms model-record
+records: top-ends top-ramp top-mc thr-agree thr-200 crossings crossings-top powerup blocks pn-terms model-record spurs fresh-venv
 
 top-ends: all
-	-RECORD_TABLE="top amp_v code cal_cycles vce_max_v vbc_max_v f0_ghz --bound amp_v:0.40:0.65 --bound cal_cycles::8 --bound vce_max_v::1.5 --bound vbc_max_v::0.4" bash benches/record.sh top_ends "calibrated amplitude and Vce/Vbc at the ends of the bank and VTUNE range (core and tail DAC extracted, other blocks schematic)" \
+	-RECORD_TABLE="top amp_v code cal_cycles vce_max_v vbc_max_v f0_ghz --bound amp_v:0.40:0.65 --bound cal_cycles::8 --bound vce_max_v::1.5 --bound vbc_max_v::0.4" bash benches/record.sh top_ends "calibrated amplitude and Vce/Vbc at the ends of the bank and VTUNE range (drawn blocks extracted: core, tail DAC, detector, comparator, buffer; tank schematic)" \
 	  top --corner $(CORNERS) --at bank=0,3 --at vtune=0.2,1.2 -j $(J)
 
 top-ramp: all
-	-RECORD_TABLE="top amp_v code cal_cycles fail vce_max_v vbc_max_v --bound amp_v:0.40:0.65 --bound cal_cycles::8 --bound fail:0:0" bash benches/record.sh top_ramp "R6: calibration with VCC ramping from 0 to its corner value over 150 or 300 ns from EN (core and tail DAC extracted, other blocks schematic)" \
+	-RECORD_TABLE="top amp_v code cal_cycles fail vce_max_v vbc_max_v --bound amp_v:0.40:0.65 --bound cal_cycles::8 --bound fail:0:0" bash benches/record.sh top_ramp "R6: calibration with VCC ramping from 0 to its corner value over 150 or 300 ns from EN (drawn blocks extracted: core, tail DAC, detector, comparator, buffer; tank schematic)" \
 	  top --corner $(CORNERS) --at vcc0=0 --at tramp=150n,300n -j $(J)
 
 top-mc: all
-	-RECORD_TABLE="top amp_v code cal_cycles vce_max_v vbc_max_v thr_loop_mv --bound amp_v:0.40:0.65 --bound cal_cycles::8 --bound vce_max_v::1.5 --bound vbc_max_v::0.4" bash benches/record.sh top_mc "the loop under mismatch: 10 fixed-seed samples at each corner (core and tail DAC extracted, other blocks schematic)" \
+	-RECORD_TABLE="top amp_v code cal_cycles vce_max_v vbc_max_v thr_loop_mv --bound amp_v:0.40:0.65 --bound cal_cycles::8 --bound vce_max_v::1.5 --bound vbc_max_v::0.4" bash benches/record.sh top_mc "the loop under mismatch: 10 fixed-seed samples at each corner (drawn blocks extracted: core, tail DAC, detector, comparator, buffer; tank schematic)" \
 	  top --corner $(CORNERS) --samples 10 -j $(J)
 
 thr-200: all
-	-RECORD_TABLE="thr threshold_mv --bound threshold_mv:455:545" bash benches/record.sh thr_200 "the detector-plus-comparator threshold over 200 fixed-seed mismatch samples at tt, nominal supplies (schematic)" \
+	-RECORD_TABLE="thr threshold_mv --bound threshold_mv:455:545" bash benches/record.sh thr_200 "the detector-plus-comparator threshold over 200 fixed-seed mismatch samples at tt, nominal supplies (detector and comparator extracted)" \
 	  thr --corner tt --samples 200 --at vdd=1.5 --at vddl=1.2 -j $(J)
 
 # crossings: each block's shortest bench at the four crossing corners of benches/crossings.toml
 crossings: all
-	-RECORD_CONFIG=benches/crossings.toml bash benches/record.sh crossings "each block's shortest bench at the crossing corners (core and tail DAC extracted, other blocks schematic)" \
+	-RECORD_CONFIG=benches/crossings.toml bash benches/record.sh crossings "each block's shortest bench at the crossing corners (drawn blocks extracted: core, tail DAC, detector, comparator, buffer; tank schematic)" \
 	  tank startup taildac detector thr tune --corner ss_cold_hiv,ff_hot_lov,ss_bcs,ff_wcs -j $(J)
 
 # the whole circuit at the four crossing corners: calibration where a block misses a figure there
 crossings-top: all
-	-RECORD_CONFIG=benches/crossings.toml RECORD_TABLE="top amp_v code cal_cycles fail vce_max_v vbc_max_v power_mw --bound amp_v:0.40:0.65 --bound cal_cycles::8 --bound fail:0:0 --bound vce_max_v::1.5 --bound vbc_max_v::0.4" bash benches/record.sh crossings_top "the whole circuit at the crossing corners (core and tail DAC extracted, other blocks schematic)" \
+	-RECORD_CONFIG=benches/crossings.toml RECORD_TABLE="top amp_v code cal_cycles fail vce_max_v vbc_max_v power_mw --bound amp_v:0.40:0.65 --bound cal_cycles::8 --bound fail:0:0 --bound vce_max_v::1.5 --bound vbc_max_v::0.4" bash benches/record.sh crossings_top "the whole circuit at the crossing corners (drawn blocks extracted: core, tail DAC, detector, comparator, buffer; tank schematic)" \
 	  top --corner ss_cold_hiv,ff_hot_lov,ss_bcs,ff_wcs -j $(J)
 
 # the block benches at the three corners: the datasheet's block table quotes this record
 blocks: all
-	-RECORD_TABLE="tank fres_b0_v4_ghz fres_b3_v0_ghz cap_ratio overlap_min_pct zcm_2f0_ohm --bound zcm_2f0_ohm::20 ; detector trip_mv dtrip_rvref_mv slew_mv_ns ripple_mv sink_vds_min_v trip_m40_mv trip_85_mv --bound slew_mv_ns:21: --bound ripple_mv::4.5 ; detbias pm_deg ugf_mhz gm_db start_pct isink_ua pwr_mw --bound pm_deg:45: --bound start_pct:95:105 ; taildac ts_worst_ns i_lsb_ma i16_ma i_fs_ma --bound ts_worst_ns::5" bash benches/record.sh blocks "the block benches at every corner (tank schematic with the blocks as loads, core and tail DAC extracted; detector and its bias loop schematic)" \
+	-RECORD_TABLE="tank fres_b0_v4_ghz fres_b3_v0_ghz cap_ratio overlap_min_pct zcm_2f0_ohm --bound zcm_2f0_ohm::20 ; detector trip_mv dtrip_rvref_mv slew_mv_ns ripple_mv sink_vds_min_v trip_m40_mv trip_85_mv --bound slew_mv_ns:21: --bound ripple_mv::4.5 ; detbias pm_deg ugf_mhz gm_db start_pct isink_ua pwr_mw --bound pm_deg:45: --bound start_pct:95:105 ; taildac ts_worst_ns i_lsb_ma i16_ma i_fs_ma --bound ts_worst_ns::5" bash benches/record.sh blocks "the block benches at every corner (tank schematic with the blocks as loads; the drawn blocks extracted, detbias's broken loop from the detector's drawn halves)" \
 	  tank detector detbias taildac --corner $(CORNERS) -j $(J)
 
 # the model bench at the three corners: the agreement row's figures, the fitted parameters, the
@@ -182,7 +184,7 @@ blocks: all
 MODEL_CODES := amodel_c0_v amodel_c1_v amodel_c2_v amodel_c3_v amodel_c4_v amodel_c5_v amodel_c6_v amodel_c7_v amodel_c8_v amodel_c9_v amodel_c10_v amodel_c11_v amodel_c12_v amodel_c13_v amodel_c14_v amodel_c15_v amodel_c16_v amodel_c17_v amodel_c18_v amodel_c19_v amodel_c20_v amodel_c21_v amodel_c22_v amodel_c23_v amodel_c24_v amodel_c25_v amodel_c26_v amodel_c27_v amodel_c28_v amodel_c29_v amodel_c30_v amodel_c31_v
 MODEL_FREQS := fmodel_b0_v0 fmodel_b0_v1 fmodel_b0_v2 fmodel_b0_v3 fmodel_b0_v4 fmodel_b1_v0 fmodel_b1_v1 fmodel_b1_v2 fmodel_b1_v3 fmodel_b1_v4 fmodel_b2_v0 fmodel_b2_v1 fmodel_b2_v2 fmodel_b2_v3 fmodel_b2_v4 fmodel_b3_v0 fmodel_b3_v1 fmodel_b3_v2 fmodel_b3_v3 fmodel_b3_v4
 model-record: all
-	-RECORD_TABLE="model amp_err_pct amp_err_code amp_model_v amp_tran_v sar_final_code --bound amp_err_pct::10 ; model fit_i_b0_ma fit_i_b4_ma fit_kvcc_per_v fit_rp_ohm fit_gcore_ms fit_n_tap fit_vt_mv fit_alim_v ; model $(MODEL_CODES) ; model $(MODEL_FREQS)" bash benches/record.sh model "the model bench at every corner: the model against the transistors at the SAR's codes, its fitted parameters, amplitude at 32 codes and frequency over 4 banks x 5 VTUNE (model; transistor runs with the core and tail DAC extracted, other blocks schematic)" \
+	-RECORD_TABLE="model amp_err_pct amp_err_code amp_model_v amp_tran_v sar_final_code --bound amp_err_pct::10 ; model fit_i_b0_ma fit_i_b4_ma fit_kvcc_per_v fit_rp_ohm fit_gcore_ms fit_n_tap fit_vt_mv fit_alim_v ; model $(MODEL_CODES) ; model $(MODEL_FREQS)" bash benches/record.sh model "the model bench at every corner: the model against the transistors at the SAR's codes, its fitted parameters, amplitude at 32 codes and frequency over 4 banks x 5 VTUNE (model; transistor runs with the drawn blocks extracted, tank schematic)" \
 	  model --corner $(CORNERS) -j $(J)
 
 # the model's long curves at the three corners: the model bench (amplitude at all 32 codes, BANK 01,
@@ -194,10 +196,10 @@ CURVE_FINE := $(foreach b,0 1 2 3,$(foreach mv,200 250 300 350 400 450 500 550 6
 TUNE_FOSC := vtune_v0 vtune_v1 vtune_v2 vtune_v3 vtune_v4 $(foreach b,0 1 2 3,$(foreach k,0 1 2 3 4,fosc_b$(b)_v$(k)))
 TUNE_VPK := $(foreach b,0 1 2 3,$(foreach k,0 1 2 3 4,vpk_b$(b)_v$(k)))
 curves: all
-	-RECORD_TABLE="model amp_err_pct sar_final_code $(CURVE_SAR) --bound amp_err_pct::10 ; model $(MODEL_CODES) ; model $(CURVE_FINE) ; tune $(TUNE_FOSC) ; tune $(TUNE_VPK)" bash benches/record.sh curves "the model's long curves: the model bench (amplitude at 32 codes with the transistor runs at the SAR's codes; frequency over 4 banks x 21 VTUNE points) and the tune bench's transistor points, every corner (model; transistor runs with the core and tail DAC extracted, other blocks schematic)" \
+	-RECORD_TABLE="model amp_err_pct sar_final_code $(CURVE_SAR) --bound amp_err_pct::10 ; model $(MODEL_CODES) ; model $(CURVE_FINE) ; tune $(TUNE_FOSC) ; tune $(TUNE_VPK)" bash benches/record.sh curves "the model's long curves: the model bench (amplitude at 32 codes with the transistor runs at the SAR's codes; frequency over 4 banks x 21 VTUNE points) and the tune bench's transistor points, every corner (model; transistor runs with the drawn blocks extracted, tank schematic)" \
 	  model tune --corner $(CORNERS) -j $(J)
 	$(PYTHON) -m sintap.plots amp doc/records/curves.txt
-	{ echo "# curves_freq: the model's frequency (model bench) against the tune bench's transistor runs (code 16; core and tail DAC extracted, other blocks schematic) at 4 banks x 5 VTUNE points, each corner"; \
+	{ echo "# curves_freq: the model's frequency (model bench) against the tune bench's transistor runs (code 16; drawn blocks extracted, tank schematic) at 4 banks x 5 VTUNE points, each corner"; \
 	  echo "# Generated by: python3 -m sintap.plots freq doc/records/curves.txt (make curves), which also draws doc/plots/model_frequency.png"; \
 	  echo "# date: $$(date -u +%Y-%m-%d) UTC; commit: $$(git rev-parse --short HEAD); runs in doc/records/curves.txt"; \
 	  $(PYTHON) -m sintap.plots freq doc/records/curves.txt; } > doc/records/curves_freq.txt 2>&1; \
@@ -208,7 +210,7 @@ pn-plot:
 
 # the phase-noise estimate with every term printed, at the three corners
 pn-terms: all
-	-bash benches/record.sh pn_terms "the phase-noise estimate and its terms at the calibrated code (core and tail DAC extracted, other blocks schematic)" \
+	-bash benches/record.sh pn_terms "the phase-noise estimate and its terms at the calibrated code (drawn blocks extracted: core, tail DAC, detector, comparator, buffer; tank schematic)" \
 	  pn --corner $(CORNERS) -j $(J)
 
 # the logic's VDDL power at every corner: the flow's gate netlist as the kit's cells in transistors,
@@ -217,7 +219,7 @@ pn-terms: all
 .PHONY: logic-power
 logic-power: all
 	-for c in tt ss_cold ff_hot; do \
-	  RECORD_TABLE="gates code done fail cal_cycles logic_power_uw logic_power_cal_uw --bound fail:0:0 --bound cal_cycles::8" bash benches/record.sh logic_power_$$c "the SAR's VDDL power after DONE (535-570 ns, top's power window) and over the calibration at $$c: the flow's gate netlist as the kit's cells in transistors with routed wire capacitance, alone, bench comparator (schematic)" \
+	  RECORD_TABLE="gates code done fail cal_cycles logic_power_uw logic_power_cal_uw --bound fail:0:0 --bound cal_cycles::8" bash benches/record.sh logic_power_$$c "the SAR's VDDL power after DONE (535-570 ns, top's power window) and over the calibration at $$c: the flow's gate netlist as the kit's cells in transistors with routed wire capacitance, alone, bench comparator (the comparator extracted)" \
 	    gates --corner $$c & \
 	done; wait
 
@@ -227,11 +229,23 @@ powerup: all
 	-RECORD_TABLE="powerup gate_step_mv gate_err_mv t_settle_us --bound gate_err_mv::5" bash benches/record.sh powerup "R19: the varactor gates after VCC ramps from 0, tank and inductor alone, core off (schematic)" \
 	  powerup --corner $(CORNERS) --at tramp=100n,1u,10u,100u -j $(J)
 
+# R30: the carrier's sidebands at +-40 and +-80 MHz in a 900 ns run (the last 300 ns, after DONE at
+# about 500 ns), with the comparator held in reset after DONE (stop = 1) and with DONE kept from it
+# (stop = 0, clocked on as before R30), tt
+spurs: all
+	-RECORD_TABLE="top amp_v code done sideband_m80_dbc sideband_m40_dbc sideband_p40_dbc sideband_p80_dbc" bash benches/record.sh spurs "R30: the carrier's sidebands at +-40 and +-80 MHz over the last 300 ns of a 900 ns run, stop = 1 (comparator held after DONE) and stop = 0 (clocked on), tt (drawn blocks extracted)" \
+	  top --corner tt --at tstop=900n --at stop=1,0 -j $(J)
+
+# R31: `make top` in a clean clone of HEAD from a fresh virtual environment, which has none of the
+# Python packages that the project imports (make py-deps installs them)
+fresh-venv:
+	bash benches/fresh_venv.sh
+
 # R16: thr's threshold without mismatch against the closed loop's (top's thr_loop_mv), each corner
 thr-agree: all
-	-bash benches/record.sh thr_nominal "thr without mismatch at each corner (schematic), for R16" thr --corner $(CORNERS) --samples 0 -j $(J)
-	-bash benches/record.sh top_corners "top at each corner (core and tail DAC extracted): the closed loop's threshold thr_loop_mv, for R16" top --corner $(CORNERS) -j $(J)
-	-{ echo "# thr_agree: R16, thr against the closed loop, within 10 mV at each corner (thr schematic; top with the core and tail DAC extracted)"; \
+	-bash benches/record.sh thr_nominal "thr without mismatch at each corner (detector and comparator extracted), for R16" thr --corner $(CORNERS) --samples 0 -j $(J)
+	-bash benches/record.sh top_corners "top at each corner (drawn blocks extracted): the closed loop's threshold thr_loop_mv, for R16" top --corner $(CORNERS) -j $(J)
+	-{ echo "# thr_agree: R16, thr against the closed loop, within 10 mV at each corner (drawn blocks extracted in both)"; \
 	   echo "# Generated by: python3 -m sintap.records agree build/records/thr_nominal build/records/top_corners (make thr-agree)"; \
 	   echo "# date: $$(date -u +%Y-%m-%d) UTC; commit: $$(git rev-parse --short HEAD); runs in doc/records/thr_nominal.txt and top_corners.txt"; \
 	   $(TABLE) agree build/records/thr_nominal build/records/top_corners --tol 10; } > doc/records/thr_agree.txt 2>&1

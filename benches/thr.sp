@@ -4,7 +4,9 @@ thr: detector + comparator threshold, found by a successive approximation inside
 * impedance (150 ohm a side differential, 10 ohm common mode). Carrier 2.44 GHz (61 x 40 MHz, so its phase against CLK stays fixed within a
 * run); that phase is drawn from the sample's seed (R4). CLK 40 MHz through 50 ohm, 100 ps edges;
 * VREF 1.20 V through 1 kohm. A bench-side SAR (benches/thr_sa.v in d_cosim, Icarus) sets the drive
-* amplitude word on CLK's rising edges and reads DEC: 8 decisions, 1 mV steps from 372 mV.
+* amplitude word on CLK's rising edges and reads DEC: 7 decisions, 1 mV steps from 436 mV. The
+* window, 436-563 mV, holds the row's 455-545 mV; a sample outside it reads at its edge and is
+* flagged in a trace line.
 * Prints threshold_mv (differential peak amplitude at the trip point, mid-step of the last word).
 * Needs build/thr/thr_sa.vvp: iverilog -o build/thr/thr_sa.vvp benches/thr_sa.v
 
@@ -34,7 +36,7 @@ VPHI phn 0 {phi}
 BKCM kcmn 0 V = temper < -10 ? {kcm_ss} : (temper > 50 ? {kcm_ff} : {kcm_tt})
 BCMPH cmphn 0 V = temper < -10 ? {cmph_ss} : (temper > 50 ? {cmph_ff} : {cmph_tt})
 * amplitude word: differential peak = a0 + code*lsb (+ lsb/2 when done)
-.param a0 = 0.372
+.param a0 = 0.436
 .param lsb = 1m
 
 * ---- supplies and reference
@@ -50,13 +52,13 @@ RCK cks clk 50
 * ---- SAR (bench side): CLK and DEC into Icarus, amplitude bits out
 ABCK [clk dec] [dclk ddec] brin
 .model brin adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p)
-ASAR [dclk ddec] [db7 db6 db5 db4 db3 db2 db1 db0 dhalf ddone] sar
+ASAR [dclk ddec] [db6 db5 db4 db3 db2 db1 db0 dhalf ddone] sar
 .model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/thr/thr_sa.vvp"]
-ABOUT [db7 db6 db5 db4 db3 db2 db1 db0 dhalf ddone] [b7 b6 b5 b4 b3 b2 b1 b0 bh done] brout
+ABOUT [db6 db5 db4 db3 db2 db1 db0 dhalf ddone] [b6 b5 b4 b3 b2 b1 b0 bh done] brout
 .model brout dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=0.5n t_fall=0.5n)
 
 * ---- drive amplitude (differential peak, V), smoothed over ~1 ns like a settling tank
-BAMP amp 0 V = {a0} + {lsb}*(128*v(b7) + 64*v(b6) + 32*v(b5) + 16*v(b4) + 8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0) + 0.5*v(bh))
+BAMP amp 0 V = {a0} + {lsb}*(64*v(b6) + 32*v(b5) + 16*v(b4) + 8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0) + 0.5*v(bh))
 RAF amp ampf 1k
 CAF ampf 0 1p
 
@@ -85,21 +87,24 @@ XWDEC dec 0 cparasitic c=5f
 
 .save v(amp) v(det) v(ref) v(dec) v(clk) v(done) v(phn) v(kcmn) v(cmphn)
 .control
-tran 10p 306n
-* the SAR decides on the rising edges at 75, 125, 175, 200 ... 300 ns (3 + 2*2 + 5*1 = 12 cycles)
-* and holds the last word plus half a step from 300 ns on
-meas tran done_v find v(done) at=305n
-meas tran phase_deg find v(phn) at=305n
-meas tran kcm_used find v(kcmn) at=305n
-meas tran cmph_used find v(cmphn) at=305n
-meas tran amp_end find v(amp) at=305n
-meas tran ddiff find v(det) at=287.3n
-meas tran rdiff find v(ref) at=287.3n
+tran 10p 256n
+* the SAR decides on the rising edges at 75, 125, 150 ... 250 ns (3 + 2 + 5*1 = 10 cycles)
+* and holds the last word plus half a step from 250 ns on
+meas tran done_v find v(done) at=255n
+meas tran phase_deg find v(phn) at=255n
+meas tran kcm_used find v(kcmn) at=255n
+meas tran cmph_used find v(cmphn) at=255n
+meas tran amp_end find v(amp) at=255n
+meas tran ddiff find v(det) at=237.3n
+meas tran rdiff find v(ref) at=237.3n
 if done_v > 0.9
   let threshold_mv = 1000*amp_end
+  if threshold_mv < 436.6 | threshold_mv > 563.4
+    echo thr trace: at the edge of the search window, so the threshold lies at or beyond it
+  end
   let det_ref_mv = 1000*(ddiff - rdiff)
   print threshold_mv
-  echo "figures: schematic"
+  echo "figures: the detector and comparator that the configuration lists (extracted once drawn), the SAR bench-side"
   echo thr trace: DET minus REF just before the last decision, mV: $&det_ref_mv
   echo thr trace: carrier phase against CLK, degrees: $&phase_deg
   echo thr trace: 2f0 common mode kcm $&kcm_used at $&cmph_used degrees
