@@ -95,7 +95,8 @@ build/gds/core.gds: layout/draw.py layout/core.py layout/pcell.py
 build/gds/taildac.gds: layout/draw.py layout/taildac.py
 	$(ONKIT) $(PYTHON) layout/draw.py build/gds taildac
 
-build/gds/detector.gds: layout/draw.py layout/detector.py layout/core.py layout/pcell.py
+# the detector and its two halves, drawn as cells of their own, in one run
+build/gds/detector.gds build/gds/detector_hold.gds build/gds/detector_bias.gds &: layout/draw.py layout/detector.py layout/core.py layout/pcell.py
 	$(ONKIT) $(PYTHON) layout/draw.py build/gds detector
 
 build/gds/comparator.gds: layout/draw.py layout/comparator.py layout/core.py layout/pcell.py

@@ -11,10 +11,10 @@ detbias: stability and start-up of the detector's sink-bias loop (R17)
 *              one run with a voltage injection (VPB) and one with a current injection (IPB)
 * Loop gain T = (Tv*Ti - 1)/(Tv + Ti + 2) (Middlebrook), Tv = -v(vbo)/v(vbi) in the voltage run,
 * Ti = i_o/i_i in the current run (i_o into VBN's side through the probe, i_i into VBG's side).
-* Sink current: a twin of the sink (same size) with its gate and drain driven by unity buffers
-* from XDET's VBN and hold node, read through an ammeter: the same Vgs and Vds as the sink, and
-* it loads neither node.
-* Figures (schematic):
+* Sink current: a twin of the sink (two single fingers, as XMSD1 and XMSD2) with its gate and
+* drain driven by unity buffers from XDET's VBN and hold node, read through an ammeter: the same
+* Vgs and Vds as the sink, and it loads neither node.
+* Figures:
 *   pm_deg, ugf_mhz   phase margin at the first fall of |T| through 1, and that frequency
 *   gm_db             -|T| in dB where T's phase first reaches -180 deg (sweep to 100 GHz)
 *   t0_db             |T| at 10 Hz
@@ -44,11 +44,12 @@ RCKA ckh clka 50
 XCMPA deta refa clka 0 deca vddl 0 comparator
 XWDA deca 0 cparasitic c=5f
 
-* sink current probe: twin of XMSD, gate and drain buffered from XDET
+* sink current probe: twin of XMSD1 and XMSD2, gate and drain buffered from XDET
 EPG pg 0 xdet.vbn 0 1
 EPD pd 0 xdet.xhold.deth 0 1
 VPA pd pdm 0
-XMPR pdm pg 0 0 sg13_lv_nmos w=16u l=2u ng=2 ad=2.72p as=4.0p pd=17.36u ps=25.0u
+XMPR1 pdm pg 0 0 sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMPR2 pdm pg 0 0 sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * ---- XH + XB: the same detector with the bias loop broken at VBN / VBG
 RCPB vcc cpb 1.53
@@ -68,6 +69,9 @@ XWDB decb 0 cparasitic c=5f
 * start-up leak (the planted fault) the operating point at -40 C failed from VBN alone (design notes 34)
 .nodeset v(xdet.xbias.wb)=0.55 v(xdet.xbias.xb)=0.75 v(xdet.xhold.deth)=0.25 v(xdet.xhold.refh)=0.45
 .nodeset v(xb.wb)=0.55 v(xb.xb)=0.75 v(xh.deth)=0.25 v(xh.refh)=0.45
+* and on the comparators' input tails: with CLK parked high their switch is off and only leakage
+* sets TS, so at ss_cold gmin and source stepping failed with both tails left free
+.nodeset v(xcmpa.ts)=0.4 v(xcmpb.ts)=0.4
 
 .save v(vcc) v(vbo) v(vbi) i(vpb) i(vpa) i(via) v(xdet.vbn) v(xdet.xbias.xb) v(xdet.xhold.deth)
 .control
@@ -142,6 +146,6 @@ if $isink_s > 0
 else
   echo Error: detbias: no working operating point to compare the start-up with
 end
-echo "figures: schematic (every block from its SPICE netlist)"
+echo "figures: the detector, its two halves and the comparator as drawn (extracted), unless --schematic"
 .endc
 .end

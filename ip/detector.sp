@@ -117,5 +117,5 @@ XRR XB VSS VSS rppd w=1u l=76u b=0         ; ~20 kohm: I_D 33.2 uA at tt, 33.0 /
 XQR0 VBN XB VSS VSS npn13G2 Nx=1           ; sets Vbe; collector on VBN, Vbc 0.37-0.39 V at the three corners (vbe_v - vbn_v, detbias): short of saturation
 XMPC VBN WB VCC VCC sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 1/16 copy: ~2 uA into QR0's collector beside the leak's ~11 uA (calculated)
 XRSU VCC VBN VSS rhigh w=0.5u l=34u b=0    ; ~100 kohm start-up leak out of the zero-current state: 100.0 % of I_D 1 us after the ramp, three corners (start_pct, detbias)
-XCBI VBN VSS cap_cmim w=110u l=110u        ; ~18 pF, the loop's dominant pole: phase margin 60.2-66.8 deg, ugf 28-31 MHz at the three corners (detbias)
+XCBI VBN VSS cap_cmim w=110u l=110u        ; ~18 pF, the loop's dominant pole: phase margin 59.3-65.8 deg, ugf 28-31 MHz at the three corners (detbias, drawn halves extracted)
 .ends detector_bias

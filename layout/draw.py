@@ -1,8 +1,9 @@
 # Draw sintap's layouts into a folder:  python3 layout/draw.py build/gds [BLOCK ...]
 # (no block named: every block). Each block is one module under layout/ with draw(out_gds_path),
-# its own GDS and its own signoff configuration (signoff/BLOCK.toml). The DAC is meant to abut the
-# core's bottom edge with its TAIL output at the core's TAIL pin (layout/core.py's TAIL_PIN, x = 0
-# on the core's lower edge); the blocks are not yet assembled into one cell.
+# its own GDS and its own signoff configuration (signoff/BLOCK.toml); the detector also writes its
+# two halves, detector_hold.gds and detector_bias.gds. The DAC is meant to abut the core's bottom
+# edge with its TAIL output at the core's TAIL pin (layout/core.py's TAIL_PIN, x = 0 on the core's
+# lower edge); the blocks are not yet assembled into one cell.
 import importlib
 import os
 import sys
@@ -18,4 +19,7 @@ if unknown:
     sys.exit(f"draw.py: no block {', '.join(unknown)}; the blocks are {', '.join(BLOCKS)}")
 os.makedirs(out, exist_ok=True)
 for name in names:
-    print("layout:", importlib.import_module(name).draw(os.path.join(out, f"{name}.gds")))
+    # a block drawn in several cells writes a GDS for each and returns their paths
+    written = importlib.import_module(name).draw(os.path.join(out, f"{name}.gds"))
+    for path in [written] if isinstance(written, str) else written:
+        print("layout:", path)
