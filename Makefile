@@ -21,7 +21,7 @@ help:
 	@echo "make flow-bench  the flow bench (flow/bench.sh): violations, slack at the slow and fast corners, size"
 	@echo "make layout   draw the layouts into build/gds (layout/draw.py: gdstk and the kit's KLayout PCells) and their LEF abstracts into build/lef (layout/lef.py)"
 	@echo "make lvs-kit  the kit's own KLayout LVS on the drawn core and tail DAC (bash layout/lvs_kit.sh CELL); records in doc/records/lvs_kit_core.txt and lvs_kit_taildac.txt, failures too"
-	@echo "make layout-png  doc/plots/core_layout.png, taildac_layout.png and sar_layout.png (the flow's routed SAR) from their GDS (KLayout)"
+	@echo "make layout-png  doc/plots/X_layout.png of each drawn block and sar_layout.png (the flow's routed SAR) from their GDS (KLayout)"
 	@echo "make test     the project's own tests (pytest of sintap/, the SAR's bench and reset test)"
 	@echo "make top      the whole circuit calibrating itself at typical (signoff sim ... top --corner tt)"
 	@echo "make tables   regenerate the gm/I sizing tables in doc/tables (tt, ss_cold, ff_hot)"
@@ -120,9 +120,12 @@ lvs-kit: build/gds/core.gds build/gds/taildac.gds
 	-$(ONKIT) bash layout/lvs_kit.sh core
 	-$(ONKIT) bash layout/lvs_kit.sh taildac
 
-layout-png: build/gds/core.gds build/gds/taildac.gds $(FLOW_NETLIST)
+layout-png: $(foreach block,$(DRAWN),build/gds/$(block).gds) $(FLOW_NETLIST)
 	$(KLAYOUT_KIT) klayout -zz -r layout/plot.py -rd gds=build/gds/core.gds -rd png=doc/plots/core_layout.png
 	$(KLAYOUT_KIT) klayout -zz -r layout/plot.py -rd gds=build/gds/taildac.gds -rd png=doc/plots/taildac_layout.png
+	$(KLAYOUT_KIT) klayout -zz -r layout/plot.py -rd gds=build/gds/detector.gds -rd png=doc/plots/detector_layout.png -rd size=800x640
+	$(KLAYOUT_KIT) klayout -zz -r layout/plot.py -rd gds=build/gds/comparator.gds -rd png=doc/plots/comparator_layout.png -rd size=700x600
+	$(KLAYOUT_KIT) klayout -zz -r layout/plot.py -rd gds=build/gds/buffer.gds -rd png=doc/plots/buffer_layout.png -rd size=700x560
 	$(KLAYOUT_KIT) klayout -zz -r layout/plot.py -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=doc/plots/sar_layout.png -rd size=700x700
 
 test: all

@@ -4,7 +4,7 @@ detbias: stability and start-up of the detector's sink-bias loop (R17)
 * with no carrier; DET and REF loaded by the comparator (ip/comparator.sp) with CLK parked high
 * (reset) through 50 ohm: the .ac needs one operating point, and the bias loop meets DET and REF
 * only through the sinks' drains (the clock's kickback is the detector bench's matter).
-* Two copies on the same sources, each with its own VREF, tank-node and clock resistors:
+* Two copies, each with its own supplies (ona, onb below), VREF, tank-node and clock resistors:
 *   XDET       the detector as the macro has it: operating point and start-up
 *   XH + XB    its two parts (detector_hold, detector_bias), the bias loop broken between VBN
 *              (QR0's collector, the sinks' gate) and VBG (MNR's gate) by a probe: Tian's method,
@@ -27,10 +27,17 @@ detbias: stability and start-up of the detector's sink-bias loop (R17)
 
 .param v0 = 1
 .param inj = 0
+.param ona = 1
+.param onb = 0
 
-* v0 = 1: supplies at their values (operating point, .ac); v0 = 0: ramp from 0 over 1 us
-VCC vcc 0 pwl(0 {vdd*v0} 1u {vdd})
-VRS vrs 0 pwl(0 {1.2*v0} 1u 1.2)
+* v0 = 1: supplies at their values (operating point, .ac); v0 = 0: ramp from 0 over 1 us.
+* ona, onb power XDET's and the broken copy's supplies: each analysis powers one copy, because
+* with the start-up leak left out (the planted fault) the two together found no operating point
+* where each alone did
+VCC vcc 0 pwl(0 {vdd*v0*ona} 1u {vdd*ona})
+VRS vrs 0 pwl(0 {1.2*v0*ona} 1u {1.2*ona})
+VCCB vccb 0 {vdd*onb}
+VRSB vrsb 0 {1.2*onb}
 VDDL vddl 0 {vddl}
 VCK ckh 0 {vddl}
 
@@ -52,13 +59,18 @@ XMPR1 pdm pg 0 0 sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.6
 XMPR2 pdm pg 0 0 sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * ---- XH + XB: the same detector with the bias loop broken at VBN / VBG
-RCPB vcc cpb 1.53
-RCNB vcc cnb 1.53
-RVRB vrs vrefb 1k
-XH cpb cnb vrefb detb refb vbo vcc 0 detector_hold
-XB vbo vbi vcc 0 detector_bias
+RCPB vccb cpb 1.53
+RCNB vccb cnb 1.53
+RVRB vrsb vrefb 1k
+XH cpb cnb vrefb detb refb vbo vccb 0 detector_hold
+XB vbo vbi vccb 0 detector_bias
 VPB vbo vbi dc 0 ac {1-inj}
 IPB 0 vbi dc 0 ac {inj}
+* the broken copy's operating point: 3 Mohm from VCC into its VBN (0.5 uA beside the start-up
+* leak's ~11 uA). With the leak left out (the planted fault) this copy has a zero-current state
+* as well as the working one, and ngspice found neither without it. It serves pm_deg only, which
+* it lowers a little (design notes 53)
+RSB vccb vbo 3meg
 RCKB ckh clkb 50
 XCMPB detb refb clkb 0 decb vddl 0 comparator
 XWDB decb 0 cparasitic c=5f
@@ -72,6 +84,10 @@ XWDB decb 0 cparasitic c=5f
 * and on the comparators' input tails: with CLK parked high their switch is off and only leakage
 * sets TS, so at ss_cold gmin and source stepping failed with both tails left free
 .nodeset v(xcmpa.ts)=0.4 v(xcmpb.ts)=0.4
+* and on the followers' bases and the ladder tap (VDB ~ 1.2 V x 34/41): the extracted detector
+* without its start-up leak (the planted fault) found no operating point without them
+.nodeset v(xdet.xhold.bp)=0.99 v(xdet.xhold.bn)=0.99 v(xdet.xhold.br)=1.19 v(xdet.xhold.vdb)=0.995
+.nodeset v(xh.bp)=0.99 v(xh.bn)=0.99 v(xh.br)=1.19 v(xh.vdb)=0.995
 
 .save v(vcc) v(vbo) v(vbi) i(vpb) i(vpa) i(via) v(xdet.vbn) v(xdet.xbias.xb) v(xdet.xhold.deth)
 .control
@@ -83,17 +99,23 @@ let isink = i(vpa)
 let vbn_v = v(xdet.vbn)
 let vbe_v = v(xdet.xbias.xb)
 let pwr_mw = 1000*v(vcc)*i(via)
-let dvbn_mv = 1000*(v(xdet.vbn) - v(vbo))
 let isink_ua = 1e6*isink
 if isink < 1e-6 | vbn_v < 0.1
   echo Error: detbias: the operating point is not the working one (isink $&isink A, VBN $&vbn_v V)
   let isink = -1
 else
-  print isink_ua vbn_v vbe_v pwr_mw dvbn_mv
+  print isink_ua vbn_v vbe_v pwr_mw
 end
 set isink_s = "$&isink"
+set vbn_s = "$&vbn_v"
 
-* ---- loop gain, Tian's two runs at one break point
+* ---- loop gain, Tian's two runs at one break point, on the broken copy alone
+alterparam ona = 0
+alterparam onb = 1
+reset
+op
+let dvbn_mv = 1000*($vbn_s - v(vbo))
+print dvbn_mv
 ac dec 40 10 100g
 let tv = -v(vbo)/v(vbi)
 set acv = "$curplot"
@@ -135,6 +157,8 @@ end
 
 * ---- start-up: VCC and VREF's source ramp from 0 over 1 us; sink current at 2 us
 alterparam v0 = 0
+alterparam ona = 1
+alterparam onb = 0
 reset
 tran 1n 2u
 let ist = -1

@@ -161,7 +161,7 @@ foreach run 1 2 3 4
     print trip_85_mv
   end
 end
-echo "figures: schematic"
+echo "figures: drawn blocks extracted (core, tail DAC, detector, comparator, buffer) and tank and inductor schematic, as signoff/sintap.toml supplies them; all schematic with --schematic"
 
 .endc
 .end

@@ -68,6 +68,6 @@ let dband = dlo + 0.001
 meas tran tset when v(det)=$&dband fall=last from=40n
 let settle_ns = (tset - 40e-9)*1e9
 print slew_mv_ns settle_ns
-echo "figures: extracted detector"
+echo "figures: the detector and comparator extracted, as signoff/detector.toml supplies them"
 .endc
 .end

@@ -95,7 +95,7 @@ meas tran vfinal max vd from=100n to=120n
 let thr = 0.9 * vfinal
 meas tran tcross when vd=$&thr cross=1
 let t90_ns = (tcross - 10n) * 1e9
-echo "figures: schematic"
+echo "figures: drawn blocks extracted (core, tail DAC, detector, comparator, buffer) and tank and inductor schematic, as signoff/sintap.toml supplies them; all schematic with --schematic"
 print t90_ns
 print vfinal
 .endc

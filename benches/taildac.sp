@@ -80,7 +80,7 @@ let i16_ma = i16 * 1e3
 let i_off_ua = i0 * 1e6
 * error of the step 13->16 (across the major carry), in LSB: (I16 - I13) / LSB - 3
 let err_13_16_lsb = (i16 - i13) / (i1 - i0) - 3
-echo "figures: schematic"
+echo "figures: drawn blocks extracted (core, tail DAC, detector, comparator, buffer) and tank and inductor schematic, as signoff/sintap.toml supplies them; all schematic with --schematic"
 print ts_16_8_ns ts_16_24_ns ts_24_20_ns ts_14_13_ns ts_worst_ns
 print i_lsb_ma i16_ma i_fs_ma i_off_ua err_13_16_lsb
 .endc

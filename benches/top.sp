@@ -221,7 +221,7 @@ if amp_lo > 0 & det_ref_mv > dr_lo
 else
   echo "top: no trial at the code under the final one with DEC 0: thr_loop_mv not measured"
 end
-echo "figures: schematic (every analog block as transistors; SAR: the flow's gate netlist in d_cosim; power_mw without the logic, whose VDDL power bench gates gives)"
+echo "figures: drawn blocks extracted (core, tail DAC, detector, comparator, buffer) and tank and inductor schematic, as signoff/sintap.toml supplies them; all schematic with --schematic; the SAR as the flow's gate netlist in d_cosim; power_mw without the logic, whose VDDL power bench gates gives"
 print amp_v amp_min out_vpk vce_max_v vbc_max_v power_mw det_v ref_v det_ref_mv
 print f0_ghz vcm_2f0_mv cm2f0_kcm cm2f0_phase_deg
 echo "code = $&code"

@@ -119,6 +119,6 @@ while b < 4
   let b = b + 1
 end
 echo "tune_failed_points = $&nbad"
-echo "figures: schematic"
+echo "figures: drawn blocks extracted (core, tail DAC, detector, comparator, buffer) and tank and inductor schematic, as signoff/sintap.toml supplies them; all schematic with --schematic"
 .endc
 .end

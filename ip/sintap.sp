@@ -3,9 +3,10 @@
 * core), tank (varactors and 2-bit bank), core (quasi-capacitively tapped npn13G2 pair), taildac
 * (5-bit tail DAC), detector (replica-referenced peak detector), comparator (StrongARM + SR
 * latch), buffer (emitter followers). The calibration SAR (rtl/sar_cal.sv) sits beside this
-* macro: it drives the code lines S4..S0 and reads DEC. In simulation its RTL runs in ngspice's
-* d_cosim (benches/sar_cosim.inc); here the kit's standard cells take its outputs, as the
-* synthesised SAR's own output cells will.
+* macro: it drives the code lines S4..S0 and reads DEC. The benches simulate the drawn blocks
+* (core, taildac, detector, comparator, buffer) as their extracted netlists and the SAR as the
+* OpenROAD flow's gate netlist with the kit cells' Verilog in ngspice's d_cosim
+* (benches/sar_cosim.inc); here the kit's standard cells take its outputs.
 .subckt sintap VCC VDDL VSS EN CLK VREF VTUNE BANK1 BANK0 OUTP OUTN S4 S3 S2 S1 S0 DEC DONE
 * -- resonator: inductor centre tap at VCC; tank between CP and CN
 XL CP CN VCC ind_q10

@@ -6,7 +6,7 @@ number that means nothing.
 
     python3 -m sintap.measure coverage RUN_LOG [--lo 2.36 --hi 2.52]
         reads the tune bench's lines 'fosc_b<B>_v<K> = <GHz>' and prints covered_pct, f_lo_ghz,
-        f_hi_ghz (schematic figures: the bench's cells are simulated from their netlists)
+        f_hi_ghz (figures of whatever netlists the bench ran)
     python3 -m sintap.measure t90 WAVE_FILE --enable-ns T
         reads 'time v' columns (ngspice wrdata) of the differential tank voltage and prints t90_ns
 """

@@ -437,7 +437,7 @@ def main():
     amps, freqs, fine = model_run(folder, p, range(32), vdd)
     err, worst = fit.worst_error({code: (amps[code], tran[code]) for code in visited})
 
-    print("figures: model against transistors (core and tail DAC extracted in signoff runs, other blocks schematic)")
+    print("figures: model against transistors (the drawn blocks extracted in signoff runs, tank and inductor schematic)")
     print(f"sar_codes: {' '.join(map(str, visited))}; final code {final}{' (FAIL)' if failed else ''}")
     print(f"amp_err_pct = {err:.3f}")
     print(f"amp_err_code = {worst}")

@@ -179,6 +179,8 @@ end
 def active_point(folder, code, temp_k, f0_hz):
     """gm and beta of a core transistor, the control-voltage noise density at 1 MHz and the tail's current noise at 2 f0."""
     active = static_circuit(code, "{vddl}") + """
+* ngspice's .noise does not run with KLU, which the configuration's options choose
+.option sparse
 EFM1 fm1 0 xdut.xt.gp vtune 0.5
 EFM2 fmn fm1 xdut.xt.gn vtune 0.5
 * .noise needs an input source with an AC value; this one drives only its own resistor
@@ -228,8 +230,8 @@ def main():
     rp, f_res, q, kvco = passive_tank(folder, code)
     gm_core, beta, s_v, gm_tail, s_i = active_point(folder, code, temp_k, cal["f0_hz"])
     terms = pnoise.estimate(1e6, cal["f0_hz"], q, rp, cal["amp_v"], cal["n_tap"], RB_CORE, gm_core, beta, kvco, s_v, s_i, temp_k)
-    print("figures: each block as the configuration supplies it (signoff/sintap.toml: the core and tail DAC extracted,"
-          " the other blocks schematic; --schematic: all schematic); pn_1m_dbc is an ESTIMATE (Leeson with the"
+    print("figures: each block as the configuration supplies it (signoff/sintap.toml: the drawn blocks extracted,"
+          " tank and inductor schematic; --schematic: all schematic); pn_1m_dbc is an ESTIMATE (Leeson with the"
           " tapped-tank noise factor, .noise terms)")
     print(f"code = {code}")
     for name, value in (("f0_ghz", cal["f0_hz"] / 1e9), ("amp_v", cal["amp_v"]), ("rp_ohm", rp), ("q_loaded", q),

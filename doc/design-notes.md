@@ -514,3 +514,62 @@ committed records (doc/records/) and CI's sign-off run.
    most 0.1 mV against the RTL runs.
 44. **signoff sim refuses the gates deck at several corners at once** ("the deck never uses {vdd}"):
    the logic has no VCC. make logic-power runs it one corner at a time, one record a corner.
+
+## Detector, comparator and buffer drawn
+
+45. **The drawn comparator missed its 2 ns decision time at ss_cold: 2.32 ns** (comparator run,
+   input pair W 6 um, L 0.8 um; schematic 1.89 ns). Cause: 42.8 fF of wiring, most on the StrongARM
+   outputs (ODD, ORR 1.9 fF each), the NOR latch (Q 1.8 fF, QB 3.3 fF) and the inner clock (CKI
+   3.6 fF); ODD's rise to VDDL/2 after CKI went from 0.96 to 1.21 ns and the NOR latch's from 0.49
+   to 0.60 ns. Schematic tries at ss_cold (runs not kept): NOR gates doubled 2.00 ns, latch NMOS
+   doubled 1.93 ns, input pair at W 12 um L 0.4 um 1.38 ns, at W 6 um L 0.4 um 1.48 ns. Fix: the
+   pair at L 0.4 um with the same fingers (twice the current at half the gate area; pair sigma
+   1.4 to 2.0 mV, inside the 2.5 mV budget): 0.92 / 1.79 / 0.61 ns drawn at tt / ss_cold / ff_hot
+   (signoff/comparator.toml).
+46. **The threshold rose 9 to 13 mV with the detector drawn.** thr without mismatch read 510.5 /
+   499.5 / 521.5 mV at tt / ss_cold / ff_hot on the extracted detector and comparator, against the
+   schematic's 497.5 / 490.5 / 508.5 mV (runs not kept). The extracted comparator alone moved
+   nothing (497.5 mV at tt), so it is the detector's wiring, mostly on the base and hold nodes
+   (the architecture expected about +7 mV). Fix: the ladder re-centred on the extracted netlist,
+   7 of 41 unit segments in the top leg instead of 7 of 40 (one unit moves the trip about 13 mV):
+   497.5 / 489.5 / 509.5 mV.
+47. **thr on the extracted blocks took 58 s a run, 7,000 s for the row's 120.** Cause: the
+   detector's 411 extracted coupling capacitors fill the matrix (factor time) and the loads grow
+   by about a third; the schematic's ladder of 40 unit resistors had already taken it from about
+   20 s to 28 s. Fix: KLU as ngspice's linear solver for every bench (29 s against 53 s with the
+   same threshold) and a seven-bit search over 436-563 mV, which holds the row's limits (256 ns a
+   run instead of 306).
+48. **The first detector configuration failed both its rows** ("comparator has no layout yet"):
+   its benches load DET and REF with the comparator, which it listed with no layout. Fix: the
+   drawn comparator is listed there too, so the detector's rows run on both extracted netlists.
+49. **A flat extracted detector leaves detbias no point to break the bias loop**, so its two rows
+   could only run on schematic halves. Fix: the detector is drawn as two cells, detector_hold and
+   detector_bias, which the detector cell places and joins at VBN; each half is DRC clean and
+   matches its own subcircuit, and detbias breaks the loop between them (phase margin 64.6 /
+   65.8 / 59.3 deg against the schematic's 65.5 / 66.8 / 60.2 deg). The halves share the sink
+   row's VSS bus, p-taps and VSS line, and the side ring is cut at the VSS line so their contact
+   rows cannot overlap.
+50. **detbias found no operating point at ss_cold after the comparator's pair went to L 0.4 um.**
+   With CLK parked high the tail switch is off and only leakage sets the tail node TS, and with
+   both comparators' tails free gmin and source stepping failed at -40 C. Fix: a nodeset of 0.4 V
+   on each TS (about 0.39 V is where it settles).
+51. **The buffer's first LVS failed on its estimated wire loads**, ideal capacitors that the
+   layout cannot have. Fix: removed once drawn (its extraction carries 8.7 fF on OUTP and OUTN
+   against the 20 fF estimate). Its first layout crossed VCC over OUTN alone, so the two outputs
+   saw different wiring; a mirror spur over OUTP evens them.
+52. **Junction areas in the schematic do not move the buffer's figures** (R26). The kit's lv MOS
+   model computes the source and drain areas itself when they are given as zero, so the buffer's
+   schematic gave the same out_vpk and ring with and without them. The areas are written in
+   anyway, as in every other block.
+53. **The planted fault without the start-up leak stopped being caught once the detector was
+   drawn.** Patched into the schematic alone, it no longer reached the extracted netlist that the
+   row simulates; the patch now takes the leak out of the drawing too, and the fault's build
+   redraws the detector. On the extracted netlists ngspice then found no operating point at tt and
+   ff_hot (gmin stepping, source stepping and the transient operating point all failed: a crash,
+   no catch), although each of detbias's two copies alone converged. Without the leak each copy has
+   a zero-current state beside the working one. Fix, in the bench only: nodesets on the followers'
+   bases and the ladder tap, one copy powered in each analysis (parameters ona and onb), and
+   3 Mohm from VCC into the broken copy's VBN, which that copy needs for its operating point
+   without the leak. The fault is then caught at every corner (start_pct 0.022 / 0.0013 / 0.60 % at
+   tt / ss_cold / ff_hot, the faults check on a configuration of detbias alone; runs not kept). The
+   3 Mohm lowers pm_deg at tt from 64.6 to 64.0 deg (1 Mohm: 62.7 deg; runs not kept).
