@@ -274,7 +274,10 @@ def tran_amplitude(folder, code, t_stop):
     """Differential peak amplitude (V) at the end of a static-code run, lengthened until settled."""
     for attempt in range(TRIES):
         name = f"tran_c{code}_{attempt}"
+        # Sparse, not the configuration's KLU: with KLU the operating point of the drawn blocks at
+        # ss_cold, code 16, did not converge (design notes 54)
         deck = oscillator(code, en=True) + f"""
+.option sparse
 .save v(cp) v(cn) v(xt.gp) v(xt.gn)
 .tran {T_STEP:.3g} {t_stop:.4g} 0 {T_STEP:.3g}
 .control

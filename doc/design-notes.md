@@ -573,3 +573,17 @@ committed records (doc/records/) and CI's sign-off run.
    without the leak. The fault is then caught at every corner (start_pct 0.022 / 0.0013 / 0.60 % at
    tt / ss_cold / ff_hot, the faults check on a configuration of detbias alone; runs not kept). The
    3 Mohm lowers pm_deg at tt from 64.6 to 64.0 deg (1 Mohm: 62.7 deg; runs not kept).
+54. **KLU and Sparse each fail an operating point that the other finds.** With KLU for every bench
+   (note 47) the CI run's model bench stopped at ss_cold: the oscillator's operating point at code
+   16 did not converge and ngspice's transient fallback left the varactor gates at 0.477 V (the
+   bench's guard, note 40). The same deck finds it with Sparse, while detbias with the planted
+   fault finds its operating point with KLU and not with Sparse (note 53), and ngspice's .noise does
+   not run with KLU at all. Fix: KLU stays the configuration's solver, and the decks that need
+   Sparse say so (pn's .noise deck, the model bench's transistor runs): model_agreement 1.30 / 2.21
+   / 2.57 % (runs not kept; the CI run has them).
+55. **The drawn blocks cost CI about 2,500 s of CPU in the spec check** (5784 s in the CI run of
+   3226ffb, 8283 s in the first CI run with every block drawn; thr 2365 to 3795 s, top 1218 to
+   1642 s, pn 1105 to 1475 s), past the 1,800 s that this step may add. Two cuts of thr were tried
+   on 32 mismatch runs (8 samples at each supply end, runs not kept) and dropped, because each moved
+   the threshold: a 20 ps step limit (22 of 32 moved, by up to 6 mV) and a first decision after 2
+   cycles instead of 3 (8 of 32 moved, by up to 4 mV). The overrun is in signoff/pending.
