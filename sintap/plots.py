@@ -73,7 +73,7 @@ def plot_tune(logs):
     ax.axhspan(2.36, 2.52, color="0.9", zorder=0, label="2.36-2.52 GHz")
     ax.set_xlabel("VTUNE (V)")
     ax.set_ylabel("frequency (GHz)")
-    ax.set_title("tune bench, code 16 (core and tail DAC extracted, other blocks schematic); runs: " + ", ".join(names), fontsize=8)
+    ax.set_title("tune bench, code 16 (the drawn blocks extracted, tank schematic); runs: " + ", ".join(names), fontsize=8)
     ax.legend(fontsize=6, ncol=2)
     ax.grid(alpha=0.3)
     return save(fig, "tuning.png")
@@ -110,7 +110,7 @@ def plot_thr(csv_path):
     ax.set_xticks(range(len(groups)))
     ax.set_xticklabels([f"VCC {a} V\nVDDL {b} V" for a, b in sorted(groups)], fontsize=8)
     ax.set_ylabel("threshold (mV, differential peak)")
-    ax.set_title(f"thr bench, tt, {sum(map(len, groups.values()))} mismatch samples, schematic; limits 455-545 mV",
+    ax.set_title(f"thr bench, tt, {sum(map(len, groups.values()))} mismatch samples, detector and comparator extracted; limits 455-545 mV",
                  fontsize=9)
     ax.grid(alpha=0.3)
     return save(fig, "threshold.png")
@@ -251,8 +251,8 @@ def plot_amp(record):
     ax.set_xlabel("code (BANK 01, VTUNE 0.7 V, the corner's VCC)")
     ax.set_ylabel("differential peak amplitude (V)")
     ax.set_xlim(-0.5, 31.5)
-    ax.set_title(f"model (lines) and static-code transistor runs (circles; core and tail DAC extracted,\n"
-                 f"other blocks schematic); record {Path(record).stem}", fontsize=8)
+    ax.set_title(f"model (lines) and static-code transistor runs (circles);\n"
+                 f"record {Path(record).stem}, whose head says which blocks were extracted", fontsize=8)
     ax.legend(fontsize=6, ncol=2, loc="upper left")
     ax.grid(alpha=0.3)
     return save(fig, "model_amplitude.png")
@@ -279,8 +279,8 @@ def plot_freq(record):
     axes[0].set_ylabel("frequency (GHz); band 2.36-2.52 GHz shaded", fontsize=8)
     handles, labels = axes[0].get_legend_handles_labels()
     fig.legend(handles, labels, fontsize=6, ncol=4, loc="lower center")
-    fig.suptitle(f"model (lines) and tune bench at code 16 (circles; core and tail DAC extracted, other blocks\n"
-                 f"schematic); record {Path(record).stem}", fontsize=8)
+    fig.suptitle(f"model (lines) and tune bench at code 16 (circles);\n"
+                 f"record {Path(record).stem}, whose head says which blocks were extracted", fontsize=8)
     fig.tight_layout(rect=(0, 0.1, 1, 1))
     path = save(fig, "model_frequency.png", tight=False)
     return path, rows
@@ -368,7 +368,7 @@ def plot_pn(record, limits):
     handles, names = axes[0].get_legend_handles_labels()
     fig.legend(handles, names, fontsize=7, ncol=4, loc="lower center")
     fig.suptitle(f"phase noise, an ESTIMATE (Leeson with the tapped tank's F, sintap.pnoise; no periodic noise\n"
-                 f"analysis) at the calibrated code; record {Path(record).stem} (core and tail DAC extracted, other blocks schematic)",
+                 f"analysis) at the calibrated code; record {Path(record).stem} (its head says which blocks were extracted)",
                  fontsize=7.5)
     fig.tight_layout(rect=(0, 0.07, 1, 1))
     return save(fig, "phase_noise.png", tight=False)

@@ -5,21 +5,20 @@
 start-up amplitude calibration (peak detector, StrongARM comparator, SAR).
 
 Kit: ihp-sg13g2 as installed, with the varactor well-diode correction of IHP-Open-PDK pull request
-1102 (`make kit`). **What the figures are**: the core and the tail DAC are drawn (layout/) and
-every figure of the whole circuit simulates their extracted netlists (Magic's, the DAC's with
-its parallel fingers merged, design notes 26); the inductor, tank, detector, comparator and buffer
-are hand-written netlists simulated as schematics with their junction areas and estimated wire
-loads; the SAR is the kit's stock OpenROAD flow's gate netlist of rtl/sar_cal.sv (128 kit cells), run
-with the kit cells' Verilog in ngspice's d_cosim (zero delay, bridges with the kit buffer's measured
-delays); its own power comes from the same netlist as the kit's cells in transistors, alone (bench
-gates; see Power). Figures marked **model** come from the Verilog-A model (model/sintap.va) with
-the parameters that the model bench fits from its own block simulations at that corner. Each figure
-names its run: "CI run" is `signoff run signoff/sintap.toml` inside `.ci/run` on a clean clone of
-commit 3226ffb (2026-12-25, doc/records/ci.txt); "record NAME" is doc/records/NAME.txt, which names
-its command and commit; "sim X" is `signoff sim signoff/sintap.toml X --corner ...`. The records
-top_mc and top_ends were made with the SAR's RTL and before the detector's bias compensation grew
-from 3 to 18 pF (design notes 33); neither changes a DC level or the logic's function, and the
-CI run's top figures agree with record top_corners' (made again on the gate netlist) to 0.1 mV.
+1102 (`make kit`). **What the figures are**: the core, the tail DAC, the detector, the comparator
+and the buffer are drawn (layout/) and every figure of the whole circuit simulates their extracted
+netlists (Magic's, C only; the DAC's with its parallel fingers merged, design notes 26); the
+inductor and the tank are hand-written netlists simulated as schematics. The SAR is the kit's stock
+OpenROAD flow's gate netlist of rtl/sar_cal.sv (128 kit cells), run with the kit cells' Verilog in
+ngspice's d_cosim (zero delay, bridges with the kit buffer's measured delays); its own power comes
+from the same netlist as the kit's cells in transistors, alone (bench gates; see Power). Figures
+marked **model** come from the Verilog-A model (model/sintap.va) with the parameters that the model
+bench fits from its own block simulations at that corner. Each figure names its run: "CI run" is
+`signoff run` on each configuration inside `.ci/run` on a clean clone of the commit that
+doc/records/ci.txt names; "record NAME" is doc/records/NAME.txt, which names its command and
+commit; "sim X" is `signoff sim signoff/sintap.toml X --corner ...`. A record made before the
+detector, comparator and buffer were drawn says so in its head (schematic), and is quoted here as
+such.
 
 ## Pins
 
@@ -34,7 +33,7 @@ CI run's top figures agree with record top_corners' (made again on the gate netl
 | VTUNE | in | VCC | 0.2-1.2 V, 1 kohm source | varactor control |
 | BANK1:0 | in | VDDL | logic | capacitor bank; 00 = least C (highest band) |
 | OUTP, OUTN | out | VCC | ~0.5 V differential peak | carrier to the next stage |
-| S4:0 (CODE), DONE, FAIL | out | VDDL | logic | calibrated code; done; calibration implausible (code parked at 16) |
+| S4:0 (CODE), DONE, FAIL | out | VDDL | logic | calibrated code; done (inside, it also holds the comparator in reset, R30); calibration implausible (code parked at 16) |
 
 ## Operating conditions
 
@@ -70,28 +69,29 @@ seed).
 ```
 
 The SAR (rtl/sar_cal.sv) is placed and routed on its own by the kit's stock OpenROAD flow (see
-below); the core and the tail DAC are drawn; the rest is schematic.
+below). The core, the tail DAC, the detector, the comparator and the buffer are drawn, each with its
+LEF; the tank and the inductor are schematic (the tank is drawn next, then the macro).
 
 ## Every row at every corner
 
 | row | limit | tt | ss_cold | ff_hot | margin (worst) | bench, run |
 |---|---|---|---|---|---|---|
-| function_tt: out_vpk after calibration | >= 0.30 V | 0.510 V | — | — | 0.210 V | top; CI run |
-| function: out_vpk | >= 0.30 V | 0.510 V | 0.501 V | 0.539 V | 0.201 V | top; CI run |
-| amplitude: amp_v after calibration | 0.40-0.65 V | 0.520 V | 0.517 V | 0.547 V | 0.103 V to 0.65 | top; CI run (Gear at 10 ps reads ~1.9 % low, design notes 38) |
+| function_tt: out_vpk after calibration | >= 0.30 V | 0.507 V | — | — | 0.207 V | top; CI run |
+| function: out_vpk | >= 0.30 V | 0.507 V | 0.501 V | 0.536 V | 0.201 V | top; CI run |
+| amplitude: amp_v after calibration | 0.40-0.65 V | 0.517 V | 0.514 V | 0.544 V | 0.106 V to 0.65 | top; CI run (Gear at 10 ps reads ~1.9 % low, design notes 38) |
 | calibrated code | — | 13 | 19 | 10 | — | top; CI run |
 | cal_cycles (first trial to DONE) | <= 8 | 7 | 7 | 7 | 1 | top; CI run |
-| vce: peak Vce | <= 1.5 V | 1.203 V | 1.257 V | 1.158 V | 0.243 V | top; CI run |
-| vbc: peak Vbc forward | <= 0.4 V | 0.152 V | 0.161 V | 0.163 V | 0.237 V | top; CI run |
-| power: VCC and VDDL into the analog macro (top; the logic's own power is not in it, see Power) | <= 12 mW (tt) | 8.33 mW | 7.01 mW | 10.16 mW | 3.67 mW | top; CI run |
-| startup: t90 after EN at code 16 | <= 200 ns | 11.5 ns | 15.5 ns | 8.2 ns | 184.5 ns | startup; CI run |
-| tuning: 2.36-2.52 GHz covered | 100 % | 100 % | 100 % | 100 % | band edges reached with 78 MHz below (f_lo 2.282 GHz at ff_hot) and 99 MHz above (f_hi 2.619 GHz at ss_cold) | tune; CI run |
-| tuning range (4 banks, VTUNE 0.2-1.2 V) | — | 2.202-2.704 GHz | 2.127-2.619 GHz | 2.282-2.782 GHz | — | tune; CI run |
-| threshold, 30 mismatch samples x 4 supply ends at tt | 455-545 mV | 478.5-529.5 mV (120 runs) | — | — | 15.5 mV | thr; CI run (schematic) |
-| phase noise at 1 MHz, an estimate | <= -108 dBc/Hz | -116.41 | -117.33 | -115.96 | 7.96 dB | pn; CI run and record pn_terms |
-| bias_stability: phase margin of the detector's sink-bias loop | >= 45 deg | 65.5 deg | 66.8 deg | 60.2 deg | 15.2 deg | detbias; CI run (schematic) |
-| bias_startup: sink current 1 us after a 1 us ramp from 0 | 95-105 % | 100.0 % | 100.0 % | 100.0 % | 5.0 % | detbias; CI run (schematic) |
-| model_agreement: model against transistors at the SAR's codes | <= 10 % | 1.31 % (code 12) | 2.19 % (code 16) | 2.63 % (code 10) | 7.37 % | model; CI run and record model |
+| vce: peak Vce | <= 1.5 V | 1.202 V | 1.256 V | 1.157 V | 0.244 V | top; CI run |
+| vbc: peak Vbc forward | <= 0.4 V | 0.149 V | 0.159 V | 0.161 V | 0.239 V | top; CI run |
+| power: VCC and VDDL into the analog macro (top; the logic's own power is not in it, see Power) | <= 12 mW (tt) | 8.33 mW | 7.00 mW | 10.16 mW | 3.67 mW | top; CI run |
+| startup: t90 after EN at code 16 | <= 200 ns | 11.6 ns | 15.6 ns | 8.2 ns | 184.4 ns | startup; CI run |
+| tuning: 2.36-2.52 GHz covered | 100 % | 100 % | 100 % | 100 % | band edges reached with 83 MHz below (f_lo 2.277 GHz at ff_hot) and 90 MHz above (f_hi 2.610 GHz at ss_cold) | tune; CI run |
+| tuning range (4 banks, VTUNE 0.2-1.2 V) | — | 2.196-2.694 GHz | 2.122-2.610 GHz | 2.277-2.772 GHz | — | tune; CI run |
+| threshold, 30 mismatch samples x 4 supply ends at tt | 455-545 mV | 477.5-518.5 mV (120 runs; the schematic gave 478.5-529.5 mV) | — | — | 22.5 mV | thr; CI run |
+| phase noise at 1 MHz, an estimate | <= -108 dBc/Hz | -116.41 | -117.33 | -115.97 | 7.97 dB | pn; CI run and record pn_terms (core and DAC extracted) |
+| bias_stability: phase margin of the detector's sink-bias loop | >= 45 deg | 64.0 deg | 65.0 deg | 58.8 deg | 13.8 deg | detbias, the loop broken between the detector's drawn halves; CI run |
+| bias_startup: sink current 1 us after a 1 us ramp from 0 | 95-105 % | 100.0 % | 100.0 % | 100.0 % | 5.0 % | detbias; CI run |
+| model_agreement: model against transistors at the SAR's codes | <= 10 % | 1.30 % (code 12) | 2.21 % (code 16) | 2.57 % (code 10) | 7.43 % | model; CI run |
 | leeson_1m / leeson_2m (estimator known answer) | -127.0 / 6.0 +-0.05 | -127.02 / 6.02 | — | — | 0.03 | leeson; CI run |
 | sar_bench / sar_reset | 0 / 0 | 0 of 656 cases / 0 of 58 checks | — | — | — | sar (Icarus, zero delay: the RTL and the flow's gate netlist, each 328 cases and 29 reset checks; model cases on the fitted parameters of every corner); CI run |
 | flow_route: routing and antenna violations of the routed SAR | 0 | 0 (one run) | — | — | 0 | flow; CI run |
@@ -109,16 +109,17 @@ while it calibrates, at tt / ss_cold / ff_hot. The macro's total after calibrati
 power_logic).
 
 Planted faults, each patched into a copy by signoff's faults check (CI run): the bank's MSB switches
-on the LSB's gate line (tests/faults/bank_msb_on_lsb.patch) takes the tuning row to 13.3 / 57.4 /
-47.3 % coverage; the detector's start-up leak left out (det_leak_dropped.patch) takes bias_startup
-to 0.021 / 0.0009 / 0.598 %; bit 0 of the SAR kept on the wrong polarity of DEC
-(sar_bit_polarity.patch) gives sar_bench failures; the layout faults of the core and the tail DAC
-fail LVS (signoff/core.toml, signoff/taildac.toml).
+on the LSB's gate line (tests/faults/bank_msb_on_lsb.patch) takes the tuning row to 18.1 / 61.8 /
+42.9 % coverage at tt / ss_cold / ff_hot; the detector's start-up leak left out of its schematic and
+its drawing (det_leak_dropped.patch) takes bias_startup to 0.022 / 0.0013 / 0.60 %; bit 0 of the
+SAR kept on the wrong polarity of DEC (sar_bit_polarity.patch) gives sar_bench failures; the layout
+faults of the core and the tail DAC fail LVS (signoff/core.toml, signoff/taildac.toml).
 
-The SAR's path (top, "sar decision" lines, amplitude and DET - REF at each decision; CI run): tt 16 (1), 8 (0), 12 (0), 14 (1), 13 (1): code 13; ss_cold 16 (0), 24 (1), 20 (1),
-18 (0), 19 (1): code 19; ff_hot 16 (1), 8 (0), 12 (1), 10 (1), 9 (0): code 10. DONE 472.6 ns
-after EN at every corner. One LSB near the threshold is 46.0 mV at tt (12 -> 13), 30.6 mV at
-ss_cold (18 -> 19) and 57.3 mV at ff_hot (9 -> 10).
+The SAR's path (top, "sar decision" lines, amplitude at each decision; CI run): tt 16 (1), 8 (0),
+12 (0), 14 (1), 13 (1): code 13; ss_cold 16 (0), 24 (1), 20 (1), 18 (0), 19 (1): code 19; ff_hot 16
+(1), 8 (0), 12 (1), 10 (1), 9 (0): code 10. DONE 472.6 ns after EN at every corner. One LSB near
+the threshold is 45.7 mV at tt (12 -> 13), 30.5 mV at ss_cold (18 -> 19) and 57.4 mV at ff_hot
+(9 -> 10).
 
 The threshold in the closed loop (amplitude after DONE less DET - REF through the detector's
 slope) against the threshold bench without mismatch (R16; records top_corners, thr_nominal,
@@ -126,17 +127,17 @@ thr_agree):
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| thr bench, no mismatch (schematic) | 498.5 mV | 490.5 mV | 508.5 mV |
-| closed loop, top (core and DAC extracted) | 497.2 mV | 489.0 mV | 503.5 mV |
-| difference (limit +-10 mV) | -1.3 mV | -1.5 mV | -5.0 mV |
+| thr bench, no mismatch (record thr_nominal) | 497.5 mV | 489.5 mV | 509.5 mV |
+| closed loop, top (record top_corners) | 495.6 mV | 486.7 mV | 503.0 mV |
+| difference (limit +-10 mV) | -1.9 mV | -2.8 mV | -6.5 mV |
 | 2f0 common mode that thr takes (kcm, phase; set from an earlier top run) | 0.0109, -19.4 deg | 0.0074, -50.5 deg | 0.0109, -21.6 deg |
-| 2f0 common mode in top now: level, kcm, phase (record top_corners) | 2.92 mV, 0.0112, -18.6 deg | 1.85 mV, 0.0071, -52.7 deg | 2.98 mV, 0.0109, -21.6 deg |
+| 2f0 common mode in top now: level, kcm, phase (record top_corners) | 2.90 mV, 0.0112, -18.5 deg | 1.75 mV, 0.0068, -51.3 deg | 2.90 mV, 0.0106, -21.9 deg |
 
 ![tuning curves](plots/tuning.png)
 
 ![threshold over mismatch](plots/threshold.png)
 
-The plots are drawn by `python3 -m sintap.plots` from the CI run's logs (tune at the three corners,
+The plots are drawn by `python3 -m sintap.plots` from the CI run's logs of bc621d4 (tune at the three corners,
 the threshold's values.csv; the corners are named in their titles).
 
 ## Phase noise: the estimate and its terms
@@ -189,7 +190,9 @@ and the frequency against code, bank, VCC and VTUNE:
 The model bench (`python3 -m sintap.model_bench`, row model_agreement) fits n VT, A_lim and g_core to
 the amplitudes at which the driven core and DAC balance the driven tank, and compares the model
 with static-code transistor transients (trap at 5 ps) at every code that the SAR visits at that
-corner; nothing is fitted to those transients (design notes 37). Record model (commit ed669a1), CI run the same:
+corner; nothing is fitted to those transients (design notes 37). Record model (commit ed669a1, the
+detector and buffer schematic then); the CI run of bc621d4, on the drawn blocks, reads the worst
+errors as 1.30 % (code 12), 2.21 % (code 16) and 2.57 % (code 10):
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -235,17 +238,21 @@ The frequency over 4 banks x 21 VTUNE points with the tune bench's 20 transistor
 | taildac (drawn) | 1 % settling, worst of 16->8, 16->24, 24->20, 14->13 (R2: <= 5 ns) | 2.85 ns | 3.49 ns | 2.57 ns | taildac_x; `signoff run signoff/taildac.toml` (extracted) |
 | taildac (drawn) | area; wiring capacitance | 15380 um^2; 403 fF | | | taildac run |
 | taildac | LSB / code 16 / full scale | 0.207 / 3.29 / 6.33 mA | 0.144 / 2.28 / 4.40 mA | 0.278 / 4.46 / 8.62 mA | record blocks (taildac bench, extracted) |
-| tank | resonance over banks and VTUNE, small signal, the blocks as loads (core off) | 2.193-2.687 GHz | 2.124-2.608 GHz | 2.270-2.775 GHz | record blocks (tank schematic, core and DAC extracted) |
-| tank | capacitance ratio; least band overlap | 1.496; 38.7 % | 1.501; 31.4 % | 1.489; 45.8 % | record blocks |
-| tank | common-mode impedance at 2f0, worst (R3: <= 20 ohm), loaded by the blocks themselves | 10.30 ohm | 9.99 ohm | 10.62 ohm | record blocks |
-| detector | trip amplitude, VREF 1.2 V | 500.8 mV | 492.4 mV | 509.1 mV | record blocks (detector bench, schematic) |
-| detector | trip shift with a 1 kohm VREF source (R9) | -1.97 mV | -1.35 mV | -3.01 mV | record blocks |
-| detector | slew after a 250 mV drop (R5: >= 21 mV/ns) | 24.15 mV/ns | 23.17 mV/ns | 25.72 mV/ns | record blocks |
-| detector | 2f0 ripple on the hold cap (R5: <= 4.5 mV) | 3.80 mV | 3.79 mV | 3.95 mV | record blocks |
-| detector | least sink Vds (R11) | 0.281 V | 0.192 V | 0.363 V | record blocks |
-| detector | trip at -40 / 85 C, tt process | 490.6 / 510.6 mV | | | record blocks |
-| detector bias loop | phase margin (row bias_stability: >= 45 deg); unity gain; gain margin | 65.5 deg; 28.0 MHz; 17.0 dB | 66.8 deg; 29.4 MHz; 17.3 dB | 60.2 deg; 31.5 MHz; 15.2 dB | record blocks (detbias bench, schematic) |
-| detector bias loop | sink current 1 us after a 1 us ramp of VCC and VREF from 0 (row bias_startup: 95-105 %); sink current; detector power | 100 %; 33.2 uA; 0.235 mW | 100 %; 33.0 uA; 0.216 mW | 100 %; 33.6 uA; 0.264 mW | record blocks |
+| tank | resonance over banks and VTUNE, small signal, the blocks as loads (core off) | 2.188-2.678 GHz | 2.119-2.600 GHz | 2.264-2.765 GHz | record blocks (tank schematic, the drawn blocks extracted) |
+| tank | capacitance ratio; least band overlap | 1.492; 38.6 % | 1.498; 31.4 % | 1.485; 45.8 % | record blocks |
+| tank | common-mode impedance at 2f0, worst (R3: <= 20 ohm), loaded by the blocks themselves | 10.33 ohm | 10.03 ohm | 10.66 ohm | record blocks |
+| detector (drawn) | trip amplitude, VREF 1.2 V | 501.2 mV | 492.0 mV | 510.2 mV | record blocks (detector bench, extracted) |
+| detector (drawn) | trip shift with a 1 kohm VREF source (R9) | -1.92 mV | -1.32 mV | -2.93 mV | record blocks |
+| detector (drawn) | slew after a 250 mV drop (R5: >= 21 mV/ns) | 23.03 mV/ns | 22.20 mV/ns | 24.34 mV/ns | record blocks |
+| detector (drawn) | 2f0 ripple on the hold cap (R5: <= 4.5 mV) | 3.70 mV | 3.69 mV | 3.82 mV | record blocks |
+| detector (drawn) | least sink Vds (R11) | 0.286 V | 0.197 V | 0.368 V | record blocks |
+| detector (drawn) | trip at -40 / 85 C, tt process | 490.7 / 511.0 mV | | | record blocks |
+| detector bias loop (drawn halves) | phase margin (row bias_stability: >= 45 deg); unity gain; gain margin | 64.0 deg; 28.5 MHz; 16.2 dB | 65.0 deg; 30.2 MHz; 16.4 dB | 58.8 deg; 31.8 MHz; 14.6 dB | record blocks (detbias bench, the loop broken between the drawn halves, extracted) |
+| detector bias loop | sink current 1 us after a 1 us ramp of VCC and VREF from 0 (row bias_startup: 95-105 %); sink current; detector power | 100 %; 33.2 uA; 0.235 mW | 100 %; 33.1 uA; 0.216 mW | 100 %; 33.6 uA; 0.264 mW | record blocks |
+| comparator (drawn) | decision time at 1 mV, CLK to DEC (<= 2 ns) | 0.92 ns | 1.79 ns | 0.61 ns | comparator_x; `signoff run signoff/comparator.toml` (extracted) |
+| comparator (drawn) | StrongARM evaluations after DONE (R30: 0) | 0 | 0 | 0 | comparator_x |
+| buffer (drawn) | differential output peak at a 0.40 V drive (>= 0.30 V); ringing (<= 1 mV) | 0.394 V; 0.003 mV | 0.392 V; 0.007 mV | 0.395 V; 0.001 mV | buffer_x; `signoff run signoff/buffer.toml` (extracted) |
+| buffer (drawn) | power from VCC (the architecture's budget is 2.1 mW; the power row is met) | 2.45 mW | 1.74 mW | 3.30 mW | buffer_x; CI run |
 | SAR | self-checking bench misses; unknown outputs after reset (the RTL and the flow's gate netlist) | 0 of 656; 0 of 58 | | | sar; CI run |
 | SAR (routed) | cells, cell area, die; worst setup / hold slack at the kit's slow and fast cells | 128, 1998 um^2, 140 x 140 um; 1.509 / 0.292 ns slow, 2.088 / 0.124 ns fast | | | flow; CI run |
 | SAR (gate netlist in transistors, alone) | VDDL power after DONE; while calibrating | 30.6 uW; 41.2 uW | 24.4 uW; 32.8 uW | 39.6 uW; 53.5 uW | records logic_power_* (schematic) |
@@ -253,19 +260,24 @@ The frequency over 4 banks x 21 VTUNE points with the tune bench's 20 transistor
 ## Records outside CI
 
 Longer runs, each kept in doc/records/ by benches/record.sh with its command, commit and wall
-time, failures too (core and tail DAC extracted, other blocks schematic unless said):
+time, failures too. Those marked d4e33d4 or later were made on the drawn blocks, extracted (the
+core, tail DAC, detector, comparator and buffer); the others were made before the detector,
+comparator and buffer were drawn and say so in their heads.
 
 | record | what | result |
 |---|---|---|
-| curves (make curves) | the model bench and the tune bench at every corner: the model's long curves | no miss; model within 0.15 / 0.26 / 0.36 % of the tune bench's 20 points (curves_freq); amp_err_pct 1.31 / 2.19 / 2.63 % |
-| top_ends (make top-ends) | calibrated amplitude, Vce, Vbc at bank 0 and 3, VTUNE 0.2 and 1.2 V, every corner | 12 of 12 calibrate: 0.492-0.536 V, codes 8-25, 7 cycles, Vce <= 1.270 V, Vbc <= 0.162 V |
-| top_mc (make top-mc) | the loop under mismatch, 10 fixed seeds a corner and each corner without mismatch | 33 of 33 calibrate: 0.486-0.554 V, codes 13 (tt), 18-19 (ss_cold), 10 (ff_hot), 7 cycles, Vce <= 1.262 V, Vbc <= 0.168 V, closed-loop threshold 487.0-515.4 mV |
-| top_ramp (make top-ramp) | R6: VCC ramping from 0 over 150 or 300 ns after EN | **5 of 6 miss**: the ramp pumps the varactor gates and the detector's bases (design notes 31; see power-up) |
-| top_corners, thr_nominal, thr_agree (make thr-agree; made again at b052280 on the gate netlist) | R16: thr against the closed loop without mismatch | within 1.3 / 1.5 / 5.0 mV at tt / ss_cold / ff_hot |
-| thr_200 (make thr-200) | the threshold over 200 fixed-seed samples at tt, nominal supplies (schematic) | 200 of 200 in 478.5-526.5 mV (limit 455-545), mean 501.0 mV, sigma 8.8 mV |
-| crossings (make crossings; run again at 6aca0af, with the 18 pF compensation) | each block's shortest bench at slow-cold high supply, fast-hot low supply, ss MOS with bcs passives, ff MOS with wcs passives | every block works at all four: startup t90 10.4-11.9 ns, tuning 100 %, DAC settling <= 3.13 ns, thr 489.5-508.5 mV; **R5 missed at two**: hold ripple 4.82 mV at ss_bcs, detector slew 19.66 mV/ns at ff_wcs (design notes 32) |
-| crossings_top (make crossings-top; made again at 065d91b on the gate netlist) | the whole circuit at those four crossing corners | 4 of 4 calibrate: 0.496-0.536 V, codes 12-14, 7 cycles, Vce <= 1.272 V, Vbc <= 0.178 V, 7.99-8.66 mW |
-| lvs_kit_core, lvs_kit_taildac (make lvs-kit) | the kit's own KLayout LVS on the drawn cells | both match |
+| blocks (make blocks; d6759da) | the block benches at every corner | no miss; see Blocks |
+| thr_200 (make thr-200; d4e33d4) | the threshold over 200 fixed-seed samples at tt, nominal supplies | 200 of 200 in 477.5-521.5 mV (limit 455-545), mean 498.9 mV, sigma 8.9 mV (schematic, earlier: 478.5-526.5 mV, sigma 8.8 mV) |
+| thr_nominal, top_corners, thr_agree (make thr-agree; d4e33d4) | R16: thr against the closed loop without mismatch | thr 497.5 / 489.5 / 509.5 mV, closed loop 495.6 / 486.7 / 503.0 mV: within 1.9 / 2.8 / 6.5 mV at tt / ss_cold / ff_hot |
+| top_mc (make top-mc; d4e33d4) | the loop under mismatch, 10 fixed seeds a corner and each corner without mismatch | 32 of 33 calibrate: 0.484-0.551 V, codes 13 (tt), 18-19 (ss_cold), 10 (ff_hot), 7 cycles, Vce <= 1.262 V, Vbc <= 0.166 V, closed-loop threshold 480.6-513.0 mV; **tt sample 6 found no operating point** (timestep too small at the initial point, in the core's QP; signoff/pending: top_mc_sample) |
+| top_ramp (make top-ramp; d4e33d4) | R6: VCC ramping from 0 over 150 or 300 ns after EN | **5 of 6 miss**, one of them a run that stopped at 30 ns (timestep too small in a detector follower): the ramp pumps the varactor gates and the detector's bases (design notes 31; see power-up) |
+| spurs (make spurs; d4e33d4) | R30: the carrier's sidebands at +-40 and +-80 MHz, tt, the last 300 ns of a 900 ns run (DONE at 503 ns) | comparator held after DONE: -79.8 / -79.2 dBc at -40 / +40 MHz, -72.4 / -71.8 dBc at -80 / +80 MHz; clocked on (DONE kept from it): -71.3 / -70.8 and -70.1 / -69.5 dBc. The SAR's own clock still runs after DONE (its gating comes with band select) |
+| crossings (make crossings; d4e33d4) | each block's shortest bench at slow-cold high supply, fast-hot low supply, ss MOS with bcs passives, ff MOS with wcs passives | every block works at all four: startup t90 10.4-11.9 ns, tuning 100 %, DAC settling <= 3.13 ns, thr 489.5-508.5 mV; **R5 missed at two**: hold ripple 4.66 mV at ss_bcs, detector slew 18.82 mV/ns at ff_wcs (design notes 32) |
+| crossings_top (make crossings-top; d4e33d4) | the whole circuit at those four crossing corners | 4 of 4 calibrate: 0.493-0.548 V, codes 12-14, 7 cycles, Vce <= 1.271 V, Vbc <= 0.176 V, 7.99-8.65 mW |
+| fresh_venv (make fresh-venv; d6759da) | R31: make top in a clean clone from a new virtual environment | NumPy and gdstk installed by make py-deps; the top run at tt ends as in CI (code 13, 0.517 V) |
+| curves (make curves) | the model bench and the tune bench at every corner: the model's long curves (core and tail DAC extracted, other blocks schematic) | no miss; model within 0.15 / 0.26 / 0.36 % of the tune bench's 20 points (curves_freq); amp_err_pct 1.31 / 2.19 / 2.63 % |
+| top_ends (make top-ends) | calibrated amplitude, Vce, Vbc at bank 0 and 3, VTUNE 0.2 and 1.2 V, every corner (schematic detector, comparator and buffer) | 12 of 12 calibrate: 0.492-0.536 V, codes 8-25, 7 cycles, Vce <= 1.270 V, Vbc <= 0.162 V |
+| lvs_kit_core, lvs_kit_taildac (make lvs-kit) | the kit's own KLayout LVS on the drawn core and tail DAC | both match |
 
 ## The SAR through the kit's stock OpenROAD flow
 
@@ -298,44 +310,63 @@ drivers); the worst hold path is the synchroniser's second stage (en_q1 to en_q2
 
 ## Layout
 
-The core (5417 um^2) and the tail DAC (15380 um^2), drawn by `layout/draw.py` with the kit's
-npn13G2 cell and KLayout PCells; DRC zero in the kit's deck and LVS match in `signoff run
-signoff/core.toml` and `signoff/taildac.toml`, and the kit's own KLayout LVS passes on both (records
-lvs_kit_core, lvs_kit_taildac).
+Each block is drawn by a short gdstk script (`layout/draw.py` and one file a block) on the kit's
+npn13G2 cell, its KLayout PCells and, in the comparator, its standard cells; each has a LEF abstract
+(`layout/lef.py`: its size, every pin on its own net's metal, the rest under OBS). DRC zero in the
+kit's deck, LVS match, extraction and the LEF check are in each block's own configuration (CI run):
 
-![core layout](plots/core_layout.png)
+| block | size | area | matching drawn | its own row (extracted, tt / ss_cold / ff_hot) |
+|---|---|---|---|---|
+| core | 64.1 x 84.6 um | 5417 um^2 | QP and QN and their divider caps mirror images about the block's axis, emitters joined on the axis | loop gain at start-up 2.53 / 2.89 / 2.26 (>= 2) |
+| tail DAC | 80.9 x 190.0 um | 15380 um^2 | 36 units in mirror quads about the array's centre (common centroid in x and y), dummies at the row ends | 1 % settling 2.85 / 3.49 / 2.57 ns (<= 5) |
+| detector | 128.1 x 241.6 um | 30934 um^2 | the 12 followers in one row, each group's centroid at its centre, a dummy at each end; C_H beside C_HR; the filter pairs alike; the sinks interleaved with the replica's and dummies; the ladder of 41 unit rhigh segments; the CP and CN feeds mirrored; DET and REF side by side | slew 23.0 / 22.2 / 24.3 mV/ns (>= 21), ripple 3.70 / 3.69 / 3.81 mV (<= 4.5) |
+| comparator | 18.2 x 19.2 um | 349 um^2 | input pair D A B B A D; the latch and reset pairs mirrored about the block's axis; the or2 and inverter the kit's cells | decision at 1 mV 0.92 / 1.79 / 0.61 ns (<= 2); no evaluation after DONE |
+| buffer | 42.0 x 33.3 um | 1399 um^2 | the followers and sinks mirrored, the reference diode between the sinks | out_vpk 0.394 / 0.392 / 0.395 V (>= 0.30), ring 0.003 / 0.007 / 0.001 mV (<= 1) |
 
-![tail DAC layout](plots/taildac_layout.png)
+The detector is drawn as two cells of its own, detector_hold (15586 um^2) and detector_bias
+(16946 um^2), which the detector cell places and joins at VBN: the detbias bench breaks the bias
+loop between them, so that its rows run on extracted netlists too. The kit's own KLayout LVS
+(`make lvs-kit`) was run on the core and the tail DAC only (records lvs_kit_core,
+lvs_kit_taildac); it was not run on the three blocks drawn since.
+
+![core layout](plots/core_layout.png) ![tail DAC layout](plots/taildac_layout.png)
+
+![detector layout](plots/detector_layout.png) ![comparator layout](plots/comparator_layout.png) ![buffer layout](plots/buffer_layout.png)
 
 ## Run record (R8)
 
-Wall time of one run in the CI run of 3226ffb (8 cores, up to 8 runs at once; each run is one
-ngspice thread, so its wall time is its CPU time), as `.ci/run` prints it (python3 -m
-sintap.runtimes; doc/records/ci.txt), the corners' times from the run folders' file times:
+CPU time of each bench in the CI run of bc621d4 (8 cores, up to 8 runs of sintap at once beside
+the drawn blocks' configurations on two more; each run is one ngspice thread), as `.ci/run`
+prints it (python3 -m sintap.runtimes; doc/records/ci.txt):
 
-| bench | runs | one run: tt / ss_cold / ff_hot | CPU time of the bench | budget (architecture) |
+| bench | runs | CPU time of the bench | longest run | budget (architecture) |
 |---|---|---|---|---|
-| top (the SAR's gate netlist in d_cosim) | 3 | 6 min 14 s / 6 min 57 s / 7 min 06 s | 1218 s | 8 min a corner |
-| pn (a top run for the calibration, then .ac and .noise) | 3 | 5 min 39 s / 6 min 18 s / 6 min 27 s | 1105 s | 8 min |
-| tune (20 points) | 3 | 3 min 01 s / 3 min 40 s / 2 min 51 s | 572 s | 6 min |
-| model (block simulations, fits, 5 transistor transients) | 3 | 1 min 52 s / 2 min 01 s / 1 min 48 s | 341 s | 8 min |
-| startup | 3 | 57 / 58 / 56 s | 172 s | 2 min |
-| thr (30 samples x 4 supply ends) | 120 | <= 24 s each | 2365 s | 10 min for 120 runs |
-| detbias | 3 | 3 s each | 8 s | 1 min |
-| sar (RTL and gate netlist), flow (reads the routed SAR), leeson | 1 each | 3 s, 1 s, < 1 s | 4 s | 6 min |
-| spec check, all of the above | 141 | | 5784 s (>= 48 min on 2 cores); 925 s wall | |
-| faults (tune at three corners on the bank fault; detbias; sar) | | | 322 s wall | |
-| build (make all), of which the OpenROAD flow of the SAR | | | 99 s, 46 s | |
-| whole CI, clean clone, empty HOME | | | 23 min 19 s (1399 s) wall on 8 cores | 30 min |
+| thr (30 samples x 4 supply ends) | 120 | 3511 s | 36 s | 10 min for 120 runs |
+| top (the SAR's gate netlist in d_cosim) | 3 | 1419 s | 501 s | 8 min a corner |
+| pn (a top run for the calibration, then .ac and .noise) | 3 | 1412 s | 497 s | 8 min |
+| tune (20 points) | 3 | 599 s | 222 s | 6 min |
+| model (block simulations, fits, transistor transients) | 3 | 592 s | 222 s | 8 min |
+| startup | 3 | 305 s | 105 s | 2 min |
+| detbias | 3 | 16 s | 6 s | 1 min |
+| sar (RTL and gate netlist), flow (reads the routed SAR), leeson | 1 each | 3 s | 2 s | 6 min |
+| spec check of sintap, all of the above | 141 | 7858 s (>= 3929 s on 2 cores); 1220 s wall | 501 s | |
+| faults of sintap (tune at three corners on the bank fault; detbias with the detector redrawn; sar with the flow rebuilt) | | 345 s wall | | |
+| the drawn blocks' own rows (detector_x, comparator_x, buffer_x, core_x, taildac_x) | 15 | >= 134 s on 2 cores | 31 s | |
+| build (make all), of which the OpenROAD flow of the SAR | | 194 s, 63 s | | |
+| whole CI, clean clone, empty HOME | | 29 min 33 s (1773 s) wall on 8 cores | | 30 min |
 
-Earlier runs on this machine took longer (top 8 min 03 s alone and 9 min 31 s inside a signoff
-run, design notes 26, 28): the margin to the 8-minute budgets depends on the machine's load. On a
-machine with 2 cores the spec check needs at least 2893 s and CI about 60 min (estimated from the
-CPU times, not run), inside CI's 120 minutes. Outside CI: bench gates (the logic in transistors)
-takes 175 / 549 / 163 s (records logic_power_*), make curves 502 s on 2 jobs (record curves).
+Against the CI run of 3226ffb (the core and the tail DAC drawn), the spec check's CPU time grew
+from 5784 to 7858 s: thr 2365 to 3511 s (its search shortened to seven decisions and ngspice's KLU
+solver, design notes 47, hold it there), top 1218 to 1419 s, pn 1105 to 1412 s. That is past the
+1,800 s of CPU that this step may add (signoff/pending: ci_cpu_share; design notes 55). On a
+machine with 2 cores the spec check needs at least 3929 s (estimated from the CPU times, not run).
+Outside CI: bench gates (the logic in transistors) takes 175 / 549 / 163 s (records logic_power_*),
+make curves 502 s on 2 jobs (record curves).
 
 ## What is not yet here
 
-See `signoff/pending` for every open item: the logic's own power is measured apart from the power
-row's figure (power_logic); R6 (calibration while VCC ramps: a power-up condition instead); R5 at
-two crossing corners; and the project's own layout-rule script (declined).
+The tank and the inductor are not drawn, and the macro is not assembled. See `signoff/pending` for
+every open item: the logic's own power is measured apart from the power row's figure
+(power_logic); R6 (calibration while VCC ramps: a power-up condition instead); R5 at two crossing
+corners; one mismatch sample of record top_mc without an operating point; CI's CPU time past this
+step's share; and the project's own layout-rule script (declined).

@@ -580,10 +580,11 @@ committed records (doc/records/) and CI's sign-off run.
    fault finds its operating point with KLU and not with Sparse (note 53), and ngspice's .noise does
    not run with KLU at all. Fix: KLU stays the configuration's solver, and the decks that need
    Sparse say so (pn's .noise deck, the model bench's transistor runs): model_agreement 1.30 / 2.21
-   / 2.57 % (runs not kept; the CI run has them).
-55. **The drawn blocks cost CI about 2,500 s of CPU in the spec check** (5784 s in the CI run of
-   3226ffb, 8283 s in the first CI run with every block drawn; thr 2365 to 3795 s, top 1218 to
-   1642 s, pn 1105 to 1475 s), past the 1,800 s that this step may add. Two cuts of thr were tried
-   on 32 mismatch runs (8 samples at each supply end, runs not kept) and dropped, because each moved
-   the threshold: a 20 ps step limit (22 of 32 moved, by up to 6 mV) and a first decision after 2
-   cycles instead of 3 (8 of 32 moved, by up to 4 mV). The overrun is in signoff/pending.
+   / 2.57 % (CI run of bc621d4).
+55. **The drawn blocks cost CI about 2,100 s of CPU in the spec check** (5784 s in the CI run of
+   3226ffb, 7858 s in the CI run of bc621d4, doc/records/ci.txt; thr 2365 to 3511 s, top 1218 to
+   1419 s, pn 1105 to 1412 s), past the 1,800 s that this step may add with its faults and new
+   configurations. Two cuts of thr were tried on 32 mismatch runs (8 samples at each supply end,
+   runs not kept) and dropped, because each moved the threshold: a 20 ps step limit (22 of 32
+   moved, by up to 6 mV) and a first decision after 2 cycles instead of 3 (8 of 32 moved, by up to
+   4 mV). The overrun is in signoff/pending (ci_cpu_share).
