@@ -3,8 +3,8 @@ sintap comparator_x: the comparator alone, decision time at 1 mV overdrive and t
 * netlist. DET and REF sit at the detector's REF level, which follows Vbe: 0.47 V at 27 C plus
 * 1.3 mV/C, so 0.38 / 0.47 / 0.55 V at ss_cold / tt / ff_hot (the detector bench's ref_v: 0.387 /
 * 0.471 / 0.548 V). Each is fed through the detector's output filter (7.9 kohm, 0.12 pF). CLK at
-* 40 MHz from VDDL through 50 ohm with 100 ps edges, high first; DEC loaded with 5 fF (the SAR's
-* input and its wire).
+* 40 MHz from VDDL through 50 ohm with 100 ps edges, high first; DEC loaded with 6.1 fF (the SAR's
+* first cell's input and its routed wire, design notes 43).
 * Overdrive DET - REF, changed at CLK's rising edges: -10 mV (sets DEC low), +1 mV (decision at
 * 37.5 ns, DEC rises), -1 mV (decision at 62.5 ns, DEC falls), then +1 mV from 75 ns with DONE
 * rising at 75.3 ns.
@@ -34,7 +34,7 @@ RCK cks clk 50
 VDN done 0 PWL(0 0 75.25n 0 75.35n {vddl})
 
 XDUT det ref clk done dec vddl 0 comparator
-CDEC dec 0 5f
+CDEC dec 0 6.1f
 
 .save v(ds) v(rs) v(vddl) v(clk) v(dec) v(det) v(ref) v(done) v(xdut.odd) v(xdut.orr) v(xdut.cki) i(vddl)
 .tran 10p 175n 0 10p

@@ -5,12 +5,8 @@
 set -uo pipefail
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 cd "$root"
-dirty=$(git status --porcelain -- ip benches rtl sintap signoff layout model flow mk Makefile tests)
-if [ -n "$dirty" ]; then
-    echo "fresh_venv: the tree differs from commit $(git rev-parse --short HEAD); commit first:" >&2
-    echo "$dirty" >&2
-    exit 1
-fi
+source "$root/benches/clean_tree.sh"
+require_clean_tree fresh_venv
 work="$root/build/fresh_venv"
 rm -rf "$work"
 mkdir -p "$work" doc/records

@@ -24,13 +24,8 @@ out="build/records/$name"
 mkdir -p doc/records build/records
 log="build/records/$name.log"
 start=$(date +%s)
-# a record must be remade from its commit: refuse a tree whose sources differ from it
-dirty=$(git status --porcelain -- ip benches rtl sintap signoff layout model flow mk Makefile tests)
-if [ -n "$dirty" ]; then
-    echo "record: the tree differs from commit $(git rev-parse --short HEAD); commit first:" >&2
-    echo "$dirty" >&2
-    exit 1
-fi
+source "$root/benches/clean_tree.sh"
+require_clean_tree record
 commit=$(git rev-parse --short HEAD)
 config=${RECORD_CONFIG:-signoff/sintap.toml}
 PDK_ROOT="$kit" signoff sim "$config" "$@" --out "$out" >"$log" 2>&1

@@ -1,4 +1,4 @@
-sintap startup: t90 of the oscillation after EN, code 16 held (schematic)
+sintap startup: t90 of the oscillation after EN, code 16 held
 * The whole analog macro as transistors, its code lines held at 16 (S4 high) by the bench, as the
 * SAR holds them for its first ten cycles. EN rises at 10 ns through 50 ohm with a 100 ps edge.
 * Start-up is kicked only by a seeded noise current across the tank, from EN (10 ns) for 1 ns:

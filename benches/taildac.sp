@@ -1,4 +1,4 @@
-sintap taildac: code steps of the SAR, their settling, LSB and full scale (schematic)
+sintap taildac: code steps of the SAR, their settling, LSB and full scale
 * Design review R2 and R15. The tail DAC as transistors, its code bits and EN driven as in the
 * macro: bench logic sources (VDDL levels, 100 ps edges, 50 ohm) into the kit's sg13g2_buf_1 cells.
 * Its load is its next stage: the core (its own netlist), collectors held at VCC (no tank, so no

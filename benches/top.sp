@@ -1,4 +1,4 @@
-sintap top: the whole circuit calibrating itself, SAR in the loop (schematic)
+sintap top: the whole circuit calibrating itself, SAR in the loop
 * Every analog block as transistors (ip/sintap.sp), the calibration SAR as the flow's gate netlist
 * (6_final.v with the kit cells' Verilog) in ngspice's d_cosim (benches/sar_cosim.inc;
 * build/flow/sar_gates.vvp from `make flow`) driving the code lines and reading DEC. (The same

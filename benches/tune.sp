@@ -1,4 +1,4 @@
-sintap tune: oscillation frequency over 4 banks x 5 VTUNE points, code 16 (schematic)
+sintap tune: oscillation frequency over 4 banks x 5 VTUNE points, code 16
 * The oscillating VCO as transistors: ind_q10 + tank + core + taildac at code 16 (D4 and EN high,
 * static, from t = 0), with the buffer (and the next stage's input on each output) and the detector
 * as loads. VTUNE through 1 kohm, VREF 1.20 V through 1 kohm, BANK bits static through 1 kohm.

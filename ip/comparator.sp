@@ -12,6 +12,8 @@
 * Offset: sigma(dVth) of the lv pmos pair = sqrt(2)*2.2 mV*um/sqrt(W*L) = 2.0 mV at W*L = 2.4 um^2,
 * the latch pairs add little behind the input gain: budget 2.5 mV (R10). The pair's l is 0.4 um, not
 * the 0.8 um (1.4 mV) drawn first: twice the current at the same gate area, for the decision time.
+* Each input is drawn as two fingers of 3 um on actives of their own (D A B B A D), so its drain and
+* source areas are two strips each, not a shared one.
 
 .subckt comparator DET REF CLK DONE DEC VDDL VSS
 
@@ -22,8 +24,8 @@ XCKG CKI CLK DONE VDDL VSS sg13g2_or2_1
 
 * ---- StrongARM core
 XMT  TS CKI VDDL VDDL sg13_lv_pmos w=8u l=0.13u ng=4 ad=0.85p as=1.2p pd=11.4u ps=15.6u ; tail switch: ~0.3 mA at CLK low, drop ~50 mV
-XM1  PD DET TS VDDL sg13_lv_pmos w=6u l=0.4u ng=2 ad=1.02p as=1.5p pd=8.68u ps=12.7u   ; DET input: l 0.4 um for the decision time (l 0.8 um missed 2 ns at ss_cold drawn); W*L 2.4 um^2, 2.0 mV pair sigma
-XM2  PR REF TS VDDL sg13_lv_pmos w=6u l=0.4u ng=2 ad=1.02p as=1.5p pd=8.68u ps=12.7u   ; REF input, matched to XM1 (separate instance)
+XM1  PD DET TS VDDL sg13_lv_pmos w=6u l=0.4u ng=2 ad=2.04p as=2.04p pd=13.36u ps=13.36u ; DET input: l 0.4 um for the decision time (l 0.8 um missed 2 ns at ss_cold drawn); W*L 2.4 um^2, 2.0 mV pair sigma
+XM2  PR REF TS VDDL sg13_lv_pmos w=6u l=0.4u ng=2 ad=2.04p as=2.04p pd=13.36u ps=13.36u ; REF input, matched to XM1 (separate instance)
 XM3  ODD ORR PD VDDL sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; latch PMOS, DET side: regenerates on the cross-coupled pair
 XM4  ORR ODD PR VDDL sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; latch PMOS, REF side
 XM5  ODD ORR VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; latch NMOS, DET side: pulls the losing output down

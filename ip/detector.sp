@@ -82,7 +82,7 @@ XQN4 VCC BN DETH VSS npn13G2 Nx=1          ; N-side follower 4 of 4
 
 * ---- hold node (R5): slew = I_D/(C_H + C_F + C_par), 2f0 ripple = I_D/C_H * t_off, so
 * ripple/slew >= t_off*(1 + (C_F + C_par)/C_H) and I_D has a window of only ~+-15 % (calculated)
-XCH DETH VSS cap_cmim w=25.8u l=25.8u      ; ~1.0 pF: C_F/C_H ~0.12; slew 24.2 mV/ns, ripple 3.80 mV (detector bench, tt)
+XCH DETH VSS cap_cmim w=25.8u l=25.8u      ; ~1.0 pF: C_F/C_H ~0.12; slew 23.0 mV/ns, ripple 3.70 mV (detector bench, tt, extracted; record blocks)
 * the sinks are drawn as single fingers interleaved with the replica's (XMSD1 XMSR1 XMNR XMSR2 XMSD2)
 XMSD1 DETH VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; gm/Id ~16 /V (doc/tables/gmid_nmos_lv.csv, L = 1 um row at the same current a square); 32 um^2: ~1 % sink sigma; Vds 0.19 V at ss_cold (detector bench)
 XMSD2 DETH VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; the detector sink's second finger

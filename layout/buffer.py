@@ -14,12 +14,11 @@
 # and up to the top edge.
 import math
 import os
-import subprocess
 import tempfile
 
 import gdstk
 
-from core import ACTIV, CONT, M1, M2, M3, M5, V1, V2, ptap_strip, rect, stack, topvia
+from core import ACTIV, CONT, M1, M2, M3, M5, V1, V2, kit_pcell, ptap_strip, rect, stack, topvia
 
 GATPOLY = (5, 0)
 PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
@@ -53,22 +52,9 @@ CNB_Y = 19.6
 
 
 def pcell(name, work):
-    """One kit PCell, drawn by KLayout (layout/pcell.py) and read back as a gdstk cell."""
+    """One of the buffer's PCells, drawn into work/NAME.gds, its texts dropped but the npn's own."""
     kind, params = PCELLS[name]
-    pdk = os.environ.get("SINTAP_INSTALLED_PDK_ROOT") or os.environ.get("PDK_ROOT")
-    if not pdk or not os.path.isdir(os.path.join(pdk, "ihp-sg13g2")):
-        raise SystemExit(f"buffer.py: PDK_ROOT ({pdk!r}) holds no ihp-sg13g2 kit")
-    env = dict(os.environ, KLAYOUT_PATH=f"{pdk}/ihp-sg13g2/libs.tech/klayout")
-    out = os.path.join(work, name + ".gds")
-    here = os.path.dirname(os.path.abspath(__file__))
-    subprocess.run(["klayout", "-zz", "-r", os.path.join(here, "pcell.py"), "-rd", f"cell={kind}",
-                    "-rd", f"name={name}", "-rd", f"out={out}", "-rd", f"params={params}"],
-                   env=env, check=True)
-    cell = [c for c in gdstk.read_gds(out).cells if c.name == name][0]
-    # The npn keeps its 'npn13G2' and 'E' texts, by which the DRC deck knows the device (core.py).
-    keep = ("npn13G2", "E") if kind == "npn13G2" else ()
-    cell.remove(*[t for t in cell.labels if t.text not in keep])
-    return cell
+    return kit_pcell(kind, name, params, os.path.join(work, name + ".gds"), strip_labels=True)
 
 
 def pin(cell, text, layer, x0, y0, x1, y1):

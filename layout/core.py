@@ -48,24 +48,34 @@ PCELLS = {
 }
 
 
-def pcell(name, work):
-    """One kit PCell, drawn by KLayout into work/NAME.gds and read back as a gdstk cell."""
-    kind, params = PCELLS[name]
-    pdk = os.environ.get("SINTAP_INSTALLED_PDK_ROOT") or os.environ.get("PDK_ROOT")
-    if not pdk or not os.path.isdir(os.path.join(pdk, "ihp-sg13g2")):
-        raise SystemExit(f"core.py: PDK_ROOT ({pdk!r}) holds no ihp-sg13g2 kit")
-    env = dict(os.environ, KLAYOUT_PATH=f"{pdk}/ihp-sg13g2/libs.tech/klayout")
-    out = os.path.join(work, name + ".gds")
-    here = os.path.dirname(os.path.abspath(__file__))
-    subprocess.run(["klayout", "-zz", "-r", os.path.join(here, "pcell.py"), "-rd", f"cell={kind}",
-                    "-rd", f"name={name}", "-rd", f"out={out}", "-rd", f"params={params}"],
-                   env=env, check=True)
+def kit_pcell(kind, name, params, out, strip_labels=False):
+    """One kit PCell (kind, params as layout/pcell.py takes them), drawn by KLayout into out unless
+    out exists already, and read back as a gdstk cell named name. The npn keeps its 'npn13G2' and
+    'E' texts, by which the kit's deck knows the device, and drops the C/B and area texts, which
+    would name two nets alike once two transistors are flattened together; strip_labels drops
+    every other PCell's texts too."""
+    if not os.path.exists(out):
+        pdk = os.environ.get("SINTAP_INSTALLED_PDK_ROOT") or os.environ.get("PDK_ROOT")
+        if not pdk or not os.path.isdir(os.path.join(pdk, "ihp-sg13g2")):
+            raise SystemExit(f"{name}: PDK_ROOT ({pdk!r}) holds no ihp-sg13g2 kit")
+        env = dict(os.environ, KLAYOUT_PATH=f"{pdk}/ihp-sg13g2/libs.tech/klayout")
+        here = os.path.dirname(os.path.abspath(__file__))
+        tmp = out[:-4] + ".tmp.gds"
+        subprocess.run(["klayout", "-zz", "-r", os.path.join(here, "pcell.py"), "-rd", f"cell={kind}",
+                        "-rd", f"name={name}", "-rd", f"out={tmp}", "-rd", f"params={params}"],
+                       env=env, check=True)
+        os.replace(tmp, out)
     cell = [c for c in gdstk.read_gds(out).cells if c.name == name][0]
-    if kind == "npn13G2":
-        # keep 'npn13G2' and 'E' (the deck's device recognition); drop the C/B and area texts,
-        # which would name two nets alike once the two transistors are flattened together
-        cell.remove(*[t for t in cell.labels if t.text not in ("npn13G2", "E")])
+    if kind == "npn13G2" or strip_labels:
+        keep = ("npn13G2", "E") if kind == "npn13G2" else ()
+        cell.remove(*[t for t in cell.labels if t.text not in keep])
     return cell
+
+
+def pcell(name, work):
+    """One of the core's PCells, drawn into work/NAME.gds."""
+    kind, params = PCELLS[name]
+    return kit_pcell(kind, name, params, os.path.join(work, name + ".gds"))
 
 
 # ---- drawing helpers ----------------------------------------------------------------------------

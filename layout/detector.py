@@ -21,11 +21,10 @@
 # Every device is a kit PCell drawn by KLayout (layout/pcell.py, one at a time). The npn13G2
 # keeps its 'npn13G2' and 'E' texts, which the kit's deck needs to know the device (layout/core.py).
 import os
-import subprocess
 
 import gdstk
 
-from core import rect, stack, topvia, ptap_strip, via_array
+from core import kit_pcell, rect, stack, topvia, ptap_strip, via_array
 
 # ---- layers (IHP SG13G2 layer map) ----------------------------------------------------------
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -57,23 +56,11 @@ PCELLS = {
 
 
 def pcell(name, cache):
-    """One kit PCell, drawn by KLayout into the cache (once for its parameters) and read back."""
+    """One of the detector's PCells, drawn into the cache once for its parameters, its texts dropped
+    but the npn's own."""
     kind, params = PCELLS[name]
     out = os.path.join(cache, f"{name}_{kind}_{params}.gds".replace(";", "_").replace("=", ""))
-    if not os.path.exists(out):
-        pdk = os.environ.get("SINTAP_INSTALLED_PDK_ROOT") or os.environ.get("PDK_ROOT")
-        if not pdk or not os.path.isdir(os.path.join(pdk, "ihp-sg13g2")):
-            raise SystemExit(f"detector.py: PDK_ROOT ({pdk!r}) holds no ihp-sg13g2 kit")
-        env = dict(os.environ, KLAYOUT_PATH=f"{pdk}/ihp-sg13g2/libs.tech/klayout")
-        here = os.path.dirname(os.path.abspath(__file__))
-        subprocess.run(["klayout", "-zz", "-r", os.path.join(here, "pcell.py"), "-rd", f"cell={kind}",
-                        "-rd", f"name={name}", "-rd", f"out={out[:-4]}.tmp.gds", "-rd", f"params={params}"],
-                       env=env, check=True)
-        os.replace(out[:-4] + ".tmp.gds", out)
-    cell = [c for c in gdstk.read_gds(out).cells if c.name == name][0]
-    keep = ("npn13G2", "E") if kind == "npn13G2" else ()
-    cell.remove(*[t for t in cell.labels if t.text not in keep])
-    return cell
+    return kit_pcell(kind, name, params, out, strip_labels=True)
 
 
 def place(cell, sub, x, y, flip=False):

@@ -25,6 +25,8 @@ case "$cell" in
   core|taildac) ;;
   *) echo "usage: bash layout/lvs_kit.sh core|taildac" >&2; exit 2 ;;
 esac
+source benches/clean_tree.sh
+require_clean_tree lvs_kit
 KIT="${SINTAP_INSTALLED_PDK_ROOT:-${PDK_ROOT:?lvs_kit.sh: PDK_ROOT is not set}}"
 export KLAYOUT_PATH="$KIT/ihp-sg13g2/libs.tech/klayout" PDK_ROOT="$KIT" PDK=ihp-sg13g2
 STDCDL="$KIT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
@@ -35,7 +37,7 @@ rec=doc/records/lvs_kit_$cell.txt
 rm -rf "$out"; mkdir -p "$out" "$(dirname "$rec")"
 {
   echo "# The kit's KLayout LVS on the drawn $cell (make lvs-kit; layout/lvs_kit.sh $cell)"
-  echo "# date: $(date -u '+%Y-%m-%d %H:%M UTC'), commit $(git rev-parse --short HEAD 2>/dev/null)$(git diff --quiet HEAD -- layout ip 2>/dev/null || echo ' with uncommitted changes')"
+  echo "# date: $(date -u '+%Y-%m-%d %H:%M UTC'), commit $(git rev-parse --short HEAD)"
   echo "# layout: $gds (python3 layout/draw.py build/gds $cell), schematic: $sch as CDL ($out/$cell.cdl)"
   echo "# command: python3 \$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=$gds --netlist=$out/$cell.cdl --topcell=$cell --run_dir=$out/run"
 } > "$rec"
