@@ -11,7 +11,7 @@ ONKIT := PDK_ROOT=$(KIT) SINTAP_INSTALLED_PDK_ROOT=$(INSTALLED_PDK_ROOT)
 include mk/sar.mk
 include mk/flow.mk
 
-.PHONY: spurs fresh-venv help all py-deps kit layout lvs-kit layout-png test top tables signoff clean records top-ends top-ramp top-mc thr-200 thr-agree crossings crossings-top powerup blocks pn-terms model-record curves pn-plot
+.PHONY: spurs fresh-venv help all py-deps kit layout lvs-kit layout-png test top tables signoff clean records top-ends top-ramp top-mc thr-200 thr-agree crossings crossings-top powerup blocks pn-terms model-record curves pn-plot line-currents line-table
 
 help:
 	@echo "make py-deps  install the Python packages that the project imports (numpy, gdstk, pytest) where they are missing"
@@ -42,6 +42,8 @@ help:
 	@echo "make curves    the model's long curves: the model and tune benches at every corner (record curves), doc/plots/model_amplitude.png and model_frequency.png, the model against the tune bench (doc/records/curves_freq.txt)"
 	@echo "make pn-plot   doc/plots/phase_noise.png: the phase-noise estimate against offset with its terms, from record pn_terms"
 	@echo "make logic-power  the SAR's VDDL power, its gate netlist in transistors alone (the gates bench), every corner"
+	@echo "make line-currents  the drawn blocks' pin currents, oscillating at code 31, every corner (the currents bench; the line table takes ff_hot)"
+	@echo "make line-table  the datasheet's table of heavy drawn lines: widths and cuts measured on the layouts, currents from record line_currents, the kit's DC limits (layout/currents.py)"
 	@echo "make powerup   R19: the varactor gates after VCC ramps from 0 (tank and inductor alone), every corner, four ramp times"
 
 THR_VVP := build/thr/thr_sa.vvp
@@ -150,7 +152,7 @@ J ?= 2
 CORNERS := tt,ss_cold,ff_hot
 TABLE = $(PYTHON) -m sintap.records
 
-records: top-ends top-ramp top-mc thr-agree thr-200 crossings crossings-top powerup blocks pn-terms model-record spurs fresh-venv
+records: line-currents top-ends top-ramp top-mc thr-agree thr-200 crossings crossings-top powerup blocks pn-terms model-record spurs fresh-venv
 
 top-ends: all
 	-RECORD_TABLE="top amp_v code cal_cycles vce_max_v vbc_max_v f0_ghz --bound amp_v:0.40:0.65 --bound cal_cycles::8 --bound vce_max_v::1.5 --bound vbc_max_v::0.4" bash benches/record.sh top_ends "calibrated amplitude and Vce/Vbc at the ends of the bank and VTUNE range (drawn blocks extracted: core, tail DAC, detector, comparator, buffer; tank schematic)" \
@@ -167,6 +169,16 @@ top-mc: all
 thr-200: all
 	-RECORD_TABLE="thr threshold_mv --bound threshold_mv:455:545" bash benches/record.sh thr_200 "the detector-plus-comparator threshold over 200 fixed-seed mismatch samples at tt, nominal supplies (detector and comparator extracted)" \
 	  thr --corner tt --samples 200 --at vdd=1.5 --at vddl=1.2 -j $(J)
+
+# the drawn blocks' pin currents at code 31 (the most tail current), every corner: the heavy lines'
+# currents (layout/currents.py reads ff_hot, where they are largest)
+line-currents: all
+	-RECORD_TABLE="currents amp_v i_cp_ma i_cn_ma i_tail_ma i_dac_vcc_ma i_dac_vss_ma i_buf_vcc_ma i_buf_vss_ma i_det_vcc_ma i_det_vss_ma" bash benches/record.sh line_currents "the drawn blocks' pin currents, oscillating at code 31 (drawn blocks extracted: core, tail DAC, detector, buffer; tank schematic)" \
+	  currents --corner $(CORNERS) -j $(J)
+
+# the datasheet's table of heavy lines (generated between its markers), from the drawing and the record
+line-table: layout
+	$(ONKIT) $(PYTHON) layout/currents.py table --datasheet doc/datasheet.md
 
 # crossings: each block's shortest bench at the four crossing corners of benches/crossings.toml
 crossings: all

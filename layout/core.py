@@ -6,8 +6,9 @@
 #   y 50..76   CVB 1 pF (VB over VSS), centred; R1 (VCC-VB) at the right edge; VB bus on Metal2
 #   y 27..48   CAP | CAN   600 fF, top plate (TopMetal1) = base, bottom (Metal5) = VSS
 #   y  9..25   CBP | CBN   400 fF, top plate = base, bottom = the OPPOSITE collector
-#   y  4..8    crossing: CP on Metal4 (to CBN), CN on Metal3 (to CBP); CP pin left edge, CN right
-#   y -3..4    QP | QN     npn13G2 Nx=8, mirrored, emitters joined on Metal2 at x = 0 (TAIL)
+#   y  4..8    crossing: CP on Metal4 (to CBN), CN on Metal3 (to CBP)
+#   y 2.4..5.2 collector feeds on Metal3: CP pin at the left edge, CN at the right, mirrored
+#   y -3..4    QP | QN     npn13G2 Nx=8, mirrored, emitters joined on Metal2+Metal3 at x = 0 (TAIL)
 #   y -6.5     TAIL pin, bottom edge, x = 0: the tail DAC (layout/taildac.py) abuts below.
 #   outer columns: RB (10 k rppd, base to VB), base risers (Metal2 to TopMetal1), R2 (VB-VSS, left).
 #
@@ -22,6 +23,8 @@ import tempfile
 
 import gdstk
 
+from lines import Cuts, Line
+
 # ---- layers (IHP SG13G2 layer map) ----------------------------------------------------------
 ACTIV, PSD, CONT = (1, 0), (14, 0), (6, 0)
 M1, V1, M2, V2, M3, V3, M4, V4, M5 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
@@ -33,8 +36,28 @@ VIAS = [V1, V2, V3, V4]           # VIAS[i] joins METALS[i] and METALS[i + 1]
 XMAX = 32.0                       # block spans x -32 .. 32
 YMIN, YMAX = -6.5, 78.0
 TAIL_PIN = (0.0, YMIN)            # the DAC's TAIL output lands here, from below (y < YMIN):
-TAIL_PIN_WIDTH = 4.0              # Metal2, x -2 .. 2; the DAC is drawn in its own cell and placed
+TAIL_PIN_WIDTH = 5.2              # Metal2, x -2.6 .. 2.6; the DAC is drawn in its own cell and placed
                                   # with its top edge on the core's bottom edge (y = YMIN)
+
+# ---- heavy lines (layout/currents.py): code 31 at ff_hot -----------------------------------------
+# Each emitter carries half the tail. The Via2 along the emitter straps and over the TAIL link are
+# declared for the whole current, as if all of it came through Metal3; about half does.
+LINES = [
+    Line("CP collector feed", "Metal3", (-XMAX + 0.1, 2.3, -17.1, 5.3), "x", "i_cp_ma"),
+    Line("CN collector feed", "Metal3", (17.1, 2.3, XMAX - 0.1, 5.3), "x", "i_cn_ma"),
+    Cuts("CP collector pad Via2", "Via2", (-17.0, 2.4, -6.0, 5.2), "i_cp_ma"),
+    Cuts("CN collector pad Via2", "Via2", (6.0, 2.4, 17.0, 5.2), "i_cn_ma"),
+    Cuts("CP collector pad Via1", "Via1", (-17.0, 2.4, -6.0, 5.2), "i_cp_ma"),
+    Cuts("CN collector pad Via1", "Via1", (6.0, 2.4, 17.0, 5.2), "i_cn_ma"),
+    Line("CP collector Metal1, pad down to QP", "Metal1", (-18.7, 1.5, -3.95, 2.35), "y", "i_cp_ma"),
+    Line("CN collector Metal1, pad down to QN", "Metal1", (3.95, 1.5, 18.7, 2.35), "y", "i_cn_ma"),
+    Cuts("QP emitter strap Via2", "Via2", (-18.7, -0.8, -2.65, 0.8), "i_tail_ma / 2"),
+    Cuts("QN emitter strap Via2", "Via2", (2.65, -0.8, 18.7, 0.8), "i_tail_ma / 2"),
+    Line("QP emitter join", "Metal2+Metal3", (-3.9, -1.0, -2.65, 1.0), "x", "i_tail_ma / 2"),
+    Line("QN emitter join", "Metal2+Metal3", (2.65, -1.0, 3.9, 1.0), "x", "i_tail_ma / 2"),
+    Cuts("TAIL link Via2, both straps down", "Via2", (-2.6, -0.8, 2.6, 0.8), "i_tail_ma"),
+    Line("TAIL link to the pin", "Metal2", (-2.6, YMIN, 2.6, -0.8), "y", "i_tail_ma"),
+]
 
 # ---- device sizes: exactly ip/core.sp's --------------------------------------------------------
 PCELLS = {
@@ -142,12 +165,17 @@ def draw(out_gds_path):
     # x0 = -17.8 leaves 3 um between the pair for the emitters' Metal2 join (TAIL).
     QX = -17.8
     s.add(gdstk.Reference(cells["core_npn8"], (QX, 0)))
-    # emitter Metal2 bar (QX-0.925 .. QX+13.875) carried to the axis: TAIL, 1.55 um wide for ~4 mA
+    # emitter Metal2 bar (QX-0.925 .. QX+13.875) carried to the axis: TAIL. A Metal3 strap over the
+    # bar and the join, tied to it by Via2 along its length (drawn in the top, centred on the axis),
+    # 4.3 mA at code 31, ff_hot: 1.555 um Metal2 + 1.555 um Metal3 at the join, 99 Via2 a side
     rect(s, M2, QX + 13.8, -0.785, 0.0, 0.77)
+    rect(s, M3, QX - 0.925, -0.785, 0.0, 0.77)
     # collector: the device's Metal1 bar (y 1.02..1.46) widened up out of the device to y 5.3,
-    # then Metal1..Metal3 pads along it (the CP/CN crossing starts here)
+    # then Metal1..Metal3 pads along it (the CP/CN crossing starts here) and the feed out to the
+    # pin at the edge. 4.3 mA at code 31, ff_hot: 2.8 um Metal3, 138 cuts a via level
     rect(s, M1, QX - 0.925, 1.02, QX + 13.875, 5.3)
-    stack(s, QX + 0.8, 4.2, QX + 11.8, 5.2, 1, 3)
+    stack(s, QX + 0.8, 2.4, QX + 11.8, 5.2, 1, 3)
+    rect(s, M3, -XMAX, 2.4, QX + 0.8, 5.2)
     # base: the device's Metal1 bar (y -1.26..-1.02) carried out to the RB head and the riser;
     # 15 um of 0.24 um Metal1 (~60 squares, ~5 ohm) fed from one end would add ~2 ohm to the
     # pair's rb (distributed, R/3) and so to the 2 n^2 rb G_TK noise term: a Metal3 strap from the
@@ -188,21 +216,25 @@ def draw(out_gds_path):
     top.add(gdstk.Reference(s, rotation=3.141592653589793, x_reflection=True))     # N: x -> -x
 
     # ---- the crossing: each CB's bottom plate from the opposite collector --------------------------
-    # CP: QP's collector pads up to Metal4, a Metal4 bus at y 4.2..5.2 from the left edge (pin CP)
-    # to under CBN's tab (x 6..14), Via4 up into the tab.
+    # Only the taps' displacement current flows here (no DC): the collectors' DC comes in through
+    # the feeds from the edges, drawn with the side.
+    # CP: QP's collector pads up to Metal4, a Metal4 bus at y 4.2..5.2 to under CBN's tab (x 6..14),
+    # Via4 up into the tab.
     stack(top, QX + 0.8, 4.2, QX + 11.8, 5.2, 3, 4)
-    rect(top, M4, -XMAX, 4.2, 14.0, 5.2)
+    rect(top, M4, QX + 0.8, 4.2, 14.0, 5.2)
     stack(top, 6.0, 4.2, 14.0, 5.2, 4, 5)
     rect(top, M5, 6.0, 4.2, 14.0, 6.5)
     # CN: QN's collector pads (Metal3) up a Metal3 column at x 16..17 to a Metal3 bus at y 6.5..7.5
-    # from the right edge (pin CN) to under CBP's tab (x -14..-6), then Via3, Via4 into the tab.
+    # to under CBP's tab (x -14..-6), then Via3, Via4 into the tab.
     rect(top, M3, 16.0, 4.2, 17.0, 7.5)
-    rect(top, M3, -14.0, 6.5, XMAX, 7.5)
+    rect(top, M3, -14.0, 6.5, 17.0, 7.5)
     stack(top, -14.0, 6.5, -6.0, 7.5, 3, 5)
 
     # ---- TAIL: the emitters' join, down on Metal2 to the bottom edge ---------------------------------
-    # 4 um of Metal2 for the whole tail current (up to ~10 mA at code 31, ff_hot)
-    rect(top, M2, -2.0, YMIN, 2.0, 0.77)
+    # 8.6 mA at code 31, ff_hot: 5.2 um Metal2, and 33 Via2 where the emitters' Metal3 straps come down
+    rect(top, M2, -TAIL_PIN_WIDTH / 2, YMIN, TAIL_PIN_WIDTH / 2, 0.77)
+    # Via2 under both straps and the join, one array centred on the axis (rows inside y -0.785..0.77)
+    via_array(top, V2, QX - 0.8, -0.775, -QX + 0.8, 0.765, 0.19, 0.29, 0.06)
 
     # ---- VB divider and its cap -------------------------------------------------------------------
     # VB bus on Metal2 at y 49.6..50.6 joins R2's top, R1's bottom, both RB columns and CVB.
@@ -241,8 +273,8 @@ def draw(out_gds_path):
     rect(top, M1, XMAX - W, YMIN, XMAX, YMAX)
 
     # ---- ports, labelled on metal in the top cell ---------------------------------------------------
-    label(top, "CP", M4, -XMAX + 0.3, 4.7)
-    label(top, "CN", M3, XMAX - 0.3, 7.0)
+    label(top, "CP", M3, -XMAX + 0.3, 3.8)
+    label(top, "CN", M3, XMAX - 0.3, 3.8)
     label(top, "TAIL", M2, 0.0, YMIN + 0.1)
     label(top, "VCC", M2, XMAX - 0.3, R1Y + 7.5)
     label(top, "VSS", M1, -XMAX + 0.4, 20.0)

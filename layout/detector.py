@@ -548,3 +548,14 @@ def draw(out_gds_path):
 
     base = os.path.splitext(out_gds_path)[0]
     return [write(top, out_gds_path), write(hold, base + "_hold.gds"), write(bias, base + "_bias.gds")]
+
+
+# ---- heavy lines: the supply feeds (layout/currents.py) ------------------------------------------------
+# The detector draws about 0.17 mA from each supply; every branch inside carries less than 0.1 mA.
+from lines import Line  # noqa: E402
+
+LINES = [
+    Line("VCC trunk, both pins", "Metal3", (-62.8, 79.2, -62.2, VCC_STRAP[1] - 0.2), "y", "i_det_vcc_ma"),
+    Line("VCC strap over the collectors", "Metal1", (-62.0, VCC_STRAP[0], row_x(12), VCC_STRAP[1]), "x", "i_det_vcc_ma"),
+    Line("VSS line, ring to ring", "Metal2", (-XMAX + 0.2, VSS_LINE[0], XMAX - 0.2, VSS_LINE[1]), "x", "i_det_vss_ma"),
+]

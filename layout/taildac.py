@@ -17,9 +17,15 @@ Floorplan (um, origin at the lower left unit of the array):
           benches simulation time (4 fingers a unit and a ring of 28 dummies gave 334 devices).
           A row: VSS, TAIL, NB buses in Metal2 over the actives, then seven Metal2 gate tracks
           (VSS, NB, G0..G4) above; each unit's gate bar rises in Metal1 to its track.
-  trunks  Metal3, left of the array: VSS, NB, G4..G0; right: TAIL. p-taps left and right.
+  trunks  left of the array: VSS (Metal3 + Metal4), NB, G4..G0 (Metal3); right: TAIL (Metal3 to
+          Metal5). The VSS pin is a Metal5 pad at the VSS trunk's mid-height, so each half of the
+          trunk carries half of the array's current. p-taps left and right.
   drivers below the trunks: one column per bit (nand2, inv, then pull-down, pass NMOS, PMOS).
   reservoir cap below the drivers; reference rppd, compensation rppd and PMOS right of TAIL.
+
+Every line that carries more than 0.1 mA at code 31, ff_hot (8.6 mA of tail, 0.277 mA a unit,
+1.3 mA from VCC) is sized for the kit's DC limits with about 15 % to spare; LINES lists them for
+layout/currents.py, and layout/irdrop.py reads the VSS and TAIL networks' sizes from here.
 """
 import os
 import subprocess
@@ -28,12 +34,14 @@ import tempfile
 
 import gdstk
 
+from lines import Cuts, Line
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # ---- layers (IHP SG13G2, sg13g2.lyp) --------------------------------------------------------------
 ACTIV, GATPOLY, CONT, NSD, M1, PSD, M2, VIA1, VIA2, M3 = (1, 0), (5, 0), (6, 0), (7, 0), (8, 0), (14, 0), (10, 0), (19, 0), (29, 0), (30, 0)
 VIA3, M4, VIA4, M5, TOPVIA1, TOPMETAL1, NWELL = (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0), (31, 0)
-PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
+PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2), M4: (50, 2), M5: (67, 2)}
 
 # ---- PCells from the kit ------------------------------------------------------------------------------
 PCELL_SCRIPT = r'''
@@ -115,6 +123,13 @@ class Top:
     def v4(self, x, y):
         self.via(M4, VIA4, M5, x, y, 0.39, 0.39)
 
+    def cuts(self, cut, x0, y0, x1, y1):
+        """An array of 0.19 um cuts filling a box (centres), 0.48 um pitch: 0.29 um apart, as an array of
+        more than 3 x 3 cuts must be. The metals above and below are drawn by the caller."""
+        for x in grid(x0, x1):
+            for y in grid(y0, y1):
+                self.rect(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
     def stack(self, x, y, top):
         """Metal1 up to Metal`top` at one point."""
         self.v1(x, y)
@@ -131,6 +146,13 @@ class Top:
         # kit's KLayout LVS reads (design notes 27)
         for texttype in (pin[1], 25):
             self.cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=pin[0], texttype=texttype))
+
+
+def grid(a, b, pitch=0.48):
+    """Cut centres from a to b (both included when b - a is a whole number of pitches), centred."""
+    n = int((b - a) / pitch + 1e-6) + 1
+    start = round(((a + b) / 2 - (n - 1) * pitch / 2) / 0.005) * 0.005    # the kit's 5 nm grid
+    return [round(start + i * pitch, 3) for i in range(n)]
 
 
 class Mos:
@@ -162,7 +184,7 @@ class Mos:
         top.rect(M1, self.g0, self.gy - 0.13, self.g1, self.gy + 0.13)
 
     def sd(self, top, which, ys):
-        """Via1 at heights ys (0.45 um apart at most two) on the even (source) or odd (drain) strips."""
+        """Via1 at heights ys (0.45 um apart) on the even (source) or odd (drain) strips."""
         ys = [ys] if isinstance(ys, (int, float)) else list(ys)
         for i, sx in enumerate(self.strips):
             if i % 2 == which:
@@ -175,12 +197,55 @@ class Mos:
 CX, RY = 3.5, 15.4           # unit pitch (a unit: 2 fingers of 10 um, active 10 um high)
 NCOL, NROW = 8, 6            # dummies only at the row ends (columns 0 and 7), across the gates
 TRK = {"VSS": 0, "NB": 1, "G0": 2, "G1": 3, "G2": 4, "G3": 5, "G4": 6}
-BUS = {"VSS": (0.25, 1.25), "TAIL": (2.0, 3.0), "NB": (3.75, 4.75)}   # Metal2 over the actives, row-relative
+# Metal2 over the actives, row-relative. A row's six live units put 1.67 mA on its VSS bus (1.7 um,
+# 0.98 mA/um) and up to 1.66 mA on its TAIL bus (1.2 um, 1.38 mA/um: TAIL's capacitance loads the core).
+BUS = {"VSS": (0.2, 1.9), "TAIL": (2.3, 3.5), "NB": (4.4, 5.6)}
+STRIP_CUTS = 3               # Via1 cuts on each source and drain strip of a unit, 0.45 apart
 TRK_Y0, TRK_P = 10.95, 0.62  # gate tracks: centre of track 0 (0.62 above the gate pad), pitch (0.3 um wide)
-# left trunks (Metal3, x0, x1); the right trunk TAIL
-TRUNK = {"VSS": (-3.4, -2.4), "NB": (-4.2, -3.8), "G4": (-5.0, -4.6), "G3": (-5.8, -5.4), "G2": (-6.6, -6.2),
-         "G1": (-7.4, -7.0), "G0": (-8.2, -7.8), "TAIL": (29.6, 31.6)}
+# left trunks (x0, x1), and the right trunk TAIL. VSS: 10 mA fed at mid-height, 5 mA a half, on 3 um of
+# Metal3 and 3 um of Metal4 (0.83 mA/um). TAIL: 8.6 mA out at its top end, 2 um on each of Metal3 to
+# Metal5 (1.43 mA/um): stacked, the upper layers add little to TAIL's capacitance, which loads the
+# core. NB: the diode's 1.3 mA, 1 um.
+TRUNK = {"VSS": (-5.4, -2.4), "NB": (-6.8, -5.8), "G4": (-7.6, -7.2), "G3": (-8.4, -8.0), "G2": (-9.2, -8.8),
+         "G1": (-10.0, -9.6), "G0": (-10.8, -10.4), "TAIL": (29.6, 31.6)}
+TRUNK_LAYERS = {"VSS": ("Metal3", "Metal4"), "TAIL": ("Metal3", "Metal4", "Metal5"), "NB": ("Metal3",)}
 PTAP_L, PTAP_R = -1.6, 28.0  # p-tap strips, 1 um wide, along the array
+# the VSS pin: a Metal5 pad on the trunk halfway between rows 2 and 3, Via3 and Via4 arrays under it
+VSS_PIN = (2.5 * RY + sum(BUS["VSS"]) / 2 - 3.0, 2.5 * RY + sum(BUS["VSS"]) / 2 + 3.0)
+TAIL_TAP = (0.9, 4.9)        # row-relative: the TAIL bus's Metal2 pad under the trunk, for more Via2 cuts
+REF = (34.0, 50.0)           # the reference rppd's origin; the compensation rppd and PMOS beside it
+HEAD_CUTS = (-0.615, -0.205, 0.205, 0.615)    # Via1 cuts along an rppd head, from its centre
+
+
+def tap_box(name, yb=0.0):
+    """Where a row's bus crosses its trunk: the box that its cuts up to the trunk's layers fill."""
+    (x0, x1), (a, b) = TRUNK[name], TAIL_TAP if name == "TAIL" else BUS[name]
+    return (x0 + 0.2, yb + a + 0.2, x1 - 0.2, yb + b - 0.2)
+
+
+def tail_exit_box(ytop):
+    """The TAIL trunk's top end, where the current leaves for the core: Via3 and Via4 cuts join its layers."""
+    x0, x1 = TRUNK["TAIL"]
+    return (x0 + 0.2, ytop - 5.0, x1 - 0.2, ytop - 0.2)
+
+
+def vss_pin_box():
+    x0, x1 = TRUNK["VSS"]
+    return (x0 + 0.2, VSS_PIN[0] + 0.2, x1 - 0.2, VSS_PIN[1] - 0.2)
+
+
+def array_top():
+    return (NROW - 1) * RY + TRK_Y0 + 6 * TRK_P + 0.15
+
+
+def count(box):
+    return len(grid(box[0], box[2])) * len(grid(box[1], box[3]))
+
+
+# the sizes that layout/irdrop.py models
+TAP_CUTS = {name: count(tap_box(name)) for name in ("VSS", "TAIL", "NB")}
+VSS_PINS = (sum(VSS_PIN) / 2,)
+PIN_CUTS = {"Via3": count(vss_pin_box()), "Via4": count(vss_pin_box())}
 
 
 def assignment():
@@ -202,7 +267,7 @@ def assignment():
 
 def draw_array(top, unit, dummy):
     role = assignment()
-    ytop = (NROW - 1) * RY + TRK_Y0 + 6 * TRK_P + 0.15
+    ytop = array_top()
     reach = {}                   # the highest track of each gate net: its trunk goes no further
     for r in range(NROW):
         yb = r * RY
@@ -211,7 +276,7 @@ def draw_array(top, unit, dummy):
             m = Mos(top, dummy if what == "D" else unit, c * CX, yb)
             mid = lambda name: yb + sum(BUS[name]) / 2
             # sources (even strips) on VSS; drains (odd) on TAIL, NB (diode) or VSS (dummy)
-            dys = (-0.225, 0.225)
+            dys = [0.45 * (i - (STRIP_CUTS - 1) / 2) for i in range(STRIP_CUTS)]
             m.sd(top, 0, [mid("VSS") + d for d in dys])
             m.sd(top, 1, [{"D": mid("VSS"), "R": mid("NB")}.get(what, mid("TAIL")) + d for d in dys])
             net = {"D": "VSS", "R": "NB"}.get(what, f"G{what}")
@@ -219,6 +284,14 @@ def draw_array(top, unit, dummy):
             sx = (m.g0 + m.g1) / 2
             top.rect(M1, sx - 0.145, m.gy - 0.13, sx + 0.145, ty + 0.145)
             top.v1(sx, ty)
+            if what != "D":
+                # live strips widened along the fingers: the drain strip carries up to a unit's 0.28 mA
+                # (0.81 mA/um on 0.34 um), a source strip half of it (0.46 mA/um on 0.30 um). The
+                # source strips grow outwards only, away from the drain (TAIL's capacitance).
+                left, drain, right = m.strips
+                top.rect(M1, left - 0.22, yb, left + 0.08, yb + m.h)
+                top.rect(M1, drain - 0.17, yb, drain + 0.17, yb + m.h)
+                top.rect(M1, right - 0.08, yb, right + 0.22, yb + m.h)
         # row buses and tracks, each out to its trunk; a gate track, the NB bus and the TAIL bus only
         # where a unit of the row uses them, and only as far as the last such unit (wiring capacitance)
         used = {}
@@ -236,17 +309,24 @@ def draw_array(top, unit, dummy):
             x0 = TRUNK[name][0] if name != "TAIL" else -0.2
             x1 = PTAP_R + 1.0 if name == "VSS" else TRUNK["TAIL"][1] if name == "TAIL" else used["busNB"] * CX + 3.1
             top.rect(M2, x0, yb + a, x1, yb + b)
-            tx = sum(TRUNK[name]) / 2
-            for dx in ((-0.6, 0, 0.6) if name == "TAIL" else (-0.25, 0.25) if name == "VSS" else (0,)):
-                for dy in (-0.225, 0.225):
-                    top.v2(tx + dx, yb + (a + b) / 2 + dy)
+            if name == "TAIL":
+                top.rect(M2, TRUNK[name][0], yb + TAIL_TAP[0], x1, yb + TAIL_TAP[1])
+            # onto the trunk: cuts over the whole crossing, up through every layer of the trunk
+            top.cuts(VIA2, *tap_box(name, yb))
+            if name != "NB":
+                top.cuts(VIA3, *tap_box(name, yb))
+            if name == "TAIL":
+                top.cuts(VIA4, *tap_box(name, yb))
         for name, i in TRK.items():
             if name not in used:
                 continue
             ty = yb + TRK_Y0 + i * TRK_P
             x1 = PTAP_R + 1.0 if name == "VSS" else used[name] * CX + 3.1
             top.rect(M2, TRUNK[name][0], ty - 0.15, x1, ty + 0.15)
-            top.v2(sum(TRUNK[name]) / 2, ty)
+            for dx in ((-0.25, 0.25) if name == "VSS" else (0,)):
+                top.v2(sum(TRUNK[name]) / 2 + dx, ty)
+            if name == "VSS":
+                top.rect(M2, sum(TRUNK[name]) / 2 - 0.445, ty - 0.195, sum(TRUNK[name]) / 2 + 0.445, ty + 0.195)
             reach[name] = max(reach.get(name, -1e9), ty + 0.2)
         # p-taps: Via1 from the VSS bus and VSS track onto the strips' Metal1
         for px in (PTAP_L + 0.5, PTAP_R + 0.5):
@@ -363,56 +443,153 @@ def draw_cap(top, cres):
         top.rect(VIA4, -2.795, y - 0.095, -2.605, y + 0.095)
         top.rect(VIA3, -2.795, y - 0.095, -2.605, y + 0.095)
     # NB: a TopMetal1 tab off the top plate, TopVia1 onto a Metal5 island, Via4/Via3 to the NB trunk
-    top.rect(TOPMETAL1, -5.0, cy1 - 1.0, -3.0, -35.0)
-    top.rect(TOPVIA1, -4.21, -36.01, -3.79, -35.59)
-    top.rect(M5, -4.4, -36.2, -3.6, -35.4)
-    top.rect(M4, -4.4, -36.2, -3.6, -35.4)
-    top.rect(VIA4, -4.195, -35.895, -4.005, -35.705)
-    top.rect(VIA3, -3.995, -35.895, -3.805, -35.705)
+    nx = sum(TRUNK["NB"]) / 2
+    top.rect(TOPMETAL1, nx - 1.0, cy1 - 1.0, nx + 1.0, -35.0)
+    top.rect(TOPVIA1, nx - 0.21, -36.01, nx + 0.21, -35.59)
+    top.rect(M5, nx - 0.4, -36.2, nx + 0.4, -35.4)
+    top.rect(M4, nx - 0.4, -36.2, nx + 0.4, -35.4)
+    top.rect(VIA4, nx - 0.195, -35.895, nx - 0.005, -35.705)
+    top.rect(VIA3, nx + 0.005, -35.895, nx + 0.195, -35.705)
     top.rect(M3, TRUNK["NB"][0], -36.2, TRUNK["NB"][1], SW_Y)
 
 
 def draw_reference(top, cells, ytop):
-    """Reference rppd (VCC-NB), compensation rppd (VCC-NCS) and PMOS (NCS, gate TAIL, drain NB)."""
-    x0, y0 = 34.0, 50.0
+    """Reference rppd (VCC-NB), compensation rppd (VCC-NCS) and PMOS (NCS, gate TAIL, drain NB).
+    At code 31, ff_hot, VCC gives 1.3 mA: 74 % through the reference rppd, 26 % through the
+    compensation branch (operating point of the extracted block)."""
+    x0, y0 = REF
     rref, rcs = cells["rref"], cells["rcs"]
     top.place(rref, x0, y0)                  # bottom head NB, top head VCC
     top.place(rcs, x0 + 4.0, y0 + 3.1)       # bottom head NCS, top head VCC (tops level)
-    ytop_r = y0 + 10.78
-    top.rect(M1, x0 + 0.02, ytop_r - 0.15, x0 + 5.98, ytop_r + 0.15)   # joins both top heads: VCC
-    top.label(M1, "VCC", x0 + 2.2, ytop_r - 0.15, x0 + 3.8, ytop_r + 0.15)
+    # VCC: a Metal2 strap over both top heads, four Via1 cuts on each (1.3 mA on 1.7 um at one end)
+    yh = y0 + 10.78
+    top.rect(M2, x0, yh - 0.8, x0 + 6.0, yh + 0.9)
+    for hx in (x0 + 1.0, x0 + 5.0):
+        for dx in HEAD_CUTS:
+            top.rect(VIA1, hx + dx - 0.095, yh - 0.095, hx + dx + 0.095, yh + 0.095)
+    top.label(M2, "VCC", x0 + 2.2, yh - 0.8, x0 + 3.8, yh + 0.9)
     # PMOS in its own n-well, bulk and source on NCS
     px, py = x0 + 4.34, y0 - 6.0
     m = Mos(top, cells["pcs"], px, py)
     top.rect(NWELL, px - 0.6, py - 2.4, px + 2.0, py + 2.9)
     top.place(cells["ntap_cs"], px - 0.2, py - 1.9)
-    # NCS: both source strips and the n-tap, up to the compensation rppd's bottom head
-    top.rect(M1, px - 0.2, py - 1.9, px + 1.33, py - 0.9)            # n-tap Metal1 widened
-    for i in (0, 2):
+    # NCS: the n-tap and both source strips on a 1.2 um Metal1 bar, up a 1 um bar to the
+    # compensation rppd's bottom head; each source strip's leg below the active is 0.72 um wide
+    top.rect(M1, px - 0.2, py - 1.9, x0 + 6.9, py - 0.7)
+    for i, (a, b) in ((0, (-0.49, 0.23)), (2, (-0.23, 0.49))):
         sx = m.strips[i]
-        top.rect(M1, sx - 0.08, py - 1.0, sx + 0.08, py)
-    top.rect(M1, px + 1.05, py - 1.0, x0 + 6.2, py - 0.7)            # over to the rppd's column
-    top.rect(M1, x0 + 5.9, py - 1.0, x0 + 6.2, y0 + 3.1 - 0.13)
-    # NB: a Metal3 riser from the Metal4 line over the array down past the reference rppd's bottom
-    # head (Via1/Via2) to the PMOS drain strip (Via1/Via2, Metal3 across)
+        top.rect(M1, sx + a, py - 0.8, sx + b, py)
+        top.rect(M1, sx - 0.08, py - 0.1, sx + 0.08, py + 0.3)
+    top.rect(M1, x0 + 5.9, py - 1.9, x0 + 6.9, y0 - 3.0)
+    top.rect(M1, x0 + 5.5, y0 - 3.0, x0 + 6.9, y0 + 3.1 - 0.13)
+    # NB: a Metal3 riser, 1 um, from the Metal4 line over the array down past the reference rppd's
+    # bottom head to the PMOS drain strip
     rx = x0 + 1.0
     dx = m.strips[1]
-    top.v1(dx, py + 1.0)
-    top.v2(dx, py + 1.0)
-    top.rect(M3, rx - 0.15, py + 0.85, dx + 0.15, py + 1.15)
-    top.v1(rx, y0 - 0.28)
-    top.v2(rx, y0 - 0.28)
-    top.rect(M3, rx - 0.15, py + 0.85, rx + 0.15, ytop + 1.6)
-    top.v3(rx, ytop + 1.4)
+    top.rect(M1, dx - 0.145, py + 0.2, dx + 0.145, py + 1.85)
+    top.rect(M2, dx - 0.195, py + 0.2, dx + 0.195, py + 1.85)
+    for i in range(4):
+        y = py + 0.35 + 0.41 * i
+        top.rect(VIA1, dx - 0.095, y - 0.095, dx + 0.095, y + 0.095)
+        top.rect(VIA2, dx - 0.095, y - 0.095, dx + 0.095, y + 0.095)
+    top.rect(M3, rx - 0.5, py + 0.2, dx + 0.195, py + 1.85)
+    for hx in HEAD_CUTS:
+        top.rect(VIA1, rx + hx - 0.095, y0 - 0.375, rx + hx + 0.095, y0 - 0.185)
+    top.rect(M2, x0, y0 - 1.6, x0 + 2.0, y0 - 0.05)
+    top.cuts(VIA2, x0 + 0.2, y0 - 1.4, x0 + 1.8, y0 - 0.9)
+    top.rect(M3, x0, y0 - 1.6, x0 + 2.0, y0 - 0.05)
+    top.rect(M3, rx - 0.5, py + 0.2, rx + 0.5, ytop + 1.9)
+    top.rect(M4, rx - 0.5, ytop - 0.6, rx + 0.5, ytop + 1.9)
+    top.cuts(VIA3, rx - 0.3, ytop - 0.4, rx + 0.3, ytop + 1.7)
     # TAIL to the gate: Metal1 gate pad, Via1, Metal2 to the TAIL trunk
     top.v1(m.g1 - 0.145, m.gy)
     top.rect(M2, TRUNK["TAIL"][0], m.gy - 0.2, m.g1, m.gy + 0.2)
     for dx_ in (-0.6, 0, 0.6):
         top.v2(sum(TRUNK["TAIL"]) / 2 + dx_, m.gy)
-    # NB over the array's top in Metal4, from the NB trunk
-    top.rect(M4, TRUNK["NB"][0], ytop + 1.2, x0 + 1.2, ytop + 1.6)
-    top.rect(M3, TRUNK["NB"][0], 0, TRUNK["NB"][1], ytop + 1.6)
-    top.v3(sum(TRUNK["NB"]) / 2, ytop + 1.4)
+    # NB over the array's top in Metal4 (1 um), from the NB trunk
+    nx0, nx1 = TRUNK["NB"]
+    top.rect(M4, nx0, ytop + 0.9, rx + 0.5, ytop + 1.9)
+    top.rect(M4, nx0, ytop - 0.6, nx1, ytop + 1.9)
+    top.rect(M3, nx0, 0, nx1, ytop + 1.9)
+    top.cuts(VIA3, nx0 + 0.2, ytop - 0.4, nx1 - 0.2, ytop + 1.7)
+
+
+# ---- heavy lines at code 31, ff_hot (layout/currents.py) ------------------------------------------------
+def heavy_lines():
+    """LINES: the worst row stands for every row (they are drawn alike); a unit is i_tail_ma / 31, a diode
+    unit i_dac_vcc_ma / 5. Rows 0 and 5 hold six bit units each."""
+    ytop = array_top()
+    unit = "i_tail_ma / 31"
+    vx0, vx1 = TRUNK["VSS"]
+    tx0, tx1 = TRUNK["TAIL"]
+    nx0, nx1 = TRUNK["NB"]
+    x0, y0 = REF
+    px, py = x0 + 4.34, y0 - 6.0             # the compensation PMOS; its drain strip at px + 0.66
+    upper = [v for (r, c), v in assignment().items() if r >= NROW // 2 and v != "D"]
+    upper = f"i_tail_ma * {len(upper) - upper.count('R')} / 31 + i_dac_vcc_ma * {upper.count('R')} / 5"
+    row3 = 3 * RY
+    return [
+        # the array: one unit (row 0, column 1), its row's buses, the taps onto the trunks
+        Line("unit drain strip above its TAIL taps (every live unit alike)", "Metal1",
+             (CX + 0.53, BUS["TAIL"][1] - 0.2, CX + 1.13, 9.9), "y", unit),
+        Line("unit source strip above its VSS taps (half a unit; every live unit alike)", "Metal1",
+             (CX - 0.3, BUS["VSS"][1] - 0.2, CX + 0.5, 9.9), "y", unit + " / 2"),
+        Cuts("unit source strips onto the VSS bus", "Via1", (CX - 0.2, BUS["VSS"][0], CX + 1.8, BUS["VSS"][1]), unit),
+        Cuts("unit drain strip onto the TAIL bus", "Via1", (CX + 0.5, BUS["TAIL"][0], CX + 1.2, BUS["TAIL"][1]), unit),
+        Line("row VSS bus at the trunk (row 0, six units)", "Metal2",
+             (vx1 + 0.2, BUS["VSS"][0] - 0.1, CX - 0.3, BUS["VSS"][1] + 0.1), "x", "i_tail_ma * 6 / 31"),
+        Cuts("row VSS bus onto the trunk's Metal3 (row 0)", "Via2", tap_box("VSS"), "i_tail_ma * 6 / 31"),
+        Cuts("row VSS bus on up to the trunk's Metal4 (row 0)", "Via3", tap_box("VSS"), "i_tail_ma * 6 / 31"),
+        Line("row TAIL bus at the trunk (row 0, six units)", "Metal2",
+             (7 * CX - 0.1, BUS["TAIL"][0] - 0.1, tx0 - 0.1, BUS["TAIL"][1] + 0.1), "x", "i_tail_ma * 6 / 31"),
+        Cuts("row TAIL bus onto the trunk, Via2 (row 0)", "Via2", tap_box("TAIL"), "i_tail_ma * 6 / 31"),
+        Cuts("row TAIL bus on up the trunk, Via3 (row 0)", "Via3", tap_box("TAIL"), "i_tail_ma * 6 / 31"),
+        Cuts("row TAIL bus on up the trunk, Via4 (row 0)", "Via4", tap_box("TAIL"), "i_tail_ma * 6 / 31"),
+        Line("row NB bus at the trunk (row 3, two diode units)", "Metal2",
+             (vx0 - 0.2, row3 + BUS["NB"][0] - 0.1, 3 * CX, row3 + BUS["NB"][1] + 0.1), "x", "i_dac_vcc_ma * 2 / 5"),
+        Cuts("row NB bus onto the NB trunk (row 3)", "Via2", tap_box("NB", row3), "i_dac_vcc_ma * 2 / 5"),
+        # trunks
+        Line("VSS trunk, lower half (rows 0-2 and the drivers) at the pin", "Metal3+Metal4",
+             (vx0 - 0.2, BUS["VSS"][1] + 0.1, vx1 + 0.2, VSS_PIN[0] - 0.1), "y",
+             f"i_dac_vss_ma - ({upper})"),
+        Line("VSS trunk, upper half (rows 3-5) at the pin", "Metal3+Metal4",
+             (vx0 - 0.2, VSS_PIN[1] + 0.1, vx1 + 0.2, (NROW - 1) * RY + BUS["VSS"][0] - 0.1), "y", upper),
+        Cuts("VSS pin, Via3 under the pad", "Via3", vss_pin_box(), "i_dac_vss_ma"),
+        Cuts("VSS pin, Via4 under the pad", "Via4", vss_pin_box(), "i_dac_vss_ma"),
+        Line("TAIL trunk (all of the tail at its top end)", "Metal3+Metal4+Metal5",
+             (tx0 - 0.3, BUS["TAIL"][1] + 0.1, tx1 + 0.3, ytop), "y", "i_tail_ma"),
+        Cuts("TAIL trunk's top end, Via3", "Via3", tail_exit_box(ytop), "i_tail_ma"),
+        Cuts("TAIL trunk's top end, Via4", "Via4", tail_exit_box(ytop), "i_tail_ma"),
+        Line("NB trunk above the rows (the diode's current)", "Metal3",
+             (nx0 - 0.2, 4 * RY + BUS["NB"][1] + 0.1, nx1 + 0.2, ytop - 0.7), "y", "i_dac_vcc_ma"),
+        Cuts("NB trunk's top, Via3 to the Metal4 line", "Via3", (nx0, ytop - 0.6, nx1, ytop + 1.9), "i_dac_vcc_ma"),
+        Line("NB line over the array (Metal4)", "Metal4", (nx1 + 0.2, ytop + 0.8, x0, ytop + 2.0), "x", "i_dac_vcc_ma"),
+        Cuts("NB riser's top, Via3 to the Metal4 line", "Via3", (x0 + 0.5, ytop - 0.6, x0 + 1.5, ytop + 1.9), "i_dac_vcc_ma"),
+        # reference: VCC gives 1.3 mA at ff_hot, 74 % to the reference rppd, 26 % to the compensation branch
+        Line("VCC strap over the rppd heads (all of VCC at one end)", "Metal2",
+             (x0 + 0.1, y0 + 9.9, x0 + 5.9, y0 + 11.8), "x", "i_dac_vcc_ma"),
+        Cuts("VCC onto the reference rppd's head (74 % of VCC)", "Via1", (x0, y0 + 10.6, x0 + 2.0, y0 + 11.0), "i_dac_vcc_ma * 0.8"),
+        Cuts("VCC onto the compensation rppd's head (26 % of VCC)", "Via1", (x0 + 4.0, y0 + 10.6, x0 + 6.0, y0 + 11.0), "i_dac_vcc_ma * 0.3"),
+        Cuts("NB off the reference rppd's head, Via1 (74 % of VCC)", "Via1", (x0, y0 - 0.5, x0 + 2.0, y0 - 0.05), "i_dac_vcc_ma * 0.8"),
+        Cuts("NB off the reference rppd's head, Via2 (74 % of VCC)", "Via2", (x0, y0 - 1.6, x0 + 2.0, y0 - 0.8), "i_dac_vcc_ma * 0.8"),
+        Line("NB riser above the reference rppd (the diode's current)", "Metal3",
+             (x0 + 0.3, y0 + 0.1, x0 + 1.7, ytop - 0.7), "y", "i_dac_vcc_ma"),
+        Line("NB riser below the reference rppd (compensation branch, 26 % of VCC)", "Metal3",
+             (x0 + 0.3, py + 2.0, x0 + 1.7, y0 - 1.7), "y", "i_dac_vcc_ma * 0.3"),
+        Line("NB across from the PMOS drain (compensation branch)", "Metal3",
+             (x0 + 1.6, py + 0.1, px + 0.3, py + 1.95), "x", "i_dac_vcc_ma * 0.3"),
+        Cuts("PMOS drain, Via1 (compensation branch)", "Via1", (px + 0.46, py + 0.2, px + 0.86, py + 1.85), "i_dac_vcc_ma * 0.3"),
+        Cuts("PMOS drain, Via2 (compensation branch)", "Via2", (px + 0.46, py + 0.2, px + 0.86, py + 1.85), "i_dac_vcc_ma * 0.3"),
+        Line("NCS bar up to the compensation rppd (compensation branch)", "Metal1",
+             (x0 + 5.4, py + 0.1, x0 + 7.0, y0 + 2.5), "y", "i_dac_vcc_ma * 0.3"),
+        Line("NCS bar under the PMOS (compensation branch)", "Metal1",
+             (px + 0.41, py - 2.0, px + 0.91, py - 0.6), "x", "i_dac_vcc_ma * 0.3"),
+        Line("PMOS source leg (half the compensation branch)", "Metal1",
+             (px - 0.45, py - 0.6, px + 0.45, py - 0.05), "y", "i_dac_vcc_ma * 0.3 / 2"),
+    ]
+
+
+LINES = heavy_lines()
 
 
 def draw(out_gds_path):
@@ -441,14 +618,23 @@ def draw(out_gds_path):
     # trunks
     for name, (x0, x1) in TRUNK.items():
         if name == "TAIL":
-            top.rect(M3, x0, 0.0, x1, ytop)
+            for layer in (M3, M4, M5):
+                top.rect(layer, x0, 0.0, x1, ytop)
         elif name.startswith("G"):
             k = int(name[1])
             top.rect(M3, x0, SW_Y + GLINK + 0.8 * k - 0.2, x1, reach[name])
         else:
             top.rect(M3, x0, SW_Y, x1, ytop)
+    for cut in (VIA3, VIA4):
+        top.cuts(cut, *tail_exit_box(ytop))
     top.label(M3, "TAIL", *TRUNK["TAIL"][:1], 1.0, TRUNK["TAIL"][1], 2.0)
-    top.label(M3, "VSS", TRUNK["VSS"][0], 1.0, TRUNK["VSS"][1], 2.0)
+    # VSS: Metal4 along the rows' buses, the pin on a Metal5 pad at mid-height
+    vx0, vx1 = TRUNK["VSS"]
+    top.rect(M4, vx0, BUS["VSS"][0], vx1, (NROW - 1) * RY + BUS["VSS"][1])
+    top.rect(M5, vx0, VSS_PIN[0], vx1, VSS_PIN[1])
+    top.cuts(VIA3, *vss_pin_box())
+    top.cuts(VIA4, *vss_pin_box())
+    top.label(M5, "VSS", vx0, VSS_PIN[0], vx1, VSS_PIN[1])
     draw_drivers(top, cells, TRUNK["G0"][0] - 1.0)
     draw_cap(top, cells["cres"])
     draw_reference(top, cells, ytop)
