@@ -4,8 +4,9 @@ sintap design review
 Each finding of the design reviews, with the case that failed, how much it mattered, what was done
 about it, and the bench, row or record that shows the fix here, with its latest figure. The reviews
 were of the plan (R1 to R15), of the first whole circuit (R16), of the drawn core and tail DAC
-(R17 to R19), of the later work (R20 to R25), and of the model, the flow and the whole specification
-standing (R26 to R31).
+(R17 to R19), of the later work (R20 to R25), of the model, the flow and the whole specification
+standing (R26 to R31), and of the drawn detector, comparator and buffer (R38 so far; R39 to R44 and
+the plan's R45 to R49 come with the tank and the macro).
 
 Severity: *high* means a row of the specification fails or would fail, *medium* means a row's
 margin or the evidence for it is lost, and *low* means the documentation or the project's process is
@@ -240,3 +241,26 @@ and the tank and inductor are schematic.
        ``.ci/run`` use it.
      - record fresh_venv (make fresh-venv): ``make top`` in a clean clone of d6759da from a new
        virtual environment without NumPy or gdstk installs them and ends with the top run at tt.
+   * - R38
+     - Wiring was drawn without its current. At code 31, ff_hot (8.6 mA of tail) the core's
+       collector feeds (1.0 um, Metal3 and Metal4) carried 4.3 mA/um against the kit's 2, the
+       DAC's VSS trunk (1.0 um of Metal3, the whole pin) 5 to 8 mA/um with 51 mV along it,
+       skewing bit 2 by +7.1 % and bit 4 by +3.4 % against the reference diode (record irdrop,
+       the drawing before R38), its TAIL trunk 4.3 mA/um, its VCC strip
+       (0.3 um Metal1) 2.3 mA/um, the units' drain strips 1.24 mA/um on Metal1, the core's emitter
+       join 2.8 mA/um, the buffer's VCC bus 2.6 to 3.4 mA/um and its all-Metal1 VSS 1.3 to 1.7
+       mA/um. A capacitance-only extraction shows none of it.
+     - medium
+     - Every line over 0.1 mA redrawn for code 31 at ff_hot with about 15 % to spare: the core's
+       collectors on feeds of their own (2.8 um Metal3), the emitter joins strapped on Metal3,
+       TAIL 5.2 um; the DAC's VSS trunk on Metal3 and Metal4 (3 um each) with its pin at
+       mid-height, TAIL on Metal3 to Metal5, wider strips and buses, more cuts; the buffer's VCC
+       1.4 um with a pin at each end, its VSS a Metal4 bus. Each layout script lists its heavy
+       lines, and layout/currents.py measures them on the GDS against the kit's DC limits. The
+       DAC's IR drop is computed from its drawing by layout/irdrop.py (design notes 56 to 65).
+     - ``make test`` (sintap/tests/test_line_currents.py: every listed line within its limit,
+       117 lines, the largest 1.66 mA/um on the core's TAIL, and the datasheet's table equal to
+       the drawing's); the datasheet's line table with currents from record line_currents
+       (9.87 mA out of the DAC's VSS at ff_hot); record irdrop: the largest VSS rise 51.3 to
+       12.0 mV and the bits' spread against the reference diode from +7.1 % (bit 2) to at most
+       -1.5 % at code 31; the blocks' own configurations (CI run).

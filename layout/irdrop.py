@@ -179,7 +179,7 @@ def main(argv=None):
     try:
         ohms = read_resistances(args.lef or tech_lef_path())
         layout = load(args.layout)
-        print(f"{args.layout}: unit {args.unit_ma} mA, gm/Id {args.gm_id} /V, gds/Id {args.gds_id} /V")
+        print(f"{os.path.relpath(args.layout)}: unit {args.unit_ma} mA, gm/Id {args.gm_id} /V, gds/Id {args.gds_id} /V")
         for code in (16, 31):
             rows, rise, drop, reference = weights(layout, ohms, code, args.unit_ma, args.gm_id, args.gds_id)
             print(f"code {code}: VSS rises up to {rise:.2f} mV (the diode's sources {reference:.2f} mV), "

@@ -16,8 +16,10 @@ with the transistors within 2.6 % at every code the SAR visits. Five of
 the six analog blocks are drawn (`layout/`): the core, the tail DAC, the detector, the comparator
 and the buffer, each DRC and LVS clean with a LEF abstract in its own configuration
 (`signoff/core.toml`, `taildac.toml`, `detector.toml`, `comparator.toml`, `buffer.toml`), and
-every row simulates their extracted netlists. The tank and the inductor are still simulated as
-schematics. The SAR goes through the kit's stock
+every row simulates their extracted netlists. Every line drawn in them that carries more than
+0.1 mA is sized for its average current at code 31 and ff_hot against the kit's DC limits, and
+`make test` measures each one on the GDS (the datasheet's table of heavy lines). The tank and the
+inductor are still simulated as schematics. The SAR goes through the kit's stock
 OpenROAD flow (`flow/`: routed with no violation, positive setup and hold slack at the slow and fast
 corners with 5 % derate), and its gate netlist is the logic that calibrates the whole circuit. The kit is ihp-sg13g2 as installed,
 with the varactor well-diode correction of IHP-Open-PDK pull request 1102 (`make kit` builds the
@@ -133,6 +135,7 @@ from a clean clone in a new virtual environment, build included; doc/records/fre
     make top
 
 Pass the tests (pytest of the measurement, fit, estimator, gate-netlist and flow-bench code, the
+drawn lines' currents against the kit's DC limits, the
 SAR's self-checking bench with the model's amplitude law at every corner and its reset test, each
 on the RTL and on the flow's gate netlist):
 
@@ -150,7 +153,8 @@ they need at least 3929 s (the run record in the datasheet).
 Longer runs, outside CI, each recorded in `doc/records/` with its command, commit and wall time,
 failures too (`make help` lists them): `make top-ends`, `top-ramp`, `top-mc`, `thr-200`,
 `thr-agree`, `crossings`, `crossings-top`, `powerup`, `blocks`, `pn-terms`, `model-record`, `spurs`, `fresh-venv`,
-`curves` (the model's long curves and their plots), `logic-power`, `lvs-kit`; `make pn-plot` and
+`curves` (the model's long curves and their plots), `logic-power`, `lvs-kit`, `line-currents`,
+`irdrop`; `make pn-plot` and
 `make layout-png` draw plots from records and layouts; `make sar-params` regenerates the SAR
 bench's model parameters from a model run.
 

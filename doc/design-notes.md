@@ -588,3 +588,46 @@ committed records (doc/records/) and CI's sign-off run.
    runs not kept) and dropped, because each moved the threshold: a 20 ps step limit (22 of 32
    moved, by up to 6 mV) and a first decision after 2 cycles instead of 3 (8 of 32 moved, by up to
    4 mV). The overrun is in signoff/pending (ci_cpu_share).
+
+## Lines sized for their currents (R38)
+
+56. **The first drawings carried up to 5 to 8 mA/um** (design review R38): the core's collector
+   feeds were 1.0 um of Metal3 and Metal4 for 4.3 mA, the DAC's VSS trunk 1.0 um of Metal3 for
+   the whole 9.9 mA of its pin, the buffer's VCC bus 0.6 um for 2.05 mA, and several Metal1 strips
+   ran over 1 mA/um. The blocks were drawn for their capacitance, and neither the extraction
+   (capacitance only) nor any row can see a current density. Fix: every line over 0.1 mA redrawn
+   for code 31 at ff_hot with about 15 % to spare, listed in its layout script and measured on the
+   GDS by layout/currents.py, which `make test` runs (117 lines, record line_currents).
+57. **The core's collectors took their DC through the crossing.** The CP and CN pins sat on the
+   crossing buses, so the collectors' DC ran along the 1.0 um lines that also feed the opposite
+   CB. Fix: each collector has its own 2.8 um Metal3 feed from its pin to its pad (the two feeds
+   mirror images, CP now on Metal3 like CN), and the crossing carries only the taps' displacement
+   current. CP and CN gained 1.39 and 1.30 fF (signoff extract of the core).
+58. **The DAC's TAIL gained 47 fF in the first redraw** (93 to 140 fF, signoff extract of the
+   DAC): a Metal2 plus Metal3 trunk 3 um wide, 1.7 um TAIL buses and drain strips widened on both
+   sides. TAIL is the core's emitter node, so its capacitance matters. Fix: the trunk on Metal3 to
+   Metal5 at 2 um each, TAIL buses at 1.2 um, the source strips widened outwards only: 127 fF.
+59. **The DAC's TAIL drop rose to 16 mV once Metal2 left the trunk**, because each row's bus
+   then reached the trunk through only eight Via2 cuts (layout/irdrop.py). Fix: a 4 um Metal2 pad
+   under the trunk at each row, so that 32 cuts a level fit: 12.9 mV at code 31 (record irdrop).
+60. **A Metal2 notch of 0.11 um (DRC M2.b)** appeared between the two Via2 pads of the DAC's VSS
+   gate track on the wider trunk. Fix: a Metal2 patch across both pads.
+61. **The DAC's planted fault stopped applying** when the strips' widening went into the lines
+   that the patch names as its context. Fix: the widening moved below the gate riser, and the patch
+   applies as it is.
+62. **The DAC's compensation PMOS has room for four drain cuts**, too few for the whole VCC
+   current. Its branch takes about a quarter of it (0.23 of 0.99 mA at tt, ip/taildac.sp), so its
+   lines are declared at 30 % of the DAC's VCC current and the reference's at 80 %.
+63. **The buffer's VSS had nowhere to run on Metal2**: each follower's emitter climbs on Metal2
+   through its sink to the drain bus, and the output and VCC columns close the edges on Metal2 and
+   Metal3. Fix: a 1.7 um VSS bus on Metal4, fed from each source strip by a Via1 to Via3 stack,
+   with a pin at each end. The substrate ring and tap strip join VSS once, on the axis, so that no
+   Metal1 loop runs beside the bus with a share of its current.
+64. **The buffer's sink sources could not simply be widened**: below the active a 0.16 um neck
+   beside the drain strips stayed the narrowest point (1.9 mA/um). Fix: the source current leaves
+   upward through 0.64 um pads, and the drain bus moved down 0.5 um to make room. The outputs gained
+   about 1.4 fF each (OUTP 8.68 to 10.09 fF, signoff extract of the buffer).
+65. **The current table's first run found no limit for any layer.** The technology LEF opens with
+   a property definition, `LAYER contactLimit INTEGER ;`, which the reader took for the start of a
+   layer section that never ended. Fix: only a two-word LAYER statement opens a section; the test
+   LEF carries the same line.
