@@ -17,7 +17,10 @@ sintap tune: oscillation frequency over 4 banks x 5 VTUNE points, code 16
 * Operating point: the varactor gates sit at VSS through 486 kohm (tank.sp) only when the operating
 * point converged; ngspice's fallback when it does not (transient op) leaves them charged, and the
 * varactors then tune low (design notes). Each point reads both gates at t = 0, and one more than
-* 10 mV off VSS (or not read) fails the point: no frequency.
+* 10 mV off VSS (or not read) fails the point: no frequency. With the blocks redrawn for their
+* currents, KLU found no operating point at ss_cold (a singular matrix at REF and in the DAC's
+* drivers, every point); 1e12 ohm from each node to ground (rshunt) lets it converge, to the
+* frequencies that Sparse finds without it (design notes 66).
 * All 20 points in one ngspice run. Prints fosc_b<B>_v<K> (GHz) and vtune_v<K> (V);
 * the post script (python3 -m sintap.measure coverage) makes covered_pct, f_lo_ghz and
 * f_hi_ghz of them; also vpk_b<B>_v<K>, the differential peak (V) at code 16, uncalibrated. Figures are schematic.
@@ -67,6 +70,7 @@ IKICK cp cn dc 0 PWL(
 + 840p 0.229u 850p -3.76u 860p -0.606u 870p 0.762u 880p 0.583u 890p -0.364u
 + 900p 0.308u 910p -2.68u 920p 0.609u 930p -0.465u 940p 0.117u 950p 1.11u
 + 960p 0.214u 970p -1.92u 980p -3.36u 990p -0.794u 1000p -0.0142u 1010p 0u)
+.option rshunt=1e12
 .save v(cp) v(cn) v(xt.gp) v(xt.gn)
 .control
 set noaskquit

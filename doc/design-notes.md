@@ -631,3 +631,12 @@ committed records (doc/records/) and CI's sign-off run.
    a property definition, `LAYER contactLimit INTEGER ;`, which the reader took for the start of a
    layer section that never ended. Fix: only a two-word LAYER statement opens a section; the test
    LEF carries the same line.
+66. **The tune bench found no operating point at ss_cold on the redrawn blocks** (CI run of
+   2ecbebf: every point's varactor gates started at 0.45 to 0.49 V, so the tuning row had no value
+   there and the bank fault could catch nothing). KLU reported a singular matrix at the detector's
+   REF and at a DAC driver's output, and gmin and source stepping failed; ngspice's transient
+   fallback then left the gates charged. Sparse finds the operating point, with the gates at VSS,
+   but took 356 s against about 150 s. Raising the iteration and stepping limits made it worse
+   (the transient fallback failed too). Fix: `.option rshunt=1e12` in the tune deck, 1 pA/V from
+   each node to ground, which KLU then solves: the same 20 frequencies as Sparse at ss_cold to
+   the fourth digit (2.4214 GHz at bank 0, VTUNE 0.2 V; runs not kept), in 151 s.
