@@ -42,7 +42,7 @@ help:
 	@echo "make curves    the model's long curves: the model and tune benches at every corner (record curves), doc/plots/model_amplitude.png and model_frequency.png, the model against the tune bench (doc/records/curves_freq.txt)"
 	@echo "make pn-plot   doc/plots/phase_noise.png: the phase-noise estimate against offset with its terms, from record pn_terms"
 	@echo "make logic-power  the SAR's VDDL power, its gate netlist in transistors alone (the gates bench), every corner"
-	@echo "make line-currents  the drawn blocks' pin currents, oscillating at code 31, every corner (the currents bench; the line table takes ff_hot)"
+	@echo "make line-currents  the drawn blocks' pin currents, oscillating at code 31, every corner (the currents bench; the line table takes ff_hot), and the comparator's power (comparator_x)"
 	@echo "make line-table  the datasheet's table of heavy drawn lines: widths and cuts measured on the layouts, currents from record line_currents, the kit's DC limits (layout/currents.py)"
 	@echo "make irdrop    the tail DAC's IR drop along VSS and TAIL and the bit weights' spread it leaves, at codes 16 and 31, this drawing and the one before R38 (layout/irdrop.py)"
 	@echo "make powerup   R19: the varactor gates after VCC ramps from 0 (tank and inductor alone), every corner, four ramp times"
@@ -176,6 +176,8 @@ thr-200: all
 line-currents: all
 	-RECORD_TABLE="currents amp_v i_cp_ma i_cn_ma i_tail_ma i_dac_vcc_ma i_dac_vss_ma i_buf_vcc_ma i_buf_vss_ma i_det_vcc_ma i_det_vss_ma" bash benches/record.sh line_currents "the drawn blocks' pin currents, oscillating at code 31 (drawn blocks extracted: core, tail DAC, detector, buffer; tank schematic)" \
 	  currents --corner $(CORNERS) -j $(J)
+	-RECORD_CONFIG=signoff/comparator.toml RECORD_TABLE="comparator_x power_uw held_uw" bash benches/record.sh comparator_power "the comparator's VDDL power while clocked at 40 MHz and held after DONE (extracted; below the current table's 0.1 mA)" \
+	  comparator_x --corner $(CORNERS) -j $(J)
 
 # the datasheet's table of heavy lines (generated between its markers), from the drawing and the record
 line-table: layout
