@@ -349,8 +349,8 @@ limits. `make test` fails where a listed line is over its limit, and where the t
 the drawing's (`make line-table` writes it).
 
 Not listed are the metal inside the kit's devices and standard cells (the npn13G2's own bars, the
-MOS contacts), the comparator (7.2 uW from VDDL at ff_hot while clocked, about 5 uA: bench
-comparator_x), the DAC's switch drivers and the branches inside the detector, each well under
+MOS contacts), the comparator (7.2 uW from VDDL at ff_hot while clocked, about 5 uA: record
+comparator_power), the DAC's switch drivers and the branches inside the detector, each well under
 0.1 mA.
 
 The DAC's VSS pin is a Metal5 pad at the middle of its trunk, so that each half carries half the
