@@ -46,7 +46,7 @@ logic is `rtl/sar_cal.sv`, placed and routed by `flow/run.sh`; the model is `mod
 
 ## Results
 
-From the `signoff run signoff/sintap.toml` inside `.ci/run` on a clean clone of commit bc621d4
+From the `signoff run signoff/sintap.toml` inside `.ci/run` on a clean clone of commit 4890deb
 (2026-12-25, doc/records/ci.txt): the core, tail DAC, detector, comparator and buffer extracted,
 the tank and the inductor schematic, the SAR as the flow's gate netlist in d_cosim. Corners: tt
 1.5 V / 1.2 V / 27 C; ss_cold 1.4 V / 1.08 V / -40 C (passives and HBT wcs); ff_hot 1.6 V / 1.32 V
@@ -61,19 +61,19 @@ conditions, the model's curves, the phase-noise terms, the flow, the layouts and
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_tt: out_vpk after calibration (top) | >= 0.30 V | 0.507 V | — | — | met |
-| function: out_vpk, every corner (top) | >= 0.30 V | 0.507 V | 0.501 V | 0.536 V | met |
-| amplitude: amp_v after calibration (top) | 0.40-0.65 V | 0.517 V, code 13 | 0.514 V, code 19 | 0.544 V, code 10 | met |
-| vce: peak Vce after calibration (top) | <= 1.5 V | 1.202 V | 1.256 V | 1.157 V | met |
-| vbc: peak Vbc forward (top) | <= 0.4 V | 0.149 V | 0.159 V | 0.161 V | met |
+| function_tt: out_vpk after calibration (top) | >= 0.30 V | 0.509 V | — | — | met |
+| function: out_vpk, every corner (top) | >= 0.30 V | 0.509 V | 0.502 V | 0.538 V | met |
+| amplitude: amp_v after calibration (top) | 0.40-0.65 V | 0.519 V, code 13 | 0.515 V, code 19 | 0.546 V, code 10 | met |
+| vce: peak Vce after calibration (top) | <= 1.5 V | 1.203 V | 1.257 V | 1.158 V | met |
+| vbc: peak Vbc forward (top) | <= 0.4 V | 0.150 V | 0.160 V | 0.162 V | met |
 | power (top; the logic's 0.03 mW apart, bench gates) | <= 12 mW at tt | 8.33 mW | — | — | met |
-| startup: t90 at code 16 (startup) | <= 200 ns | 11.6 ns | 15.6 ns | 8.2 ns | met |
-| tuning: 2.36-2.52 GHz covered (tune) | 100 % | 100 % (2.196-2.694 GHz) | 100 % (2.122-2.610 GHz) | 100 % (2.277-2.772 GHz) | met |
+| startup: t90 at code 16 (startup) | <= 200 ns | 11.9 ns | 16.0 ns | 8.6 ns | met |
+| tuning: 2.36-2.52 GHz covered (tune) | 100 % | 100 % (2.197-2.695 GHz) | 100 % (2.122-2.610 GHz) | 100 % (2.277-2.772 GHz) | met |
 | threshold: 30 mismatch samples x 4 supply ends (thr; the schematic gave 478.5-529.5 mV) | 455-545 mV | 477.5-518.5 mV over 120 runs | — | — | met |
-| phase_noise at 1 MHz, an estimate (pn) | <= -108 dBc/Hz | -116.41 | -117.33 | -115.97 | met |
+| phase_noise at 1 MHz, an estimate (pn) | <= -108 dBc/Hz | -116.44 | -117.35 | -115.99 | met |
 | bias_stability: the detector's sink-bias loop, broken between its drawn halves (detbias) | >= 45 deg | 64.0 | 65.0 | 58.8 | met |
 | bias_startup: sink current 1 us after a ramp from 0 (detbias) | 95-105 % | 100.0 | 100.0 | 100.0 | met |
-| model_agreement: the model against the transistors at the SAR's codes (model) | <= 10 % | 1.30 | 2.21 | 2.57 | met |
+| model_agreement: the model against the transistors at the SAR's codes (model) | <= 10 % | 1.22 | 2.05 | 2.61 | met |
 | leeson_1m / leeson_2m, estimator known answer (leeson) | -127.0 +-0.05 / 6.0 +-0.05 dB | -127.02 / 6.02 dB | — | — | met |
 | sar_bench / sar_reset (sar, Icarus: the RTL and the flow's gate netlist, with the model's law at every corner) | 0 / 0 | 0 misses of 656 cases / 0 unknown of 58 checks | — | — | met |
 | flow_route: routing and antenna violations of the routed SAR (flow) | 0 | 0 | — | — | met |
@@ -87,10 +87,10 @@ extracted netlist at tt / ss_cold / ff_hot):
 | block | size, area | own rows (extracted) |
 |---|---|---|
 | core (`signoff/core.toml`) | 64.1 x 84.6 um, 5417 um^2 | loop gain at start-up 2.53 / 2.89 / 2.26 (>= 2); planted layout fault caught by LVS |
-| tail DAC (`signoff/taildac.toml`) | 80.9 x 190.0 um, 15380 um^2 | 1 % settling 2.85 / 3.49 / 2.57 ns (<= 5); planted layout fault caught by LVS |
+| tail DAC (`signoff/taildac.toml`) | 82.2 x 190.3 um, 15644 um^2 | 1 % settling 2.855 / 3.505 / 2.575 ns (<= 5); planted layout fault caught by LVS |
 | detector (`signoff/detector.toml`) | 128.1 x 241.6 um, 30934 um^2 | slew 23.0 / 22.2 / 24.3 mV/ns (>= 21), hold ripple 3.70 / 3.69 / 3.81 mV (<= 4.5) |
 | comparator (`signoff/comparator.toml`) | 18.2 x 19.2 um, 349 um^2 | decision at 1 mV 0.92 / 1.79 / 0.61 ns (<= 2), no evaluation after DONE (R30) |
-| buffer (`signoff/buffer.toml`) | 42.0 x 33.3 um, 1399 um^2 | output 0.394 / 0.392 / 0.395 V peak at a 0.40 V drive (>= 0.30), ringing 0.003 / 0.007 / 0.001 mV (<= 1) |
+| buffer (`signoff/buffer.toml`) | 42.0 x 33.3 um, 1399 um^2 | output 0.393 / 0.392 / 0.395 V peak at a 0.40 V drive (>= 0.30), ringing 0.003 / 0.007 / 0.001 mV (<= 1) |
 
 The detector is drawn as two cells of its own (its hold and its bias halves), which its top cell
 places, so that detbias breaks the bias loop between drawn halves. The kit's own KLayout LVS passes
@@ -146,9 +146,9 @@ OpenROAD flow and its gate netlist's Icarus image, the threshold search's image,
 and their LEF, the DAC's extraction, the model), runs `make test`, prints the open list, and runs
 `signoff run` on each configuration in `signoff/` (the drawn blocks' beside sintap's), ending
 SIGNOFF PASS for sintap, the core, the tail DAC, the detector, the comparator and the buffer. From a
-clean clone with an empty HOME on 8 cores it took 29 min 33 s (1773 s) on commit bc621d4
-(2026-12-25, doc/records/ci.txt); the sintap spec runs' CPU time adds up to 7858 s, so on 2 cores
-they need at least 3929 s (the run record in the datasheet).
+clean clone with an empty HOME on 8 cores it took 25 min 5 s (1505 s) on commit 4890deb
+(2026-12-25, doc/records/ci.txt); the sintap spec runs' CPU time adds up to 6842 s, so on 2 cores
+they need at least 3421 s, and the whole of CI about 70 minutes (the run record in the datasheet).
 
 Longer runs, outside CI, each recorded in `doc/records/` with its command, commit and wall time,
 failures too (`make help` lists them): `make top-ends`, `top-ramp`, `top-mc`, `thr-200`,

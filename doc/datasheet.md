@@ -76,22 +76,22 @@ LEF; the tank and the inductor are schematic (the tank is drawn next, then the m
 
 | row | limit | tt | ss_cold | ff_hot | margin (worst) | bench, run |
 |---|---|---|---|---|---|---|
-| function_tt: out_vpk after calibration | >= 0.30 V | 0.507 V | — | — | 0.207 V | top; CI run |
-| function: out_vpk | >= 0.30 V | 0.507 V | 0.501 V | 0.536 V | 0.201 V | top; CI run |
-| amplitude: amp_v after calibration | 0.40-0.65 V | 0.517 V | 0.514 V | 0.544 V | 0.106 V to 0.65 | top; CI run (Gear at 10 ps reads ~1.9 % low, design notes 38) |
+| function_tt: out_vpk after calibration | >= 0.30 V | 0.509 V | — | — | 0.209 V | top; CI run |
+| function: out_vpk | >= 0.30 V | 0.509 V | 0.502 V | 0.538 V | 0.202 V | top; CI run |
+| amplitude: amp_v after calibration | 0.40-0.65 V | 0.519 V | 0.515 V | 0.546 V | 0.104 V to 0.65 | top; CI run (Gear at 10 ps reads ~1.9 % low, design notes 38) |
 | calibrated code | — | 13 | 19 | 10 | — | top; CI run |
 | cal_cycles (first trial to DONE) | <= 8 | 7 | 7 | 7 | 1 | top; CI run |
-| vce: peak Vce | <= 1.5 V | 1.202 V | 1.256 V | 1.157 V | 0.244 V | top; CI run |
-| vbc: peak Vbc forward | <= 0.4 V | 0.149 V | 0.159 V | 0.161 V | 0.239 V | top; CI run |
+| vce: peak Vce | <= 1.5 V | 1.203 V | 1.257 V | 1.158 V | 0.243 V | top; CI run |
+| vbc: peak Vbc forward | <= 0.4 V | 0.150 V | 0.160 V | 0.162 V | 0.238 V | top; CI run |
 | power: VCC and VDDL into the analog macro (top; the logic's own power is not in it, see Power) | <= 12 mW (tt) | 8.33 mW | 7.00 mW | 10.16 mW | 3.67 mW | top; CI run |
-| startup: t90 after EN at code 16 | <= 200 ns | 11.6 ns | 15.6 ns | 8.2 ns | 184.4 ns | startup; CI run |
+| startup: t90 after EN at code 16 | <= 200 ns | 11.9 ns | 16.0 ns | 8.6 ns | 184.0 ns | startup; CI run |
 | tuning: 2.36-2.52 GHz covered | 100 % | 100 % | 100 % | 100 % | band edges reached with 83 MHz below (f_lo 2.277 GHz at ff_hot) and 90 MHz above (f_hi 2.610 GHz at ss_cold) | tune; CI run |
-| tuning range (4 banks, VTUNE 0.2-1.2 V) | — | 2.196-2.694 GHz | 2.122-2.610 GHz | 2.277-2.772 GHz | — | tune; CI run |
+| tuning range (4 banks, VTUNE 0.2-1.2 V) | — | 2.197-2.695 GHz | 2.122-2.610 GHz | 2.277-2.772 GHz | — | tune; CI run |
 | threshold, 30 mismatch samples x 4 supply ends at tt | 455-545 mV | 477.5-518.5 mV (120 runs; the schematic gave 478.5-529.5 mV) | — | — | 22.5 mV | thr; CI run |
-| phase noise at 1 MHz, an estimate | <= -108 dBc/Hz | -116.41 | -117.33 | -115.97 | 7.97 dB | pn; CI run and record pn_terms (core and DAC extracted) |
+| phase noise at 1 MHz, an estimate | <= -108 dBc/Hz | -116.44 | -117.35 | -115.99 | 7.99 dB | pn; CI run and record pn_terms (core and DAC extracted) |
 | bias_stability: phase margin of the detector's sink-bias loop | >= 45 deg | 64.0 deg | 65.0 deg | 58.8 deg | 13.8 deg | detbias, the loop broken between the detector's drawn halves; CI run |
 | bias_startup: sink current 1 us after a 1 us ramp from 0 | 95-105 % | 100.0 % | 100.0 % | 100.0 % | 5.0 % | detbias; CI run |
-| model_agreement: model against transistors at the SAR's codes | <= 10 % | 1.30 % (code 12) | 2.21 % (code 16) | 2.57 % (code 10) | 7.43 % | model; CI run |
+| model_agreement: model against transistors at the SAR's codes | <= 10 % | 1.22 % (code 12) | 2.05 % (code 16) | 2.61 % (code 10) | 7.39 % | model; CI run |
 | leeson_1m / leeson_2m (estimator known answer) | -127.0 / 6.0 +-0.05 | -127.02 / 6.02 | — | — | 0.03 | leeson; CI run |
 | sar_bench / sar_reset | 0 / 0 | 0 of 656 cases / 0 of 58 checks | — | — | — | sar (Icarus, zero delay: the RTL and the flow's gate netlist, each 328 cases and 29 reset checks; model cases on the fitted parameters of every corner); CI run |
 | flow_route: routing and antenna violations of the routed SAR | 0 | 0 (one run) | — | — | 0 | flow; CI run |
@@ -109,8 +109,8 @@ while it calibrates, at tt / ss_cold / ff_hot. The macro's total after calibrati
 power_logic).
 
 Planted faults, each patched into a copy by signoff's faults check (CI run): the bank's MSB switches
-on the LSB's gate line (tests/faults/bank_msb_on_lsb.patch) takes the tuning row to 18.1 / 61.8 /
-42.9 % coverage at tt / ss_cold / ff_hot; the detector's start-up leak left out of its schematic and
+on the LSB's gate line (tests/faults/bank_msb_on_lsb.patch) takes the tuning row to 17.8 / 61.6 /
+43.2 % coverage at tt / ss_cold / ff_hot; the detector's start-up leak left out of its schematic and
 its drawing (det_leak_dropped.patch) takes bias_startup to 0.022 / 0.0013 / 0.60 %; bit 0 of the
 SAR kept on the wrong polarity of DEC (sar_bit_polarity.patch) gives sar_bench failures; the layout
 faults of the core and the tail DAC fail LVS (signoff/core.toml, signoff/taildac.toml).
@@ -118,7 +118,7 @@ faults of the core and the tail DAC fail LVS (signoff/core.toml, signoff/taildac
 The SAR's path (top, "sar decision" lines, amplitude at each decision; CI run): tt 16 (1), 8 (0),
 12 (0), 14 (1), 13 (1): code 13; ss_cold 16 (0), 24 (1), 20 (1), 18 (0), 19 (1): code 19; ff_hot 16
 (1), 8 (0), 12 (1), 10 (1), 9 (0): code 10. DONE 472.6 ns after EN at every corner. One LSB near
-the threshold is 45.7 mV at tt (12 -> 13), 30.5 mV at ss_cold (18 -> 19) and 57.4 mV at ff_hot
+the threshold is 45.9 mV at tt (12 -> 13), 30.5 mV at ss_cold (18 -> 19) and 57.2 mV at ff_hot
 (9 -> 10).
 
 The threshold in the closed loop (amplitude after DONE less DET - REF through the detector's
@@ -137,7 +137,7 @@ thr_agree):
 
 ![threshold over mismatch](plots/threshold.png)
 
-The plots are drawn by `python3 -m sintap.plots` from the CI run's logs of bc621d4 (tune at the three corners,
+The plots are drawn by `python3 -m sintap.plots` from the CI run's logs of 4890deb (tune at the three corners,
 the threshold's values.csv; the corners are named in their titles).
 
 ## Phase noise: the estimate and its terms
@@ -191,8 +191,8 @@ The model bench (`python3 -m sintap.model_bench`, row model_agreement) fits n VT
 the amplitudes at which the driven core and DAC balance the driven tank, and compares the model
 with static-code transistor transients (trap at 5 ps) at every code that the SAR visits at that
 corner; nothing is fitted to those transients (design notes 37). Record model (commit ed669a1, the
-detector and buffer schematic then); the CI run of bc621d4, on the drawn blocks, reads the worst
-errors as 1.30 % (code 12), 2.21 % (code 16) and 2.57 % (code 10):
+detector and buffer schematic then); the CI run of 4890deb, on the drawn blocks, reads the worst
+errors as 1.22 % (code 12), 2.05 % (code 16) and 2.61 % (code 10):
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -234,9 +234,9 @@ The frequency over 4 banks x 21 VTUNE points with the tune bench's 20 transistor
 | block | figure | tt | ss_cold | ff_hot | bench, run |
 |---|---|---|---|---|---|
 | core (drawn) | loop gain at start-up (R: >= 2) | 2.53 | 2.89 | 2.26 | core_x; `signoff run signoff/core.toml` (extracted) |
-| core (drawn) | area; wiring capacitance | 5417 um^2; 100.7 fF | | | core run |
-| taildac (drawn) | 1 % settling, worst of 16->8, 16->24, 24->20, 14->13 (R2: <= 5 ns) | 2.85 ns | 3.49 ns | 2.57 ns | taildac_x; `signoff run signoff/taildac.toml` (extracted) |
-| taildac (drawn) | area; wiring capacitance | 15380 um^2; 403 fF | | | taildac run |
+| core (drawn) | area; wiring capacitance | 5417 um^2; 104.9 fF | | | core run |
+| taildac (drawn) | 1 % settling, worst of 16->8, 16->24, 24->20, 14->13 (R2: <= 5 ns) | 2.855 ns | 3.505 ns | 2.575 ns | taildac_x; `signoff run signoff/taildac.toml` (extracted) |
+| taildac (drawn) | area; wiring capacitance | 15644 um^2; 457 fF | | | taildac run |
 | taildac | LSB / code 16 / full scale | 0.207 / 3.29 / 6.33 mA | 0.144 / 2.28 / 4.40 mA | 0.278 / 4.46 / 8.62 mA | record blocks (taildac bench, extracted) |
 | tank | resonance over banks and VTUNE, small signal, the blocks as loads (core off) | 2.188-2.678 GHz | 2.119-2.600 GHz | 2.264-2.765 GHz | record blocks (tank schematic, the drawn blocks extracted) |
 | tank | capacitance ratio; least band overlap | 1.492; 38.6 % | 1.498; 31.4 % | 1.485; 45.8 % | record blocks |
@@ -318,10 +318,10 @@ kit's deck, LVS match, extraction and the LEF check are in each block's own conf
 | block | size | area | matching drawn | its own row (extracted, tt / ss_cold / ff_hot) |
 |---|---|---|---|---|
 | core | 64.1 x 84.6 um | 5417 um^2 | QP and QN and their divider caps mirror images about the block's axis, emitters joined on the axis | loop gain at start-up 2.53 / 2.89 / 2.26 (>= 2) |
-| tail DAC | 80.9 x 190.0 um | 15380 um^2 | 36 units in mirror quads about the array's centre (common centroid in x and y), dummies at the row ends | 1 % settling 2.85 / 3.49 / 2.57 ns (<= 5) |
+| tail DAC | 82.2 x 190.3 um | 15644 um^2 | 36 units in mirror quads about the array's centre (common centroid in x and y), dummies at the row ends | 1 % settling 2.855 / 3.505 / 2.575 ns (<= 5) |
 | detector | 128.1 x 241.6 um | 30934 um^2 | the 12 followers in one row, each group's centroid at its centre, a dummy at each end; C_H beside C_HR; the filter pairs alike; the sinks interleaved with the replica's and dummies; the ladder of 41 unit rhigh segments; the CP and CN feeds mirrored; DET and REF side by side | slew 23.0 / 22.2 / 24.3 mV/ns (>= 21), ripple 3.70 / 3.69 / 3.81 mV (<= 4.5) |
 | comparator | 18.2 x 19.2 um | 349 um^2 | input pair D A B B A D; the latch and reset pairs mirrored about the block's axis; the or2 and inverter the kit's cells | decision at 1 mV 0.92 / 1.79 / 0.61 ns (<= 2); no evaluation after DONE |
-| buffer | 42.0 x 33.3 um | 1399 um^2 | the followers and sinks mirrored, the reference diode between the sinks | out_vpk 0.394 / 0.392 / 0.395 V (>= 0.30), ring 0.003 / 0.007 / 0.001 mV (<= 1) |
+| buffer | 42.0 x 33.3 um | 1399 um^2 | the followers and sinks mirrored, the reference diode between the sinks | out_vpk 0.393 / 0.392 / 0.395 V (>= 0.30), ring 0.003 / 0.007 / 0.001 mV (<= 1) |
 
 The detector is drawn as two cells of its own, detector_hold (15586 um^2) and detector_bias
 (16946 um^2), which the detector cell places and joins at VBN: the detbias bench breaks the bias
@@ -494,31 +494,36 @@ reference's spread, which calibration absorbs.
 
 ## Run record (R8)
 
-CPU time of each bench in the CI run of bc621d4 (8 cores, up to 8 runs of sintap at once beside
+CPU time of each bench in the CI run of 4890deb (8 cores, up to 8 runs of sintap at once beside
 the drawn blocks' configurations on two more; each run is one ngspice thread), as `.ci/run`
 prints it (python3 -m sintap.runtimes; doc/records/ci.txt):
 
 | bench | runs | CPU time of the bench | longest run | budget (architecture) |
 |---|---|---|---|---|
-| thr (30 samples x 4 supply ends) | 120 | 3511 s | 36 s | 10 min for 120 runs |
-| top (the SAR's gate netlist in d_cosim) | 3 | 1419 s | 501 s | 8 min a corner |
-| pn (a top run for the calibration, then .ac and .noise) | 3 | 1412 s | 497 s | 8 min |
-| tune (20 points) | 3 | 599 s | 222 s | 6 min |
-| model (block simulations, fits, transistor transients) | 3 | 592 s | 222 s | 8 min |
-| startup | 3 | 305 s | 105 s | 2 min |
-| detbias | 3 | 16 s | 6 s | 1 min |
+| thr (30 samples x 4 supply ends) | 120 | 3103 s | 34 s | 10 min for 120 runs |
+| top (the SAR's gate netlist in d_cosim) | 3 | 1274 s | 443 s | 8 min a corner |
+| pn (a top run for the calibration, then .ac and .noise) | 3 | 1180 s | 407 s | 8 min |
+| tune (20 points) | 3 | 529 s | 184 s | 6 min |
+| model (block simulations, fits, transistor transients) | 3 | 513 s | 194 s | 8 min |
+| startup | 3 | 225 s | 76 s | 2 min |
+| detbias | 3 | 14 s | 5 s | 1 min |
 | sar (RTL and gate netlist), flow (reads the routed SAR), leeson | 1 each | 3 s | 2 s | 6 min |
-| spec check of sintap, all of the above | 141 | 7858 s (>= 3929 s on 2 cores); 1220 s wall | 501 s | |
-| faults of sintap (tune at three corners on the bank fault; detbias with the detector redrawn; sar with the flow rebuilt) | | 345 s wall | | |
-| the drawn blocks' own rows (detector_x, comparator_x, buffer_x, core_x, taildac_x) | 15 | >= 134 s on 2 cores | 31 s | |
-| build (make all), of which the OpenROAD flow of the SAR | | 194 s, 63 s | | |
-| whole CI, clean clone, empty HOME | | 29 min 33 s (1773 s) wall on 8 cores | | 30 min |
+| spec check of sintap, all of the above | 141 | 6842 s (>= 3421 s on 2 cores); 1045 s wall | 443 s | |
+| faults of sintap (tune at three corners on the bank fault; detbias with the detector redrawn; sar with the flow rebuilt) | | 296 s wall | | |
+| the drawn blocks' own rows (detector_x, comparator_x, buffer_x, core_x, taildac_x) | 15 | 219 s, >= 110 s on 2 cores | 32 s | |
+| build (make all), of which the OpenROAD flow of the SAR | | 154 s, 45 s | | |
+| whole CI, clean clone, empty HOME | | 25 min 5 s (1505 s) wall on 8 cores | | 30 min |
 
 Against the CI run of 3226ffb (the core and the tail DAC drawn), the spec check's CPU time grew
-from 5784 to 7858 s: thr 2365 to 3511 s (its search shortened to seven decisions and ngspice's KLU
-solver, design notes 47, hold it there), top 1218 to 1419 s, pn 1105 to 1412 s. That is past the
-1,800 s of CPU that this step may add (signoff/pending: ci_cpu_share; design notes 55). On a
-machine with 2 cores the spec check needs at least 3929 s (estimated from the CPU times, not run).
+from 5784 s to 7858 s in the CI run of bc621d4: thr 2365 to 3511 s (its search shortened to seven
+decisions and ngspice's KLU solver, design notes 47, hold it there), top 1218 to 1419 s, pn 1105 to
+1412 s. That is past the 1,800 s of CPU that the drawn detector, comparator and buffer might add
+(signoff/pending: ci_cpu_share; design notes 55). Redrawing the lines for their currents (R38) added
+no bench and no run: the spec check took 6842 s here against 7858 s in the CI run of bc621d4, every
+bench faster, so the difference is the machine's and not the design's. On a machine with 2 cores
+the spec check needs at least 3421 s; with about 300 s for the faults (their CPU over two cores),
+210 s for the blocks' configurations and 250 s for the build, the whole of CI comes to about 70
+minutes (estimated from the CPU times above, not run).
 Outside CI: bench gates (the logic in transistors) takes 175 / 549 / 163 s (records logic_power_*),
 make curves 502 s on 2 jobs (record curves).
 
