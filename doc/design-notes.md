@@ -602,13 +602,15 @@ committed records (doc/records/) and CI's sign-off run.
    crossing buses, so the collectors' DC ran along the 1.0 um lines that also feed the opposite
    CB. Fix: each collector has its own 2.8 um Metal3 feed from its pin to its pad (the two feeds
    mirror images, CP now on Metal3 like CN), and the crossing carries only the taps' displacement
-   current. CP and CN gained 1.39 and 1.30 fF (signoff extract of the core).
+   current. CP and CN gained 1.39 and 1.30 fF (signoff extract of the core, a run not kept; the
+   core's whole wiring went from 100.7 to 104.9 fF, CI run of 4890deb).
 58. **The DAC's TAIL gained 47 fF in the first redraw** (93 to 140 fF, signoff extract of the
-   DAC): a Metal2 plus Metal3 trunk 3 um wide, 1.7 um TAIL buses and drain strips widened on both
+   DAC, runs not kept): a Metal2 plus Metal3 trunk 3 um wide, 1.7 um TAIL buses and drain strips widened on both
    sides. TAIL is the core's emitter node, so its capacitance matters. Fix: the trunk on Metal3 to
-   Metal5 at 2 um each, TAIL buses at 1.2 um, the source strips widened outwards only: 127 fF.
+   Metal5 at 2 um each, TAIL buses at 1.2 um, the source strips widened outwards only: 127 fF (the
+   DAC's whole wiring 403 to 457 fF, CI run of 4890deb).
 59. **The DAC's TAIL drop rose to 16 mV once Metal2 left the trunk**, because each row's bus
-   then reached the trunk through only eight Via2 cuts (layout/irdrop.py). Fix: a 4 um Metal2 pad
+   then reached the trunk through only eight Via2 cuts (layout/irdrop.py on that draft, not kept). Fix: a 4 um Metal2 pad
    under the trunk at each row, so that 32 cuts a level fit: 12.9 mV at code 31 (record irdrop).
 60. **A Metal2 notch of 0.11 um (DRC M2.b)** appeared between the two Via2 pads of the DAC's VSS
    gate track on the wider trunk. Fix: a Metal2 patch across both pads.
@@ -626,7 +628,7 @@ committed records (doc/records/) and CI's sign-off run.
 64. **The buffer's sink sources could not simply be widened**: below the active a 0.16 um neck
    beside the drain strips stayed the narrowest point (1.9 mA/um). Fix: the source current leaves
    upward through 0.64 um pads, and the drain bus moved down 0.5 um to make room. The outputs gained
-   about 1.4 fF each (OUTP 8.68 to 10.09 fF, signoff extract of the buffer).
+   about 1.4 fF each (OUTP 8.68 to 10.09 fF, signoff extract of the buffer, a run not kept).
 65. **The current table's first run found no limit for any layer.** The technology LEF opens with
    a property definition, `LAYER contactLimit INTEGER ;`, which the reader took for the start of a
    layer section that never ended. Fix: only a two-word LAYER statement opens a section; the test
