@@ -259,7 +259,7 @@ and the tank and inductor are schematic.
        lines, and layout/currents.py measures them on the GDS against the kit's DC limits. The
        DAC's IR drop is computed from its drawing by layout/irdrop.py (design notes 56 to 65).
      - ``make test`` (sintap/tests/test_line_currents.py: every listed line within its limit,
-       117 lines, the largest 1.66 mA/um on the core's TAIL, and the datasheet's table equal to
+       123 lines, the largest 1.66 mA/um on the core's TAIL, and the datasheet's table equal to
        the drawing's); the datasheet's line table with currents from record line_currents
        (9.87 mA out of the DAC's VSS at ff_hot); record irdrop: the largest VSS rise 51.3 to
        12.0 mV and the bits' spread against the reference diode from +7.1 % (bit 2) to at most

@@ -39,6 +39,10 @@ TAIL_PIN = (0.0, YMIN)            # the DAC's TAIL output lands here, from below
 TAIL_PIN_WIDTH = 5.2              # Metal2, x -2.6 .. 2.6; the DAC is drawn in its own cell and placed
                                   # with its top edge on the core's bottom edge (y = YMIN)
 
+# ---- the VB divider's resistors: R1 (VCC to VB) at the right edge, R2 (VB to VSS) at the left ----
+R1X, R1Y = 28.0, 51.2
+R2X, R2Y = -29.0, -1.3
+
 # ---- heavy lines (layout/currents.py): code 31 at ff_hot -----------------------------------------
 # Each emitter carries half the tail. The Via2 along the emitter straps and over the TAIL link are
 # declared for the whole current, as if all of it came through Metal3; about half does.
@@ -57,6 +61,13 @@ LINES = [
     Line("QN emitter join", "Metal2+Metal3", (2.65, -1.0, 3.9, 1.0), "x", "i_tail_ma / 2"),
     Cuts("TAIL link Via2, both straps down", "Via2", (-2.6, -0.8, 2.6, 0.8), "i_tail_ma"),
     Line("TAIL link to the pin", "Metal2", (-2.6, YMIN, 2.6, -0.8), "y", "i_tail_ma"),
+    # the VB divider takes about 0.1 mA, all of the core's VCC pin but the bases' few uA
+    Line("VCC strap to R1", "Metal2", (R1X + 0.1, R1Y + 7.0, XMAX - 0.1, R1Y + 8.0), "x", "i_core_vcc_ma"),
+    Cuts("R1 top head Via1", "Via1", (R1X, R1Y + 7.0, R1X + 1.0, R1Y + 8.0), "i_core_vcc_ma"),
+    Cuts("R1 bottom head Via1 onto the VB bus", "Via1", (R1X, 49.6, R1X + 1.0, 50.6), "i_core_vcc_ma"),
+    Line("VB bus, R1 to R2", "Metal2", (R2X + 0.1, 49.6, R1X - 0.1, 50.6), "x", "i_core_vcc_ma"),
+    Cuts("R2 top head Via1", "Via1", (R2X, 49.6, R2X + 1.0, 50.6), "i_core_vcc_ma"),
+    Line("R2 bottom head to the ring", "Metal1", (R2X + 0.1, YMIN + 0.8, R2X + 0.9, R2Y - 0.13), "y", "i_core_vcc_ma"),
 ]
 
 # ---- device sizes: exactly ip/core.sp's --------------------------------------------------------
@@ -240,13 +251,11 @@ def draw(out_gds_path):
     # VB bus on Metal2 at y 49.6..50.6 joins R2's top, R1's bottom, both RB columns and CVB.
     rect(top, M2, -29.1, 49.6, 29.1, 50.6)
     # R2 13.2 k (VB to VSS): straight bar up the left edge, x -29 .. -28, y -1.3 .. 49.3
-    R2X, R2Y = -29.0, -1.3
     top.add(gdstk.Reference(cells["core_r2"], (R2X, R2Y)))
     rect(top, M1, R2X + 0.02, R2Y + 50.73, R2X + 0.98, 50.55)     # top head up over the via
     via_array(top, V1, R2X, 49.65, R2X + 1.0, 50.55, 0.19, 0.29, 0.06)
     rect(top, M1, R2X + 0.1, YMIN + 0.4, R2X + 0.9, R2Y - 0.13)   # bottom head to the ring (VSS)
     # R1 1.8 k (VCC to VB): x 28 .. 29, y 51.2 .. 58; bottom head down onto the VB bus
-    R1X, R1Y = 28.0, 51.2
     top.add(gdstk.Reference(cells["core_r1"], (R1X, R1Y)))
     rect(top, M1, R1X + 0.02, 49.65, R1X + 0.98, R1Y - 0.13)
     via_array(top, V1, R1X, 49.65, R1X + 1.0, 50.55, 0.19, 0.29, 0.06)

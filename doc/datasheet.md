@@ -387,6 +387,12 @@ reference's spread, which calibration absorbs.
 | core | QN emitter join | Metal2+Metal3 | 3.11 um | 4.33 | 1.39 mA/um | 2.00 | within |
 | core | TAIL link Via2, both straps down | Via2 | 33 cuts | 8.65 | 0.26 mA a cut | 0.40 | within |
 | core | TAIL link to the pin | Metal2 | 5.20 um | 8.65 | 1.66 mA/um | 2.00 | within |
+| core | VCC strap to R1 | Metal2 | 1.00 um | 0.13 | 0.13 mA/um | 2.00 | within |
+| core | R1 top head Via1 | Via1 | 4 cuts | 0.13 | 0.03 mA a cut | 0.40 | within |
+| core | R1 bottom head Via1 onto the VB bus | Via1 | 4 cuts | 0.13 | 0.03 mA a cut | 0.40 | within |
+| core | VB bus, R1 to R2 | Metal2 | 1.00 um | 0.13 | 0.13 mA/um | 2.00 | within |
+| core | R2 top head Via1 | Via1 | 4 cuts | 0.13 | 0.03 mA a cut | 0.40 | within |
+| core | R2 bottom head to the ring | Metal1 | 0.80 um | 0.13 | 0.16 mA/um | 1.00 | within |
 | taildac | unit drain strip above its TAIL taps (every live unit alike) | Metal1 | 0.34 um | 0.28 | 0.82 mA/um | 1.00 | within |
 | taildac | unit source strip above its VSS taps (half a unit; every live unit alike) | Metal1 | 0.30 um | 0.14 | 0.47 mA/um | 1.00 | within |
 | taildac | unit source strips onto the VSS bus | Via1 | 6 cuts | 0.28 | 0.05 mA a cut | 0.40 | within |

@@ -597,7 +597,7 @@ committed records (doc/records/) and CI's sign-off run.
    ran over 1 mA/um. The blocks were drawn for their capacitance, and neither the extraction
    (capacitance only) nor any row can see a current density. Fix: every line over 0.1 mA redrawn
    for code 31 at ff_hot with about 15 % to spare, listed in its layout script and measured on the
-   GDS by layout/currents.py, which `make test` runs (117 lines, record line_currents).
+   GDS by layout/currents.py, which `make test` runs (123 lines, record line_currents).
 57. **The core's collectors took their DC through the crossing.** The CP and CN pins sat on the
    crossing buses, so the collectors' DC ran along the 1.0 um lines that also feed the opposite
    CB. Fix: each collector has its own 2.8 um Metal3 feed from its pin to its pad (the two feeds
