@@ -12,8 +12,8 @@
 * -- followers: npn13G2 Nx = 2 at ~0.77 mA each at tt (ikf = 4.5 mA; buffer_x bench: 1.64 mA from
 *    VCC, the reference's 0.1 mA included). gm/Ic ~ 27 /V at 0.38 mA a finger (npn table), so the
 *    output resistance ~ 1/gm ~ 48 ohm against the 100 fF + ~15 fF load's 570 ohm at 2.44 GHz.
-*    Slew I/C at ss_cold = 0.58 mA / ~130 fF = 4.5 V/ns against the 3.8 V/ns that a 0.25 V sine at
-*    2.44 GHz needs (load, ~8 fF of drawn wiring and the sink's drain junction).
+*    Slew I/C at ss_cold = 0.58 mA / ~132 fF = 4.4 V/ns against the 3.8 V/ns that a 0.25 V sine at
+*    2.44 GHz needs (load, ~10 fF of drawn wiring on each output and the sink's drain junction).
 XQP VCC CP OUTP VSS npn13G2 Nx=2
 XQN VCC CN OUTN VSS npn13G2 Nx=2
 * -- sinks: mirror 1:7 of a 0.1 mA reference. Reference rppd (w 1 um, 34 um = 34 sq + heads,
