@@ -55,8 +55,8 @@ slip, the detector's start-up leak left out of its drawing and schematic, a SAR 
 polarity) are each caught. Still open in `signoff/pending`, none of them a row: the logic's own
 power is measured apart from the power row's figure (30.6 uW at tt, bench gates), R6 (calibration
 while VCC ramps; a power-up condition instead), R5 at two crossing corners, one mismatch sample of
-record top_mc without an operating point, CI's CPU time past this step's share, and a layout-rule
-script of the project's own (declined). The datasheet (`doc/datasheet.md`) has the rest: pins,
+record top_mc without an operating point, CI's CPU time past an earlier step's share, the LEF
+abstracts' repeated pin shapes (R42), and a layout-rule script of the project's own (declined). The datasheet (`doc/datasheet.md`) has the rest: pins,
 conditions, the model's curves, the phase-noise terms, the flow, the layouts and the run record.
 
 | row | limit | tt | ss_cold | ff_hot | status |

@@ -538,5 +538,6 @@ make curves 502 s on 2 jobs (record curves).
 The tank and the inductor are not drawn, and the macro is not assembled. See `signoff/pending` for
 every open item: the logic's own power is measured apart from the power row's figure
 (power_logic); R6 (calibration while VCC ramps: a power-up condition instead); R5 at two crossing
-corners; one mismatch sample of record top_mc without an operating point; CI's CPU time past this
-step's share; and the project's own layout-rule script (declined).
+corners; one mismatch sample of record top_mc without an operating point; CI's CPU time past an
+earlier step's share; the LEF abstracts' repeated pin shapes (R42); and the project's own
+layout-rule script (declined).
