@@ -185,7 +185,7 @@ line-table: layout
 
 # The tail DAC's IR drop, computed from its drawing (layout/irdrop.py), for this drawing and for
 # the one before its redraw for current (R38), into doc/records/irdrop.txt.
-IRDROP_BEFORE := a1c4aa3~1
+IRDROP_BEFORE := b3fe837
 irdrop: kit
 	@mkdir -p build/irdrop
 	git show $(IRDROP_BEFORE):layout/taildac.py > build/irdrop/taildac_before_r38.py

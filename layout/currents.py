@@ -1,14 +1,8 @@
 #!/usr/bin/env python3
-"""The drawn blocks' heavy lines against the kit's DC current limits.
+"""The drawn blocks' heavy lines, measured on their GDS, against the kit's DC current limits.
 
     python3 layout/currents.py check [BLOCK ...]        fails (exit 1) where a line is over its limit
     python3 layout/currents.py table [--datasheet doc/datasheet.md]
-
-Each layout script lists its heavy lines in LINES (layout/lines.py). A line's width is measured on
-the block's GDS, as the narrowest cross-section of its metal inside its box, and a via's cuts are
-counted there, so the table follows the drawing and not the script's constants. Currents come from
-record line_currents (benches/currents.sp at ff_hot, code 31), limits and sheet resistances from the
-kit's technology LEF. A line on stacked layers may carry the sum of its layers' limits.
 """
 import argparse
 import ast

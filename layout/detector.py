@@ -25,6 +25,7 @@ import os
 import gdstk
 
 from core import kit_pcell, rect, stack, topvia, ptap_strip, via_array
+from lines import Line
 
 # ---- layers (IHP SG13G2 layer map) ----------------------------------------------------------
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -552,7 +553,6 @@ def draw(out_gds_path):
 
 # ---- heavy lines: the supply feeds (layout/currents.py) ------------------------------------------------
 # The detector draws about 0.17 mA from each supply; every branch inside carries less than 0.1 mA.
-from lines import Line  # noqa: E402
 
 LINES = [
     Line("VCC trunk, both pins", "Metal3", (-62.8, 79.2, -62.2, VCC_STRAP[1] - 0.2), "y", "i_det_vcc_ma"),

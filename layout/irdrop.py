@@ -1,23 +1,7 @@
 #!/usr/bin/env python3
-"""IR drop in the tail DAC's VSS and TAIL wiring, and what it leaves in the bit weights.
+"""The tail DAC's IR drop along VSS and TAIL, from its drawing, and the bit weights' spread it leaves.
 
     python3 layout/irdrop.py [--layout layout/taildac.py] [--unit-ma 0.277] [--gm-id 11.4] [--gds-id 0.59]
-
-A resistor ladder built from the drawing's own dimensions, imported from the layout script (or from
-an older copy of it given with --layout). On the VSS side: each unit's source strips onto its row's
-bus through their Via1 cuts, the bus in Metal2 segments from unit to unit, its cut array onto the
-trunk, the trunk (its layers in parallel) in segments between the rows' taps, and the via stack up
-to the VSS pin, or pins. On the TAIL side the same from the drains to the trunk's top end, where the
-core takes the current. Every unit that is on, and every unit of the reference diode, sinks the unit
-current at its own node. Sheet and via resistances are read from the kit's technology LEF.
-
-A unit's current falls by gm/Id times its source's rise and by gds/Id times its drain's drop; a bit's
-weight error is the mean over its units. The diode's sources rise too and NB follows them, so the
-error against the diode (source rise less the diode units' mean rise) is what the code sees.
-
-Left out: the Metal1 strips along the fingers and the contacts (alike for every unit), the spread of
-the current across a wide trunk (a row's tap is one node), the drop's feedback on the currents (the
-figures are first order), and the gate lines, which carry no DC.
 """
 import argparse
 import importlib.util

@@ -23,9 +23,8 @@ Floorplan (um, origin at the lower left unit of the array):
   drivers below the trunks: one column per bit (nand2, inv, then pull-down, pass NMOS, PMOS).
   reservoir cap below the drivers; reference rppd, compensation rppd and PMOS right of TAIL.
 
-Every line that carries more than 0.1 mA at code 31, ff_hot (8.6 mA of tail, 0.277 mA a unit,
-1.3 mA from VCC) is sized for the kit's DC limits with about 15 % to spare; LINES lists them for
-layout/currents.py, and layout/irdrop.py reads the VSS and TAIL networks' sizes from here.
+Every line that carries more than 0.1 mA at code 31, ff_hot (record line_currents) is sized for the
+kit's DC limits with about 15 % to spare; LINES lists them for layout/currents.py.
 """
 import os
 import subprocess
@@ -205,7 +204,7 @@ TRK_Y0, TRK_P = 10.95, 0.62  # gate tracks: centre of track 0 (0.62 above the ga
 # left trunks (x0, x1), and the right trunk TAIL. VSS: 10 mA fed at mid-height, 5 mA a half, on 3 um of
 # Metal3 and 3 um of Metal4 (0.83 mA/um). TAIL: 8.6 mA out at its top end, 2 um on each of Metal3 to
 # Metal5 (1.43 mA/um): stacked, the upper layers add little to TAIL's capacitance, which loads the
-# core. NB: the diode's 1.3 mA, 1 um.
+# core. NB: the diode's 1.2 mA (all of VCC's), 1 um.
 TRUNK = {"VSS": (-5.4, -2.4), "NB": (-6.8, -5.8), "G4": (-7.6, -7.2), "G3": (-8.4, -8.0), "G2": (-9.2, -8.8),
          "G1": (-10.0, -9.6), "G0": (-10.8, -10.4), "TAIL": (29.6, 31.6)}
 TRUNK_LAYERS = {"VSS": ("Metal3", "Metal4"), "TAIL": ("Metal3", "Metal4", "Metal5"), "NB": ("Metal3",)}
@@ -454,14 +453,12 @@ def draw_cap(top, cres):
 
 
 def draw_reference(top, cells, ytop):
-    """Reference rppd (VCC-NB), compensation rppd (VCC-NCS) and PMOS (NCS, gate TAIL, drain NB).
-    At code 31, ff_hot, VCC gives 1.3 mA: 74 % through the reference rppd, 26 % through the
-    compensation branch (operating point of the extracted block)."""
+    """Reference rppd (VCC-NB), compensation rppd (VCC-NCS) and PMOS (NCS, gate TAIL, drain NB)."""
     x0, y0 = REF
     rref, rcs = cells["rref"], cells["rcs"]
     top.place(rref, x0, y0)                  # bottom head NB, top head VCC
     top.place(rcs, x0 + 4.0, y0 + 3.1)       # bottom head NCS, top head VCC (tops level)
-    # VCC: a Metal2 strap over both top heads, four Via1 cuts on each (1.3 mA on 1.7 um at one end)
+    # VCC: a Metal2 strap over both top heads, four Via1 cuts on each (all of VCC on 1.7 um at one end)
     yh = y0 + 10.78
     top.rect(M2, x0, yh - 0.8, x0 + 6.0, yh + 0.9)
     for hx in (x0 + 1.0, x0 + 5.0):
@@ -565,16 +562,17 @@ def heavy_lines():
         Cuts("NB trunk's top, Via3 to the Metal4 line", "Via3", (nx0, ytop - 0.6, nx1, ytop + 1.9), "i_dac_vcc_ma"),
         Line("NB line over the array (Metal4)", "Metal4", (nx1 + 0.2, ytop + 0.8, x0, ytop + 2.0), "x", "i_dac_vcc_ma"),
         Cuts("NB riser's top, Via3 to the Metal4 line", "Via3", (x0 + 0.5, ytop - 0.6, x0 + 1.5, ytop + 1.9), "i_dac_vcc_ma"),
-        # reference: VCC gives 1.3 mA at ff_hot, 74 % to the reference rppd, 26 % to the compensation branch
+        # reference: about three quarters of VCC's current through the reference rppd and a quarter through
+        # the compensation branch (0.76 and 0.23 mA at tt, ip/taildac.sp), declared as 80 % and 30 %
         Line("VCC strap over the rppd heads (all of VCC at one end)", "Metal2",
              (x0 + 0.1, y0 + 9.9, x0 + 5.9, y0 + 11.8), "x", "i_dac_vcc_ma"),
-        Cuts("VCC onto the reference rppd's head (74 % of VCC)", "Via1", (x0, y0 + 10.6, x0 + 2.0, y0 + 11.0), "i_dac_vcc_ma * 0.8"),
-        Cuts("VCC onto the compensation rppd's head (26 % of VCC)", "Via1", (x0 + 4.0, y0 + 10.6, x0 + 6.0, y0 + 11.0), "i_dac_vcc_ma * 0.3"),
-        Cuts("NB off the reference rppd's head, Via1 (74 % of VCC)", "Via1", (x0, y0 - 0.5, x0 + 2.0, y0 - 0.05), "i_dac_vcc_ma * 0.8"),
-        Cuts("NB off the reference rppd's head, Via2 (74 % of VCC)", "Via2", (x0, y0 - 1.6, x0 + 2.0, y0 - 0.8), "i_dac_vcc_ma * 0.8"),
+        Cuts("VCC onto the reference rppd's head (80 % of VCC)", "Via1", (x0, y0 + 10.6, x0 + 2.0, y0 + 11.0), "i_dac_vcc_ma * 0.8"),
+        Cuts("VCC onto the compensation rppd's head (30 % of VCC)", "Via1", (x0 + 4.0, y0 + 10.6, x0 + 6.0, y0 + 11.0), "i_dac_vcc_ma * 0.3"),
+        Cuts("NB off the reference rppd's head, Via1 (80 % of VCC)", "Via1", (x0, y0 - 0.5, x0 + 2.0, y0 - 0.05), "i_dac_vcc_ma * 0.8"),
+        Cuts("NB off the reference rppd's head, Via2 (80 % of VCC)", "Via2", (x0, y0 - 1.6, x0 + 2.0, y0 - 0.8), "i_dac_vcc_ma * 0.8"),
         Line("NB riser above the reference rppd (the diode's current)", "Metal3",
              (x0 + 0.3, y0 + 0.1, x0 + 1.7, ytop - 0.7), "y", "i_dac_vcc_ma"),
-        Line("NB riser below the reference rppd (compensation branch, 26 % of VCC)", "Metal3",
+        Line("NB riser below the reference rppd (compensation branch, 30 % of VCC)", "Metal3",
              (x0 + 0.3, py + 2.0, x0 + 1.7, y0 - 1.7), "y", "i_dac_vcc_ma * 0.3"),
         Line("NB across from the PMOS drain (compensation branch)", "Metal3",
              (x0 + 1.6, py + 0.1, px + 0.3, py + 1.95), "x", "i_dac_vcc_ma * 0.3"),

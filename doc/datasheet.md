@@ -357,7 +357,12 @@ The DAC's VSS pin is a Metal5 pad at the middle of its trunk, so that each half 
 current, and the units' common centroid is unchanged. `layout/irdrop.py` builds a resistor ladder
 of the DAC's VSS and TAIL wiring from the drawing's dimensions and the LEF's sheet and cut
 resistances, and gives each bit's weight error from its units' source rise (gm/Id 11.4 /V) and
-drain drop (gds/Id 0.59 /V), at 0.277 mA a unit (record irdrop):
+drain drop (gds/Id 0.59 /V), at 0.277 mA a unit (record irdrop). The ladder runs from each unit's
+strips through their Via1 cuts, along its row's bus, through the cuts onto the trunk, along the
+trunk's stacked layers between the rows' taps and through the via stack to the pin; every unit that
+is on, and every diode unit, sinks the unit current at its own node. It leaves out the Metal1 along
+the fingers and the contacts (alike for every unit), the spread of current across a wide trunk, and
+the drop's feedback on the currents, so its figures are first order:
 
 | at code 31, ff_hot | before R38 | now |
 |---|---|---|
