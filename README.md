@@ -115,7 +115,8 @@ fast-hot at low supply, passives against transistors) all four calibrate, to 0.4
 (doc/records/crossings_top.txt). After DONE the comparator is held in reset: the carrier's
 sidebands at +-40 MHz fall from -71 to -80 dBc (doc/records/spurs.txt). Power-up: EN must rise
 after VCC has been in range for 80 us (record powerup: the varactor gates settle within 5 mV by
-56 us at ss_cold); a calibration while VCC ramps is wrong (datasheet, design notes 31, 35).
+56 us at ss_cold); a calibration while VCC ramps is wrong (datasheet, design notes 31, 35), and a
+calibration holds only for the VCC and BANK1:0 at which it ran (datasheet, Calibration).
 
 ## On a fresh machine
 

@@ -27,7 +27,7 @@ such.
 | VCC | supply | — | 1.4-1.6 V | core, tank centre tap, detector, buffer, DAC reference |
 | VDDL | supply | — | 1.08-1.32 V | comparator, DAC switch drivers, kit buffers, the SAR |
 | VSS | supply | — | 0 V | one ground |
-| EN | in | VDDL | logic | high: tail on, calibration starts; low: tail off, SAR reset |
+| EN | in | VDDL | logic | high: tail on, calibration starts (the code then holds for that VCC and BANK1:0); low: tail off, SAR reset |
 | CLK | in | VDDL | logic, 40 MHz | calibration clock |
 | VREF | in | VCC | 1.20 V, 1 kohm source | threshold reference; the threshold is ratiometric to it |
 | VTUNE | in | VCC | 0.2-1.2 V, 1 kohm source | varactor control |
@@ -51,6 +51,11 @@ value 35.8 / 56.0 / 21.6 us after VCC reaches 1.4 V at tt / ss_cold / ff_hot (th
 inductor alone, core off, schematic; design notes 35). A calibration run while they settle is wrong
 (R6; record top_ramp: 5 of 6 runs with VCC ramping from 0 after EN miss; design notes 31).
 Every figure here is with VCC settled (each bench starts from its operating point).
+
+**Calibration** is made once, when EN rises. The tail current follows VCC, so with the code held a
+change of VCC across its range, or of BANK1:0, takes the amplitude out of 0.40-0.65 V. Set BANK1:0
+before EN rises, and after VCC or BANK1:0 changes take EN low and then high to calibrate again.
+
 Bench conditions (all benches): VREF 1.20 V and VTUNE through 1 kohm; CLK 40 MHz and EN through
 50 ohm with 100 ps edges; BANK = 01 and VTUNE 0.7 V unless a bench sweeps them; each output loaded
 with the next stage's input (100 fF cap_cmim and an lv NMOS gate, W 10 um, L 0.13 um); start-up
